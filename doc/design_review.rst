@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it. Each finding below is a case that breaks the plan as it stood, with its severity, the fix that the plan took (or why there is none) and the test or run that covers it. Where that test is not built yet, the row names the pending row that stands for it.
+
+The ring is the combined three-stage ring on SKY130 and SG13G2. Figures in the cases come from small ngspice decks of hand-sized rings at tt with ideal loads, unless a corner is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The supply slope has no zero while the starved node swings fully. The basic ring's log slope is -1.73 and the starved stage's +1.06, and the best ring error found with the paper's levers was 5.4%, never 4%. The slope against starved load is U-shaped, so a secant step jumps to 487 fF.
+     - high
+     - The sizing is a bounded search for the least error with a feasibility step, a first guess from the tool's closed forms, and the best point written with an unmet flag. A supply feedforward on the bias was added to the levers because it turns the slope negative.
+     - Not built yet (slarin:sizing:search). The supply bench shows the error of the hand-sized first cut, which does not cancel the slope (slarin_sky130:spec:vdd_error is pending).
+   * - R2
+     - The fitted alpha (0.245 on SKY130, 0.25 on SG13G2) lies below beta (0.5), so the saturation phase alone is 1.43 times the quasi-static delay, and with the paper's alpha equation 20 loses its VDD term.
+     - high
+     - The model handles both orders of alpha and beta, treats the starved stage as source-limited until the switch takes over, and measures delay from threshold to threshold. The proof holds the log slope within 0.3 of ngspice.
+     - Not built yet (slarin:model:delay, slarin:fit:sky130, slarin:fit:sg13g2, slarin:proof:sky130, slarin:proof:sg13g2).
+   * - R3
+     - VCTRL at the point of flattest bias current still moves the ring by 7 to 9% over temperature, because the starved node's low level rises when hot.
+     - high
+     - VCTRL and loads come from ring runs over temperature at ss and ff inside the sizing search, with the starved swing held at the hot end.
+     - Not built yet (slarin:benches:temperature, slarin:sizing:search). The supply bench already prints starved_swing_pct.
+   * - R4
+     - The temperature bench can report 0% without sweeping, because ngspice's reset restores the corner's .temp after an option set before it.
+     - high
+     - The temperature is set after each reset and read back from a B source on temper, and the measure fails unless the five points are the five asked for.
+     - Not built yet (slarin:benches:temperature, with its comparison against separate .temp decks).
+   * - R5
+     - Ground bounce reaches VCTRL uncompensated. A 50 mV lift of VSS moved the ring 12.9%, against 3.1% for the same step on VDD, and no bench moved VSS.
+     - high
+     - VCTRL is filtered inside the cell to the ring's own VSS (RF, a 97 kOhm xhigh poly resistor, and CF, a 0.5 pF MIM), so that bounce faster than about 3 MHz moves the inner VCTRL with VSS. The filter is in the first cut's schematic and layout.
+     - The step bench's VSS step (ground_pushing_pct) will show it, and the two-rail ripple bench will show it under logic noise. Neither is built yet (slarin:benches:step, slarin:benches:ripple).
+   * - R6
+     - An ideal VCTRL source hides kickback and mux switching. Through 20 kOhm the ring's kickback put 73 mV on VCTRL and moved f by 3.9%.
+     - high
+     - Every bench drives VCTRL from a clean source through 20 kOhm, and the mux decoding is break-before-make. How VCTRL reaches the mux is settled by S3.
+     - The startup and supply benches drive VCTRL through 20 kOhm in every signoff run. The mux_path bench is not built yet (slarin:mux:benches).
+   * - R7
+     - SG13G2 with one VCTRL spans 73 to 203 MHz over corners (2.77 against the window's 2.67) and moves 10.7% over temperature at ss.
+     - high
+     - f0 is centred on the simulated extremes, fmax/fmin is held to 2.4 in the sizing, and source degeneration of the bias is a lever.
+     - Not built yet (slarin:sg13g2:port).
+   * - R8
+     - The ring's clock cannot be seen at the pad. A 2 kOhm switch into 2 pF is a 40 MHz pole, and the output buffer leaves 0.24 V p-p at the pad at 154 MHz, while the DC mux_on bench still passes.
+     - high
+     - Each ring's CLK reaches the mux through a divide-by-16 of our own transistors.
+     - Not built yet (slarin:mux:clk_div16, slarin:mux:benches).
+   * - R9
+     - CI time was underestimated. 133 decks per kit come to 29 minutes on two cores before DRC, LVS, extraction and faults.
+     - medium
+     - The supply bench is one transient in five plateaus, transient lengths are set in cycles of the slowest allowed ring (60 MHz), the sizing search runs outside CI and the CI mismatch rows take 20 samples.
+     - The CI time on two cores, measured at the first landing with a time for each stage, in doc/first_cut.md.
+   * - R10
+     - mirror_widened cannot be caught while vdd_error is unmet, because the faults check needs the aimed row to pass on the clean copy.
+     - medium
+     - None to the design. The fault stays pending while the row is unmet. Pointing it at a row limited to passing corners was rejected, since it would ease the gate.
+     - Not built yet (slarin:faults:mirror_widened).
+
+A further report, that the locked pending list would refuse the ROW/schematic items, did not hold: signoff accepts NAME:spec:ROW/schematic wherever NAME:spec:ROW is locked.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was run as the shortest simulation that would show it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for about 50 ns, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
+     - high
+     - The step bench must report pushing_pct as the largest single-cycle deviation from the first cycle after the edge, and the sizing search must be bounded by it. A feedforward, if the sizing takes one, must act on the starved currents directly rather than on the node that CF holds. The first cut has no feedforward.
+     - Not built yet (slarin:benches:step, slarin:sizing:search).
+   * - S2
+     - A feedforward draws DC current from the VCTRL pin, so f0 and the compensation follow the resistance of the user's VCTRL source (about 0.1 V between a 1 kOhm reference and the 20 kOhm of the benches).
+     - high
+     - The first cut's VCTRL pin sees only gates behind RF. The startup bench at tt on the schematic gave 101.209 MHz from 1 kOhm and from 20 kOhm, and 101.264 MHz from 200 kOhm. If the sizing adds a feedforward, the port table must give the allowed source resistance and the startup and supply benches must run at both ends of it.
+     - Not built yet for a feedforward (slarin:benches:vctrl_source).
+   * - S3
+     - Selecting VCTRL on the mux while the ring runs pulls the pin through the series resistor against the 20 kOhm source. The drop passes the RF and CF filter and moves f by over 20% for many cycles, and a 1 MOhm instrument lowers VCTRL for good.
+     - high
+     - VCTRL must reach the mux through a low-power unity-gain buffer on the mux supply, and mux_path must hold the ring's f0 shift during and after selection to a limit.
+     - Not built yet (slarin:mux:obs_mux, slarin:mux:benches).
+   * - S4
+     - With a series resistor of 100 kOhm or more inside obs_mux on the VCTRL input, the on-resistance row passes or fails depending on which input the mux_on bench selects.
+     - medium
+     - No series resistor may sit inside obs_mux. mux_on must select each of the four inputs in turn and report the greatest resistance.
+     - Not built yet (slarin:mux:obs_mux, slarin:mux:benches).
+   * - S5
+     - The guard-ring rule traces the mirror gates by poly from the VCTRL and PBIAS labels, but the NMOS mirror gates sit on the inner node behind RF. A layout with no p+ ring around the NMOS pair would pass.
+     - high
+     - The layout labels the inner node VCI on metal. The rule must trace the NMOS gates from VCI and fail unless all four mirror devices are found, and the gap fault must be planted in each of the two rings.
+     - Not built yet (slarin:rules:guard_ring, slarin:faults:guard_ring_gap).

@@ -1,0 +1,8 @@
+* Behavioural stand-in for ring_combined whose CLK never moves.
+
+.subckt ring_combined VDD VSS VCTRL CLK
+bclk clk vss v = 0
+bn1 n1 vss v = 0
+bsupply vdd vss i = 100e-6
+rctrl vctrl vss 1g
+.ends ring_combined

@@ -1,0 +1,86 @@
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable scratch [file join $root build tests]
+}
+
+proc spice::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Lines that put the SKY130 models and the hand-written ring ahead of a bench
+proc spice::sky130_header {corner vdd} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [list \
+        ".lib $models $corner" \
+        ".param vdd = $vdd" \
+        ".include [file join $root cells sky130 ring_combined.spice]"]
+}
+
+# Runs DECK with HEADER placed after its title line, in a folder of its own.
+# Returns a dict: status (ngspice's exit code), figures (name to last value), log.
+proc spice::run {name deck header} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+
+    set lines [split [read_text $deck] \n]
+    set text [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
+    write_text [file join $folder deck.sp] $text
+
+    set ::env(OMP_NUM_THREADS) 1
+    set status 0
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b deck.sp >& run.log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+
+    set log [read_text [file join $folder run.log]]
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z_0-9]+) = ([-+0-9.eE]+)$} [string trim $line] -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    if {$status == 0 && [regexp -line {^Error:|^ERROR} $log]} {
+        set status error
+    }
+    return [dict create status $status figures $figures log $log]
+}
+
+# Fails with the log's tail unless the run ended cleanly with every named figure
+proc spice::figures {result names} {
+    if {[dict get $result status] ne "0"} {
+        error "ngspice ended with [dict get $result status]:\n[string range [dict get $result log] end-1500 end]"
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $result figures $name]} {
+            error "no figure $name in the run"
+        }
+        lappend values [dict get $result figures $name]
+    }
+    return $values
+}
+
+proc spice::near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
