@@ -16,17 +16,34 @@ proc spice::write_text {path text} {
     close $channel
 }
 
-# Lines that put the SKY130 models and the hand-written ring ahead of a bench
-proc spice::sky130_header {corner vdd} {
+# Lines that put the SKY130 models and a ring netlist (the committed one by default)
+# ahead of a bench
+proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
     variable root
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
+    if {$netlist eq ""} {
+        set netlist [file join $root cells sky130 ring_combined.spice]
+    }
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    return [list \
-        ".lib $models $corner" \
-        ".param vdd = $vdd" \
-        ".include [file join $root cells sky130 ring_combined.spice]"]
+    return [list ".lib $models $corner" ".temp $temp" ".param vdd = $vdd" ".include $netlist"]
+}
+
+# A copy of the committed ring netlist with each pair of MAP applied, written under NAME
+proc spice::ring_variant {name map} {
+    variable root
+    variable scratch
+    set text [read_text [file join $root cells sky130 ring_combined.spice]]
+    foreach {from to} $map {
+        if {[string first $from $text] < 0} {
+            error "the ring netlist has no line part '$from'"
+        }
+    }
+    file mkdir $scratch
+    set path [file join $scratch $name.spice]
+    write_text $path [string map $map $text]
+    return $path
 }
 
 # Runs DECK with HEADER placed after its title line, in a folder of its own.
