@@ -2,7 +2,10 @@ SHELL = /bin/bash
 KIT ?= sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice
+all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/doc/model_study.md
+
+build/doc/model_study.md: bin/slarin $(wildcard lib/slarin/*.tcl)
+	tclsh bin/slarin model --output $@
 
 build/sky130/ring_combined.spice: cells/sky130/ring_combined.spice
 	mkdir -p $(@D)
