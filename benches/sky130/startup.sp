@@ -28,7 +28,7 @@ let vmid = v(vdd)[length(v(vdd)) - 1] / 2
 let above = v(clk) gt vmid
 let points = length(above)
 let steps = above[1, points - 1] - above[0, points - 2]
-let count = mean(steps gt 0) * length(steps)
+let count = floor(mean(steps gt 0) * length(steps) + 0.5)
 if count lt 21
   echo "startup: only $&count rising edges on CLK, too few to judge settling"
   quit 1

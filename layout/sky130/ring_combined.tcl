@@ -1,6 +1,6 @@
 drc off
+units microns
 snap internal
-cellname create ring_combined
 load ring_combined
 
 # DRAWING HELPERS
@@ -33,7 +33,6 @@ proc vwire {layer x y0 y1 {width 0.2}} {
         [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
-# Metal pads are painted before the cut, so the contact type is kept whole.
 proc mcon {x y {width 0.29} {height 0.29}} {
     pad m1 $x $y $width $height
     pad mcon $x $y 0.17 0.17
@@ -57,11 +56,14 @@ proc via3 {x y} {
     pad via3 $x $y 0.32 0.32
 }
 
-# Cap top plates come down through an m3 island that keeps 1.34 um from every MIM.
-proc island {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.685}] [expr {$y + 0.19}]
+# Cap top plates come down through an m3 island that keeps 1.34 um from
+# every MIM.  The via2 sits 0.5 um to the side given by step.
+proc island {x y {step 0.5}} {
+    set other [expr {$x + $step}]
+    rect m3 [expr {min($x, $other) - 0.19}] [expr {$y - 0.19}] \
+        [expr {max($x, $other) + 0.19}] [expr {$y + 0.19}]
     via3 $x $y
-    via2 [expr {$x + 0.5}] $y
+    via2 $other $y
 }
 
 # Tap ring of 0.41 um diffusion outside the given inner edge
@@ -101,7 +103,7 @@ proc tap_strip {diffusion contact y x0 x1} {
 
 # DEVICE PLACEMENT
 
-# The generated cell is moved so that its own origin, the centre of the
+# The generated cell is moved so that its origin, the center of the
 # device, lands on (x, y).
 proc device {name generator x y parameters} {
     box values 0 0 0 0
@@ -147,8 +149,8 @@ capacitor XC1 0 16.84 5 1
 capacitor XC2 17.86 13.34 8.5
 capacitor XC3 17.86 4.0 8.5
 
-# Bottom plates are joined, since a gap under 1.2 um between them is illegal
-rect m3 0 16.4 6.86 16.84
+# Bottom plates closer than 1.2 um must be joined in m3
+rect m3 0 16.4 8.0 17.1
 rect m3 17.86 12.9 28.22 13.34
 
 # Top plate escapes
@@ -157,7 +159,7 @@ island 8.3 17.9
 hwire m4 19.6 6.2 9.6 0.4
 island 9.6 19.6
 hwire m4 20.9 16.3 18.6 0.4
-island 16.3 20.9
+island 16.3 20.9 -0.5
 vwire m4 26.0 2.35 4.6 0.4
 island 26.0 2.35
 
@@ -167,6 +169,8 @@ device XRF sky130::sky130_fd_pr__res_xhigh_po_0p35 0.9 11.12 {l 17 guard 0}
 
 # BIAS MIRROR AND CURRENT SOURCES
 
+set vss_rail_y 0.605
+set vdd_strip_y 8.9
 set n_center 2.62
 set mb6_x 4.745
 set mns_x 8.415
@@ -181,14 +185,15 @@ device XMB5 $pfet $mb5_x $p_center [concat {w 6 l 1 nf 4} $mos_options]
 device XMPS $pfet $mps_x $p_center [concat {w 6 l 1 nf 4} $mos_options]
 rect nwell 2.22 5.22 16.1 14.11
 tap_ring nsd nsc 2.81 5.81 15.51 13.52
+set p_ring_top 13.725
 
 # Sources to their rings
 foreach x [list $mb6_x $mns_x] {
-    vwire m1 $x 0.605 [expr {$n_center - 1.0}] 0.23
+    vwire m1 $x $vss_rail_y [expr {$n_center - 1.0}] 0.23
 }
 foreach k {1 3} {
     foreach x [list $mb5_x $mps_x] {
-        vwire m1 [column $x 1 4 $k] [expr {$p_center + 3.0}] 13.725 0.23
+        vwire m1 [column $x 1 4 $k] [expr {$p_center + 3.0}] $p_ring_top 0.23
     }
 }
 
@@ -229,43 +234,39 @@ foreach k {0 2 4} {
 
 # Columns A to D hold the starved stage, the two basic stages and the
 # buffer.  Each NMOS sits under its PMOS, gates joined in li, drains in m1.
-set stage_n 2.45
-set stage_p_bottom 5.9
+set n_row_y 2.45
+set p_row_bottom 5.9
 set stages {
-    A 19.0 0.15 1    2
-    B 21.0 0.5  1    2
-    C 23.0 0.5  1    2
-    D 25.0 0.15 0.42 0.84
+    A XMNW XMPW 19.0 0.15 1    2
+    B XMN1 XMP1 21.0 0.5  1    2
+    C XMN2 XMP2 23.0 0.5  1    2
+    D XMNB XMPB 25.0 0.15 0.42 0.84
 }
-set stage_names {A XMNW XMPW B XMN1 XMP1 C XMN2 XMP2 D XMNB XMPB}
-foreach {stage x length n_width p_width} $stages {
-    set names [lrange $stage_names [expr {[lsearch $stage_names $stage] + 1}] end]
-    set p_y [expr {$stage_p_bottom + $p_width / 2.0}]
-    device [lindex $names 0] $nfet $x $stage_n [concat [list w $n_width l $length nf 1] $mos_options]
-    device [lindex $names 1] $pfet $x $p_y [concat [list w $p_width l $length nf 1] $mos_options]
+foreach {stage nmos pmos x length n_width p_width} $stages {
+    set p_y [expr {$p_row_bottom + $p_width / 2.0}]
+    device $nmos $nfet $x $n_row_y [concat [list w $n_width l $length nf 1] $mos_options]
+    device $pmos $pfet $x $p_y [concat [list w $p_width l $length nf 1] $mos_options]
 
-    set n_top [expr {$stage_n + $n_width / 2.0}]
-    set p_top [expr {$stage_p_bottom + $p_width}]
-    set gate_bottom [expr {$n_top + 0.275}]
-    set gate_top [expr {$stage_p_bottom - 0.32}]
-    vwire li $x $gate_bottom $gate_top 0.17
+    set n_bottom [expr {$n_row_y - $n_width / 2.0}]
+    set n_top [expr {$n_row_y + $n_width / 2.0}]
+    set p_top [expr {$p_row_bottom + $p_width}]
+    vwire li $x [expr {$n_top + 0.275}] [expr {$p_row_bottom - 0.32}] 0.17
 
     set output [expr {$x + ($length + 0.29) / 2.0}]
     set source [expr {$x - ($length + 0.29) / 2.0}]
-    vwire m1 $output [expr {$stage_n - $n_width / 2.0}] $p_top 0.23
+    vwire m1 $output $n_bottom $p_top 0.23
     dict set output_x $stage $output
     dict set gate_x $stage $x
+    dict set source_x $stage $source
     if {$stage ne "A"} {
-        vwire m1 $source 0.605 [expr {$stage_n - $n_width / 2.0}] 0.23
-        vwire m1 $source $stage_p_bottom 8.9 0.23
-    } else {
-        dict set source_x A $source
+        vwire m1 $source $vss_rail_y $n_bottom 0.23
+        vwire m1 $source $p_top $vdd_strip_y 0.23
     }
 }
 
-tap_strip psd psc 0.605 18.0 26.0
-rect nwell 17.8 5.3 26.2 9.29
-tap_strip nsd nsc 8.9 18.0 26.0
+tap_strip psd psc $vss_rail_y 18.0 26.0
+rect nwell 17.55 5.3 26.45 9.29
+tap_strip nsd nsc $vdd_strip_y 18.0 26.0
 
 # Stage to stage in m1, each gate reached through an li jog to its left
 set forward_y 3.8
@@ -299,7 +300,7 @@ vwire m2 [dict get $output_x A] $riser_y 19.6 0.26
 hwire m2 19.6 10.1 [dict get $output_x A] 0.26
 via1 [dict get $output_x B] $riser_y
 vwire m2 [dict get $output_x B] $riser_y 20.9 0.26
-hwire m2 20.9 16.8 [dict get $output_x B] 0.26
+hwire m2 20.9 15.8 [dict get $output_x B] 0.26
 
 # VCI
 set vci_x 1.95
@@ -311,37 +312,64 @@ hwire m2 $vci_bar $vci_x $vci_tap 0.26
 
 # SUPPLIES
 
-hwire m1 0.605 10.6 18.2 0.23
-via1 16.6 0.605
-vwire m2 16.6 0.605 1.1 0.26
+hwire m1 $vss_rail_y 10.6 18.2 0.23
+via1 16.6 $vss_rail_y
+vwire m2 16.6 $vss_rail_y 1.1 0.26
 via2 16.6 1.1
-hwire m1 8.9 15.7 18.2 0.23
+hwire m1 $vdd_strip_y 15.7 18.2 0.23
 
 # LABELS
 
-proc port_label {name layer x y index use} {
+proc net_label {name layer x y} {
     box values [coordinate $x] [coordinate $y] [coordinate $x] [coordinate $y]
     label $name c $layer
-    port make $index
-    port use $use
-    port class inout
 }
 
-port_label VDD m1 9.0 13.725 1 power
-port_label VSS m1 14.0 0.605 2 ground
+proc port_label {name layer x y index use class} {
+    net_label $name $layer $x $y
+    port make $index
+    port use $use
+    port class $class
+}
+
+# VCTRL needs metal of its own over the RF head
 vwire m1 0.9 0.8 2.4 0.25
-port_label VCTRL m1 0.9 1.6 3 signal
-port_label CLK m1 [dict get $output_x D] 3.0 4 signal
-box values [coordinate $mb5_x] [coordinate 4.9] [coordinate $mb5_x] [coordinate 4.9]
-label PBIAS c m2
-box values [coordinate $vci_x] [coordinate 10.0] [coordinate $vci_x] [coordinate 10.0]
-label VCI c m2
+
+port_label VDD m1 17.0 $vdd_strip_y 1 power inout
+port_label VSS m1 14.0 $vss_rail_y 2 ground inout
+port_label VCTRL m1 0.9 1.6 3 signal input
+port_label CLK m1 [dict get $output_x D] 3.0 4 signal output
+net_label PBIAS m2 $mb5_x 4.9
+net_label VCI m2 $vci_x 10.0
 
 # OUTPUT
 
+# Magic stamps every structure with the time of writing. The stamps are
+# overwritten with a fixed date so that every run gives the same GDS.
+proc fix_gds_dates {path} {
+    set channel [open $path r+]
+    fconfigure $channel -translation binary
+    set data [read $channel]
+    set stamp [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data "@${offset}Su H4" length kind
+        if {$kind eq "0102" || $kind eq "0502"} {
+            seek $channel [expr {$offset + 4}]
+            puts -nonewline $channel $stamp
+        }
+        if {$length < 4} {
+            break
+        }
+        incr offset $length
+    }
+    close $channel
+}
+
 select top cell
+file mkdir build/sky130
 cd build/sky130
-writeall force
-gds datestamp no
+writeall force ring_combined {*}[cellname list children ring_combined]
 gds write ring_combined.gds
+fix_gds_dates ring_combined.gds
 quit -noprompt
