@@ -97,4 +97,19 @@ test supply-no-starved-node {a ring without the starved node n1 must fail} -body
     dict get [spice::run supply-no-starved-node $supply [stub {} stub_ring_no_n1.sp]] status
 } -result 1
 
+# ONE BIAS POINT
+# VCTRL is a design value, repeated in each deck that runs the ring.
+test vctrl-same {every deck that runs the ring drives VCTRL at the same value} -body {
+    set values {}
+    foreach deck [list {*}[glob [file join $spice::root benches sky130 *.sp]] \
+            [file join $spice::root tests cases ring_plain_tran.sp] \
+            [file join $spice::root tests cases mirror_headroom.sp]] {
+        if {![regexp -line {^\.param vctrl = ([0-9.]+)$} [spice::read_text $deck] -> value]} {
+            error "$deck sets no VCTRL"
+        }
+        lappend values $value
+    }
+    llength [lsort -unique $values]
+} -result 1
+
 cleanupTests

@@ -3,7 +3,7 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] lib spice.tcl]
 
 # MB6 must stay saturated at ss, -40 C and 0.95 VDD. The bias diode MB5 sets its
-# drain, and with this sizing MB6 leaves saturation near MB5 = 6.5 um.
+# drain, and with this sizing MB6 leaves saturation near MB5 = 11.2 um.
 
 set deck [file join $spice::root tests cases mirror_headroom.sp]
 set diode "XMB5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1"
@@ -17,14 +17,14 @@ test headroom-design {MB6 is saturated with the committed MB5} -body {
     expr {[margin headroom-design ""] > 0}
 } -result 1
 
-test headroom-inside {MB5 at 7 um leaves MB6 just saturated} -body {
-    set netlist [spice::ring_variant diode-7um [list $diode [string map {w=24 w=7} $diode]]]
+test headroom-inside {MB5 at 12 um leaves MB6 just saturated} -body {
+    set netlist [spice::ring_variant diode-12um [list $diode [string map {w=24 w=12} $diode]]]
     set value [margin headroom-inside $netlist]
     expr {$value > 0 && $value < 20}
 } -result 1
 
-test headroom-past {MB5 at 6 um puts MB6 just out of saturation} -body {
-    set netlist [spice::ring_variant diode-6um [list $diode [string map {w=24 w=6} $diode]]]
+test headroom-past {MB5 at 10.5 um puts MB6 just out of saturation} -body {
+    set netlist [spice::ring_variant diode-10um [list $diode [string map {w=24 w=10.5} $diode]]]
     set value [margin headroom-past $netlist]
     expr {$value < 0 && $value > -20}
 } -result 1

@@ -3,7 +3,7 @@ ring_combined frequency and current against VDD, one transient in five plateaus
 * for 10 measured cycles from whichever phase the first edge comes at. A slower ring
 * stops the run. The reference is the plateau at {vdd}.
 
-.param vctrl = 0.9
+.param vctrl = 0.95
 .param fslow = 60e6
 .param ramp = 100n
 .param edge = 10n

@@ -2,7 +2,7 @@ ring_combined bias mirror headroom at 0.95 VDD
 * MB6 must stay saturated while the ring runs, so the least of vds - vdsat over
 * 20 cycles is printed. Run at ss and -40 C, where the PMOS diode needs the most.
 
-.param vctrl = 0.9
+.param vctrl = 0.95
 .save all @m.xdut.xmb6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmb6.msky130_fd_pr__nfet_01v8[vdsat]
 
 xdut vdd vss vctrl clk ring_combined
