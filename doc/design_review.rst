@@ -40,7 +40,7 @@ First review
    * - R5
      - Ground bounce reaches VCTRL uncompensated. A 50 mV lift of VSS moved the ring 12.9%, against 3.1% for the same step on VDD, and no bench moved VSS.
      - high
-     - VCTRL is filtered inside the cell to the ring's own VSS (RF, a 97 kOhm xhigh poly resistor, and CF, a 0.5 pF MIM), so that bounce faster than about 3 MHz moves the inner VCTRL with VSS. The filter is in the first cut's schematic and layout.
+     - VCTRL is filtered inside the cell to the ring's own VSS (RF, a 125 kOhm xhigh poly resistor, and CF, a 0.5 pF MIM), so that bounce faster than about 2 MHz moves the inner VCTRL with VSS. The filter is in the first cut's schematic and layout.
      - The step bench's VSS step (ground_pushing_pct) will show it, and the two-rail ripple bench will show it under logic noise. Neither is built yet (slarin:benches:step, slarin:benches:ripple).
    * - R6
      - An ideal VCTRL source hides kickback and mux switching. Through 20 kOhm the ring's kickback put 73 mV on VCTRL and moved f by 3.9%.
@@ -85,7 +85,7 @@ These cases were found by reading the plan and the specification. Each was run a
      - Fix
      - Covered by
    * - S1
-     - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for about 50 ns, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
+     - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for tens of nanoseconds, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
      - high
      - The step bench must report pushing_pct as the largest single-cycle deviation from the first cycle after the edge, and the sizing search must be bounded by it. A feedforward, if the sizing takes one, must act on the starved currents directly rather than on the node that CF holds. The first cut has no feedforward.
      - Not built yet (slarin:benches:step, slarin:sizing:search).

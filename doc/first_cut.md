@@ -6,7 +6,7 @@ The first cut of ring_combined was sized by hand to put f0 inside the specificat
 
 | device | role | W / L (um) | fingers |
 |---|---|---|---|
-| RF | VCTRL filter, xhigh poly | 0.35 / 17 (about 97 kOhm) | |
+| RF | VCTRL filter, xhigh poly | 0.35 / 17 (125 kOhm at tt) | |
 | CF | VCTRL filter, MIM to VSS | 16 x 16 (about 0.5 pF) | |
 | MB6 | bias reference | 4 / 1 | 2 |
 | MB5 | bias diode | 24 / 1 | 4 |
@@ -40,3 +40,13 @@ Under mismatch (20 samples at tt, signoff's seeds) f0 runs from 93.77 to 97.03 M
 ## Checks of the testbenches
 
 Each figure of the startup and supply testbenches was compared once with a plain transient of the same schematic at tt (tests/crosscheck.test): f0 against the period of N2's falling edges at fixed VDD, vdd_error against the same at 0.95, 1 and 1.05 VDD, idd against the plain average current at 1.05 VDD, and the starved swing against the plain minimum and maximum of N1. startup_ns is compared with a hand estimate from the ramp and the ring's supply slope. The measurement code itself is tested on a behavioural stand-in of the ring (tests/benches.test) whose figures are known by hand.
+
+## CI time
+
+`.ci/run` on a fresh clone, held to two cores (`taskset -c 0,1`) with an empty HOME, took 2 min 39 s and ended SIGNOFF OPEN.
+
+| stage | time |
+|---|---|
+| tests (tcltest, 57 cases) | 59 s |
+| layout in Magic | 0.7 s |
+| signoff run, of which drc 6 s, lvs 1 s, pex 1 s and spec 98 s | 99 s |
