@@ -17,25 +17,25 @@ The first cut of ring_combined was sized by hand to put f0 inside the specificat
 | C2, C3 | basic loads, MIM | 8.5 x 8.5 | |
 | MPB, MNB | output inverter | 0.84 / 0.15, 0.42 / 0.15 | |
 
-VCTRL is 0.95 V, driven through 20 kOhm in every testbench. MB5 is wide so that MB6 stays saturated at ss, -40 C and 0.95 VDD. The headroom test finds 102 mV of vds - vdsat there, and MB6 would leave saturation with MB5 under about 11.2 um. With VCTRL at 0.9 V, f0 sat low in the window (69.1 to 114.1 MHz after extraction), so VCTRL was raised to centre it. That cost about 20 uA of supply current and about 1.5 points of supply error.
+VCTRL is 0.95 V, driven through 20 kOhm in every testbench. MB5 is wide so that MB6 stays saturated at ss, -40 C and 0.95 VDD. The headroom test finds 102 mV of vds - vdsat there, and MB6 would leave saturation with MB5 under about 11.2 um. With VCTRL at 0.9 V, f0 sat low in the window (69.1 to 114.1 MHz after extraction of capacitance alone), so VCTRL was raised to centre it. That cost about 20 uA of supply current and about 1.5 points of supply error.
 
 ## Layout
 
-The cell is 28.22 x 22.24 um (627.6 um2). The MIM loads and CF lie over the transistors and RF. MB6 and MNS sit in a p+ ring tied to VSS, and MB5 and MPS sit in an n+ ring tied to VDD. The ports VDD, VSS, VCTRL and CLK are labelled on metal 1, and PBIAS and VCI are labelled on metal 2 for probing. Magic extracts about 7 fF of wiring on N1 and 12 fF on each of N2 and N3. Together with the drain junctions, which the schematic does not size, this lowers f0 at tt from 108.6 MHz on the schematic to 95.3 MHz (12%).
+The cell is 28.22 x 22.24 um (627.6 um2). The MIM loads and CF lie over the transistors and RF. MB6 and MNS sit in a p+ ring tied to VSS, and MB5 and MPS sit in an n+ ring tied to VDD. The ports VDD, VSS, VCTRL and CLK are labelled on metal 1, and PBIAS and VCI are labelled on metal 2 for probing. Magic extracts about 7 fF of wiring on N1 and 12 fF on each of N2 and N3. Together with the drain junctions, which the schematic does not size, this lowers f0 at tt from 108.6 MHz on the schematic to 95.3 MHz (12%) with capacitance alone, and to 92.0 MHz with wiring resistance as well.
 
 ## Figures after extraction
 
-From `signoff run signoff/slarin_sky130.toml` on the extracted netlist (wiring capacitance only), at the locked corners, all at 1.8 V.
+From `signoff run signoff/slarin_sky130.toml` on the netlist that Magic extracts with wiring resistance and capacitance, at the locked corners, all at 1.8 V.
 
 | corner | f0 (MHz) | vdd_error (%) | idd (uA) | startup (ns) |
 |---|---|---|---|---|
-| tt | 95.35 | 9.78 | 146.7 | 107.8 |
-| ss_hot | 74.75 | 7.67 | 127.8 | 110.5 |
-| ss_cold | 76.78 | 12.30 | 132.3 | 106.0 |
-| ff_cold | 123.98 | 11.87 | 172.6 | 96.2 |
-| ff_hot | 115.87 | 7.08 | 161.9 | 96.3 |
+| tt | 92.03 | 9.82 | 142.4 | 108.8 |
+| ss_hot | 72.62 | 7.66 | 124.5 | 111.5 |
+| ss_cold | 73.88 | 12.21 | 128.1 | 106.8 |
+| ff_cold | 118.62 | 11.85 | 166.2 | 96.8 |
+| ff_hot | 112.19 | 7.13 | 157.6 | 97.1 |
 
-Under mismatch (20 samples at tt, signoff's seeds) f0 runs from 93.77 to 97.03 MHz and vdd_error from 9.49 to 9.93%. The area is 627.6 um2 against 2500. The f0, idd and area rows are met. The vdd_error rows are not, and stand on the pending list.
+Under mismatch (20 samples at tt, signoff's seeds) f0 runs from 90.53 to 93.68 MHz and vdd_error from 9.54 to 9.98%. The area is 627.6 um2 against 2500. The f0, idd and area rows are met. The vdd_error rows are not, and stand on the pending list.
 
 ## Checks of the testbenches
 
