@@ -61,7 +61,7 @@ First review
      - CI time was underestimated. 133 decks per kit come to 29 minutes on two cores before DRC, LVS, extraction and faults.
      - medium
      - The supply bench is one transient in five plateaus, transient lengths are set in cycles of the slowest allowed ring (60 MHz), the sizing search runs outside CI and the CI mismatch rows take 20 samples.
-     - The CI time on two cores, measured at the first landing with a time for each stage, in doc/first_cut.md.
+     - The CI time on two cores, measured at the first landing with a time for each stage (SKY130 ring_combined, first cut, section CI time).
    * - R10
      - mirror_widened cannot be caught while vdd_error is unmet, because the faults check needs the aimed row to pass on the clean copy.
      - medium

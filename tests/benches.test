@@ -89,6 +89,16 @@ test supply-slow-inside {a 61 MHz ring fits the plateaus} -body {
     spice::near $nominal 61 0.05
 } -result 1
 
+# Plateau 2 is measured from 717 ns, for 10 cycles at 100 MHz.
+test supply-unsettled {a 1% jump inside the measured cycles must fail} -body {
+    dict get [spice::run supply-unsettled $supply [stub {fstep 0.01 tstep 770n}]] status
+} -result 1
+
+test supply-settled-enough {a 0.3% jump inside the measured cycles passes} -body {
+    lassign [spice::figures [spice::run supply-settled-enough $supply [stub {fstep 0.003 tstep 770n}]] f_nominal_mhz] nominal
+    expr {$nominal > 100 && $nominal < 100.3}
+} -result 1
+
 test supply-stuck {a CLK that never moves must fail} -body {
     dict get [spice::run supply-stuck $supply [stub {} stub_ring_stuck.sp]] status
 } -result 1

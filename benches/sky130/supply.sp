@@ -1,7 +1,8 @@
 ring_combined frequency and current against VDD, one transient in five plateaus
 * Each plateau holds 5 settling cycles of the slowest allowed ring (60 MHz), then room
 * for 10 measured cycles from whichever phase the first edge comes at. A slower ring
-* stops the run. The reference is the plateau at {vdd}.
+* stops the run, and so does one whose first and last 5 measured cycles differ by more
+* than 0.5%, which has not settled. The reference is the plateau at {vdd}.
 
 .param vctrl = 0.95
 .param fslow = 60e6
@@ -56,11 +57,17 @@ while k lt 5
   let from = ramp + k * plateau + settle
   let plateau_end = ramp + (k + 1) * plateau
   let first = -1
+  let middle = -1
   let tenth = -1
   meas tran first when v(clk)=$&vmid rise=1 td=$&from
+  meas tran middle when v(clk)=$&vmid rise=6 td=$&from
   meas tran tenth when v(clk)=$&vmid rise=11 td=$&from
-  if first lt 0 or tenth lt 0
+  if first lt 0 or middle lt 0 or tenth lt 0
     echo "supply: CLK does not run 10 cycles in plateau $&k"
+    quit 1
+  end
+  if abs((tenth - middle) / (middle - first) - 1) gt 0.005
+    echo "supply: the ring has not settled in plateau $&k"
     quit 1
   end
   if 10 / (tenth - first) lt fslow or tenth gt plateau_end
