@@ -92,7 +92,7 @@ These cases were found by reading the plan and the specification. Each was run a
    * - S2
      - A feedforward draws DC current from the VCTRL pin, so f0 and the compensation follow the resistance of the user's VCTRL source (about 0.1 V between a 1 kOhm reference and the 20 kOhm of the benches).
      - high
-     - The first cut's VCTRL pin sees only gates behind RF. The startup bench at tt on the schematic gave 101.209 MHz from 1 kOhm and from 20 kOhm, and 101.264 MHz from 200 kOhm. If the sizing adds a feedforward, the port table must give the allowed source resistance and the startup and supply benches must run at both ends of it.
+     - The first cut's VCTRL pin sees only gates behind RF. The startup testbench at tt on the schematic gave 108.614 MHz from 1 kOhm, 108.615 MHz from 20 kOhm and 108.667 MHz from 200 kOhm. If the sizing adds a feedforward, the port table must give the allowed source resistance and the startup and supply benches must run at both ends of it.
      - Not built yet for a feedforward (slarin:benches:vctrl_source).
    * - S3
      - Selecting VCTRL on the mux while the ring runs pulls the pin through the series resistor against the 20 kOhm source. The drop passes the RF and CF filter and moves f by over 20% for many cycles, and a 1 MOhm instrument lowers VCTRL for good.
