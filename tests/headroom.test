@@ -2,14 +2,15 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] lib spice.tcl]
 
-# MB6 must stay saturated at ss, -40 C and 0.95 VDD. The bias diode MB5 sets its
-# drain, and with this sizing MB6 leaves saturation near MB5 = 11.2 um.
+# MB6 must stay saturated at ss, -40 C and 0.95 VDD, with the resistors and capacitors
+# high as in the ss_cold corner. The bias diode MB5 sets its drain, and with this
+# sizing MB6 leaves saturation near MB5 = 11.2 um.
 
 set deck [file join $spice::root tests cases mirror_headroom.sp]
 set diode "XMB5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1"
 
 proc margin {name netlist} {
-    set result [spice::run $name $::deck [spice::sky130_header ss 1.8 -40 $netlist]]
+    set result [spice::run $name $::deck [spice::sky130_header {ss high high} 1.8 -40 $netlist]]
     lindex [spice::figures $result mb6_margin_mv] 0
 }
 
@@ -31,7 +32,15 @@ test headroom-past {MB5 at 10.5 um puts MB6 just out of saturation} -body {
 
 test headroom-missing {a ring without MB6 must fail} -body {
     set netlist [spice::ring_variant no-mb6 {XMB6 *XMB6}]
-    dict get [spice::run headroom-missing $deck [spice::sky130_header ss 1.8 -40 $netlist]] status
+    dict get [spice::run headroom-missing $deck [spice::sky130_header {ss high high} 1.8 -40 $netlist]] status
 } -result 1
+
+test headroom-corner-garbled {a resistor corner that the kit lacks must fail} -body {
+    spice::sky130_header {ss mid high} 1.8 -40
+} -returnCodes error -match glob -result "*res 'mid'*"
+
+test headroom-corner-short {a corner of two words must fail} -body {
+    spice::sky130_header {ss high} 1.8 -40
+} -returnCodes error -match glob -result "*neither a section*"
 
 cleanupTests

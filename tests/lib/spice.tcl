@@ -17,7 +17,10 @@ proc spice::write_text {path text} {
 }
 
 # Lines that put the SKY130 models and a ring netlist (the committed one by default)
-# ahead of a bench
+# ahead of a bench. CORNER is a process section of the kit's combined library (tt,
+# ss, ff), or a list of process, resistor and capacitor corner (ss high high), which
+# is built from the same files as the library's sections, with the resistor and
+# capacitor parameters of that corner.
 proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
     variable root
     if {![info exists ::env(PDK_ROOT)]} {
@@ -26,8 +29,43 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
     if {$netlist eq ""} {
         set netlist [file join $root cells sky130 ring_combined.spice]
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    return [list ".lib $models $corner" ".temp $temp" ".param vdd = $vdd" ".include $netlist"]
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines {}
+    if {[llength $corner] == 1} {
+        lappend lines ".lib [file join $combined sky130.lib.spice] $corner"
+    } elseif {[llength $corner] == 3} {
+        lassign $corner process res cap
+        foreach {name value} [list process $process res $res cap $cap] {
+            set allowed [expr {$name eq "process" ? {tt ss ff sf fs} : {low high}}]
+            if {$value ni $allowed} {
+                error "sky130 corner: $name '$value' is not one of $allowed"
+            }
+        }
+        foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+            lappend lines ".param $name=0"
+        }
+        foreach name {corner_factor process_mc_factor mismatch_factor} {
+            lappend lines ".param $name=1"
+        }
+        set files [list continuous/parameters_fet_$process.spice \
+                       continuous/parameters_res_$res.spice \
+                       continuous/parameters_cap_$cap.spice]
+        foreach part {global fet bjt diodes resistors capacitors} {
+            lappend files continuous/models_$part.spice
+        }
+        lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice
+        foreach file $files {
+            set path [file join $combined $file]
+            if {![file exists $path]} {
+                error "sky130 corner: the kit has no $file"
+            }
+            lappend lines ".include $path"
+        }
+    } else {
+        error "sky130 corner: '$corner' is neither a section nor process, res and cap"
+    }
+    return [concat $lines [list ".temp $temp" ".param vdd = $vdd" ".include $netlist"]]
 }
 
 # A copy of the committed ring netlist with each pair of MAP applied, written under NAME
