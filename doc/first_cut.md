@@ -43,12 +43,12 @@ Each figure of the startup and supply testbenches was compared once with a plain
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 75d1233, held to two cores (`taskset -c 0,1`) with an empty HOME, took 4 min 5 s and ended SIGNOFF OPEN.
+`.ci/run` on a fresh clone of commit b51af0e, held to two cores (`taskset -c 0,1`) with an empty HOME, took 3 min 58 s and ended SIGNOFF OPEN.
 
 | stage | time |
 |---|---|
-| tests (tcltest, 59 cases) | 35 s |
+| tests (tcltest, 61 cases) | 27 s |
 | layout in Magic | 0.7 s |
-| signoff run, of which drc 4 s, lvs 1 s, pex 2 s and spec 209 s | 3 min 29 s |
+| signoff run, of which drc 5 s, lvs 1 s, pex 2 s and spec 210 s | 3 min 30 s |
 
 The spec stage simulates the netlist extracted with wiring resistance (`parasitics = "rc"`), so it takes longer than the 98 s of an earlier run on capacitance alone.
