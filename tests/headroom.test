@@ -37,7 +37,7 @@ test headroom-missing {a ring without MB6 must fail} -body {
 
 test headroom-corner-garbled {a resistor corner that the kit lacks must fail} -body {
     spice::sky130_header {ss mid high} 1.8 -40
-} -returnCodes error -match glob -result "*res 'mid'*"
+} -returnCodes error -match glob -result "*the kit has no continuous/parameters_res_mid.spice"
 
 test headroom-corner-short {a corner of two words must fail} -body {
     spice::sky130_header {ss high} 1.8 -40

@@ -35,12 +35,6 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
         lappend lines ".lib [file join $combined sky130.lib.spice] $corner"
     } elseif {[llength $corner] == 3} {
         lassign $corner process res cap
-        foreach {name value} [list process $process res $res cap $cap] {
-            set allowed [expr {$name eq "process" ? {tt ss ff sf fs} : {low high}}]
-            if {$value ni $allowed} {
-                error "sky130 corner: $name '$value' is not one of $allowed"
-            }
-        }
         foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
             lappend lines ".param $name=0"
         }
