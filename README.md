@@ -23,7 +23,7 @@ signoff is the project's sign-off and must be installed. It runs the kit's DRC a
 
 | command | does |
 |---|---|
-| `make` | builds the SKY130 ring_combined netlist and layout into build/sky130 |
+| `make` | builds the SKY130 ring_combined netlist and layout into build/sky130, and the model study into build/doc |
 | `make test` | runs every test, builds the layout, then `signoff run signoff/slarin_sky130.toml` |
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
 
