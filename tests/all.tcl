@@ -1,3 +1,6 @@
+# The benches set OMP_NUM_THREADS for ngspice. It is set before tcltest loads, because
+# tcltest reports every variable that a test file adds to the environment it saw then.
+set ::env(OMP_NUM_THREADS) 1
 package require tcltest
 
 set here [file dirname [file normalize [info script]]]
@@ -33,12 +36,44 @@ proc tcltest::test {name args} {
     }
 }
 
-tcltest::configure -testdir $here -singleproc 1 -verbose {error}
-if {[llength $argv] > 0} {
-    tcltest::configure -file $argv
+# SELECTION
+# The files named on the command line (glob patterns), or every *.test file
+set patterns $argv
+if {[llength $patterns] == 0} {
+    set patterns {*.test}
 }
-tcltest::runAllTests
+set files {}
+set unmatched {}
+foreach pattern $patterns {
+    set matches [glob -nocomplain -types f -directory $here -tails $pattern]
+    if {[llength $matches] == 0} {
+        lappend unmatched $pattern
+    }
+    lappend files {*}$matches
+}
+set files [lsort -unique $files]
 
+# RUN
+# cleanupTests stays silent in each file with testSingleFile off, and the summary is ours.
+tcltest::configure -testdir $here -singleproc 1 -verbose {error}
+set tcltest::testSingleFile false
+set broken {}
+foreach file $files {
+    set passed_before $passed
+    set failed_before [llength $failed]
+    set skipped_before $skipped
+    set status [catch {uplevel #0 [list source [file join $here $file]]} message]
+    set line "$file: passed [expr {$passed - $passed_before}],\
+        failed [expr {[llength $failed] - $failed_before}],\
+        skipped [expr {$skipped - $skipped_before}]"
+    if {$status} {
+        lappend broken $file
+        append line ", then an error while sourcing: [lindex [split $message \n] 0]"
+    }
+    puts $line
+}
+
+# SUMMARY
 set unlisted {}
 foreach name $failed {
     if {$name in $misses} {
@@ -50,5 +85,16 @@ foreach name $failed {
 foreach name $unlisted {
     puts "FAILED: $name"
 }
-puts "[expr {$passed}] passed, [llength $failed] failed, $skipped skipped"
-exit [expr {[llength $unlisted] > 0 || $skipped > 0}]
+foreach pattern $unmatched {
+    puts "FAILED: no test file matches $pattern"
+}
+foreach file $broken {
+    puts "FAILED: $file could not be sourced"
+}
+set executed [expr {$passed + [llength $failed]}]
+if {$executed == 0} {
+    puts "FAILED: no test case ran"
+}
+puts "$passed passed, [llength $failed] failed, $skipped skipped"
+exit [expr {[llength $unlisted] > 0 || $skipped > 0 || [llength $unmatched] > 0
+    || [llength $broken] > 0 || $executed == 0}]
