@@ -21,6 +21,11 @@ test startup-steady {a steady 100 MHz clock} -body {
     list [spice::near $f0 100 0.02] [expr {$startup_ns > 50 && $startup_ns < 100}]
 } -result {1 1}
 
+test startup-quiet {the bench prints its figures and not each edge} -body {
+    set log [dict get [spice::run startup-quiet $startup [stub {}]] log]
+    list [regexp -line {^edge_time} $log] [regexp -line {^f0_mhz = } $log]
+} -result {0 1}
+
 test startup-step-past {a 1.2% jump at 405 ns settles at the edge before it or later} -body {
     lassign [spice::figures [spice::run startup-step-past $startup [stub {fstep 0.012 tstep 405n}]] {f0_mhz startup_ns}] f0 startup_ns
     list [spice::near $f0 101.2 0.05] [expr {$startup_ns > 395 && $startup_ns < 425}]
@@ -50,6 +55,12 @@ test startup-stuck {a CLK that never moves must fail} -body {
 
 # SUPPLY BENCH
 # With a slope s, the plateau at (1 + d) VDD runs at fnom (1 + s d).
+test supply-quiet {the bench prints its figures and not each plateau's measurements} -body {
+    set log [dict get [spice::run supply-quiet $supply [stub {}]] log]
+    list [regexp -line {^(first|middle|tenth|supply_avg|starved_high|starved_low) } $log] \
+        [regexp -line {^vdd_error_pct = } $log]
+} -result {0 1}
+
 test supply-error-low {the greater deviation below VDD is picked} -body {
     lassign [spice::figures [spice::run supply-error-low $supply [stub {slope_low 1 slope_high 0.5}]] {vdd_error_pct f_nominal_mhz f_low_mhz f_high_mhz}] error nominal low high
     list [spice::near $error 5 0.02] [spice::near $nominal 100 0.05] [spice::near $low 95 0.05] [spice::near $high 102.5 0.05]

@@ -37,7 +37,8 @@ let edge = vector(count)
 let k = 1
 while k le count
   let edge_time = -1
-  meas tran edge_time when v(clk)=$&vmid rise=$&k
+* each edge's result stays out of the log, which signoff reads for figures
+  meas tran edge_time when v(clk)=$&vmid rise=$&k > /dev/null
   if edge_time lt 0
     echo "startup: rising edge $&k of CLK not found"
     quit 1

@@ -59,9 +59,10 @@ while k lt 5
   let first = -1
   let middle = -1
   let tenth = -1
-  meas tran first when v(clk)=$&vmid rise=1 td=$&from
-  meas tran middle when v(clk)=$&vmid rise=6 td=$&from
-  meas tran tenth when v(clk)=$&vmid rise=11 td=$&from
+* the intermediate results stay out of the log, which signoff reads for figures
+  meas tran first when v(clk)=$&vmid rise=1 td=$&from > /dev/null
+  meas tran middle when v(clk)=$&vmid rise=6 td=$&from > /dev/null
+  meas tran tenth when v(clk)=$&vmid rise=11 td=$&from > /dev/null
   if first lt 0 or middle lt 0 or tenth lt 0
     echo "supply: CLK does not run 10 cycles in plateau $&k"
     quit 1
@@ -77,9 +78,9 @@ while k lt 5
   let supply_avg = 1
   let starved_high = -1
   let starved_low = 1e3
-  meas tran supply_avg avg i(vdd) from=$&first to=$&tenth
-  meas tran starved_high max v(xdut.n1) from=$&first to=$&tenth
-  meas tran starved_low min v(xdut.n1) from=$&first to=$&tenth
+  meas tran supply_avg avg i(vdd) from=$&first to=$&tenth > /dev/null
+  meas tran starved_high max v(xdut.n1) from=$&first to=$&tenth > /dev/null
+  meas tran starved_low min v(xdut.n1) from=$&first to=$&tenth > /dev/null
   if supply_avg gt 0 or starved_high lt 0 or starved_low gt 1e2
     echo "supply: current or starved node not measured in plateau $&k"
     quit 1
