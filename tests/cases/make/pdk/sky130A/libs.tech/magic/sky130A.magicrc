@@ -1,0 +1,1 @@
+# loads no technology, so Magic falls back to its minimum technology
