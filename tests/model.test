@@ -33,6 +33,13 @@ proc error_of {script} {
     return "no error"
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc finite_slope {kind parameters} {
     slarin::study::finite_slope $kind $parameters
 }
@@ -177,7 +184,7 @@ test model-missing {a missing parameter is named} -body {
 test model-garbled {a garbled parameter is named} -body {
     list [error_of {slarin::model::starved_closed [dict replace $point vth 0.5V]}] \
         [error_of {slarin::model::starved_closed [dict replace $point alpha nan]}]
-} -result {{parameter vth: '0.5V' is not a finite number} {parameter alpha: 'nan' is not a finite number}}
+} -result {{parameter vth: '0.5V' is not a decimal number} {parameter alpha: 'nan' is not a decimal number}}
 
 # INTEGRATION BOUND
 test integrate-converges {a smooth integral within the bound} -body {
@@ -188,6 +195,63 @@ test integrate-bound {a singular integral stops at the bound with an error} -bod
     catch {slarin::integrate::simpson {apply {x {expr {1.0 / sqrt($x)}}}} 1e-14 1.0 1e-12 50} message options
     list [dict get $options -errorcode] $message
 } -result {{SLARIN INTEGRATION} {integration from 1e-14 to 1.0 did not converge within 50 subdivisions}}
+
+# PARAMETER TABLE
+test parameters-decimal {only plain decimal numbers are read} -body {
+    lmap value {1 1. .5 1.5e-3 +1.5E3 -2 0x10 0b1 0o7 " 1.2" 1.2.3 1e . + Inf nan 1,5 1e3.5 ""} {
+        expr {![catch {slarin::parameters::number [dict create x $value] x}]}
+    }
+} -result {1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0}
+
+test parameters-past-bounds {each parameter just past its least and greatest value fails and is named} -body {
+    set results {}
+    foreach {name unit default least greatest meaning} $slarin::parameters::table {
+        lappend results [string match "parameter $name: * must be at least $least" \
+            [error_of {slarin::parameters::complete [dict create $name [expr {$least * 0.999}]]}]]
+        lappend results [string match "parameter $name: * must be at most $greatest" \
+            [error_of {slarin::parameters::complete [dict create $name [expr {$greatest * 1.001}]]}]]
+    }
+    lsort -unique $results
+} -result 1
+
+# Vth at its greatest needs VDD above it, and VDD at its least a Vth below it.
+test parameters-at-bounds {each parameter at its least and greatest value gives a whole study} -body {
+    set results {}
+    foreach {name unit default least greatest meaning} $slarin::parameters::table {
+        foreach value [list $least $greatest] {
+            set given [dict create $name $value]
+            if {$name eq "vth" && $value == $greatest} {
+                dict set given vdd 10
+            }
+            if {$name eq "vdd" && $value == $least} {
+                dict set given vth 0.01
+            }
+            if {[catch {slarin::study::report $given} message]} {
+                lappend results "$name=$value: $message"
+            }
+        }
+    }
+    set results
+} -result {}
+
+test parameters-vdd-near-vth {VDD 0.01 V above Vth is accepted and just under that fails} -body {
+    list [dict get [slarin::parameters::complete {vdd 0.51}] vdd] \
+        [error_of {slarin::parameters::complete {vdd 0.5099}}]
+} -result {0.51 {parameter vdd: 0.5099 must be at least 0.01 above vth (0.5)}}
+
+test parameters-unknown {an unknown name fails and the valid names are listed} -body {
+    error_of {slarin::parameters::complete {kit nokit}}
+} -result {unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current)}
+
+test parameters-twice {a name given twice fails} -body {
+    error_of {slarin::parameters::from_words {vdd=1.2 vdd=1.5}}
+} -result {parameter vdd: given twice}
+
+test parameters-alpha-derived {alpha follows the given VDD and Vth unless it is given} -body {
+    list [close_to [dict get [slarin::parameters::complete {vdd 1.2}] alpha] [expr {1 - 0.5 / 1.2}]] \
+        [close_to [dict get [slarin::parameters::complete {vth 0.4}] alpha] [expr {1 - 0.4 / 1.8}]] \
+        [dict get [slarin::parameters::complete {vdd 1.2 alpha 0.3}] alpha]
+} -result {1 1 0.3}
 
 # COMMAND LINE
 proc slarin_command {args} {
@@ -211,7 +275,7 @@ test command-model {slarin model writes the study, naming its generator first} -
 
 test command-garbled {a garbled value on the command line fails and names the parameter} -body {
     slarin_command model --output [file join $root build tests garbled.md] vdd=abc
-} -result {1 {slarin: parameter vdd: 'abc' is not a finite number}}
+} -result {1 {slarin: parameter vdd: 'abc' is not a decimal number}}
 
 test command-past-limit {VDD under Vth on the command line fails and names the parameter} -body {
     lindex [slarin_command model --output [file join $root build tests low.md] vdd=0.4] 0
@@ -221,5 +285,108 @@ test command-unknown {an unknown parameter or command fails} -body {
     list [lindex [slarin_command model --output [file join $root build tests unknown.md] width=3] 0] \
         [lindex [slarin_command shape] 0]
 } -result {1 1}
+
+# Help goes to stdout, so anything on stderr fails the exec.
+proc help_of {args} {
+    if {[catch {exec tclsh [file join $::root bin slarin] {*}$args} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+proc lists_parameters {text} {
+    foreach {name unit default least greatest meaning} $slarin::parameters::table {
+        if {$default eq ""} {
+            set default "1 - vth/vdd"
+        }
+        if {![regexp -line "^  $name +[string map {/ \\/} $unit] +[string map {. \\.} $default] " $text]} {
+            return "no line for $name"
+        }
+    }
+    return ok
+}
+
+test command-help {slarin --help and help list every command and every parameter with unit and default} -body {
+    lmap words {--help help} {
+        set text [help_of {*}$words]
+        list [regexp -line {^  model } $text] [regexp -line {^  help } $text] [lists_parameters $text]
+    }
+} -result {{1 1 ok} {1 1 ok}}
+
+test command-model-help {model --help and help model give the model's usage and parameters} -body {
+    lmap words {{model --help} {help model}} {
+        set text [help_of {*}$words]
+        list [string match "usage: slarin model *" $text] [lists_parameters $text]
+    }
+} -result {{1 ok} {1 ok}}
+
+test command-no-command {no command fails in one line} -body {
+    slarin_command
+} -result {1 {slarin: no command given, the commands are model, help (see slarin --help)}}
+
+test command-unknown-parameter {an unknown parameter's error lists the valid names} -body {
+    slarin_command model --output [file join $root build tests unknown.md] kit=nokit
+} -result {1 {slarin: unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current)}}
+
+test command-hexadecimal {a hexadecimal value is refused} -body {
+    slarin_command model --output [file join $root build tests hex.md] vdd=0x10
+} -result {1 {slarin: parameter vdd: '0x10' is not a decimal number}}
+
+test command-repeated {a parameter given twice is refused} -body {
+    slarin_command model --output [file join $root build tests twice.md] vdd=1.2 vdd=1.5
+} -result {1 {slarin: parameter vdd: given twice}}
+
+test command-huge {VDD of 1e308 or 1e30 fails in one line naming vdd} -body {
+    lmap value {1e308 1e30} {
+        slarin_command model --output [file join $root build tests huge.md] vdd=$value
+    }
+} -result {{1 {slarin: parameter vdd: 1e308 must be at most 10}} {1 {slarin: parameter vdd: 1e30 must be at most 10}}}
+
+test command-past-bounds {load and k just past their greatest values fail} -body {
+    list [slarin_command model --output [file join $root build tests bound.md] load=1.001e-9] \
+        [slarin_command model --output [file join $root build tests bound.md] k=1.001]
+} -result {{1 {slarin: parameter load: 1.001e-9 must be at most 1e-9}} {1 {slarin: parameter k: 1.001 must be at most 1}}}
+
+test command-options {a missing path, a second --output and an unknown option fail} -body {
+    set path [file join $root build tests options.md]
+    list [lindex [slarin_command model --output] 0] \
+        [lindex [slarin_command model --output $path --output $path] 0] \
+        [lindex [slarin_command model --verbose] 0]
+} -result {1 1 1}
+
+# OUTPUT THAT CANNOT BE WRITTEN
+test command-output-folder {an output path that is a folder fails in one line naming it} -body {
+    set folder [file join $root build tests]
+    file mkdir $folder
+    slarin_command model --output $folder
+} -result [list 1 "slarin: cannot write [file join $root build tests] (illegal operation on a directory)"]
+
+test command-output-under-file {an output path under a regular file fails in one line naming it} -body {
+    set file [file join $root build tests plain-file]
+    set channel [open $file w]
+    close $channel
+    slarin_command model --output [file join $file study.md]
+} -result [list 1 "slarin: cannot create the folder [file join $root build tests plain-file] for [file join $root build tests plain-file study.md] (file already exists)"]
+
+# The tests run as root, which writes into a folder of mode 555. The kernel refuses a
+# new file in /sys even to root, so that path stands for a folder that cannot be written.
+test command-output-unwritable {an output path in a folder that cannot be written fails in one line naming it} -body {
+    slarin_command model --output /sys/slarin_study.md
+} -match glob -result {1 {slarin: cannot write /sys/slarin_study.md (*)}}
+
+# ALPHA AT A GIVEN POINT
+test command-alpha-from-vdd {the given point takes alpha from its own VDD} -body {
+    set path [file join $root build tests alpha.md]
+    lassign [slarin_command model --output $path vdd=1.2] code
+    set text [read_text $path]
+    list $code [regexp -line {^\| D, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.5833 \|} $text] \
+        [string match "*alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given*" $text]
+} -result {0 1 1}
+
+test command-alpha-given {a given alpha is kept} -body {
+    set path [file join $root build tests alpha-given.md]
+    lassign [slarin_command model --output $path vdd=1.2 alpha=0.3] code
+    list $code [regexp -line {^\| D, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.3000 \|} [read_text $path]]
+} -result {0 1}
 
 cleanupTests

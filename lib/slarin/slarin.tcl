@@ -3,37 +3,87 @@ package provide slarin 0.1
 
 namespace eval slarin {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # COMMANDS
+    # name, arguments, what it does, and a procedure that returns more help or nothing
+    variable commands {
+        model {[--output PATH] [NAME=VALUE ...]}
+            "writes the delay model study, to doc/model_study.md unless --output is given"
+            ::slarin::parameters::help
+        help {[COMMAND]}
+            "prints this help, or the help of one command"
+            {}
+    }
 }
 
 foreach part {parameters integrate model study} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
-proc slarin::usage {} {
-    return "usage: slarin model \[--output PATH\] \[NAME=VALUE ...\]"
+proc slarin::command_names {} {
+    variable commands
+    lmap {name arguments summary details} $commands {set name}
 }
 
-# Errors that name a parameter or the command line end the run with exit 1
+proc slarin::usage_error {message} {
+    error "$message (see slarin --help)" {} {SLARIN USAGE}
+}
+
+# HELP
+proc slarin::help {{command ""}} {
+    variable commands
+    if {$command ne "" && $command ni [command_names]} {
+        usage_error "unknown command '$command', the commands are [join [command_names] {, }]"
+    }
+    set lines {}
+    set extra {}
+    if {$command eq ""} {
+        lappend lines "usage: slarin COMMAND \[ARGUMENTS\]" "" "Commands:"
+    }
+    foreach {name arguments summary details} $commands {
+        if {$command ne "" && $name ne $command} {
+            continue
+        }
+        if {$command ne ""} {
+            lappend lines "usage: slarin $name $arguments" "" "The command $summary."
+        } else {
+            lappend lines "  $name $arguments" "      $summary"
+        }
+        if {$details ne ""} {
+            lappend extra "" [$details]
+        }
+    }
+    return [join [concat $lines $extra] \n]
+}
+
+# COMMAND LINE
+# Errors of the user's making end the run with a single line and exit 1.
 proc slarin::main {arguments} {
     try {
-        set command [lindex $arguments 0]
+        if {[llength $arguments] == 0} {
+            usage_error "no command given, the commands are [join [command_names] {, }]"
+        }
+        set words [lassign $arguments command]
+        if {"--help" in $words || "-h" in $words} {
+            set words [lsearch -all -inline -not -regexp $words {^(--help|-h)$}]
+            if {$command ni {help --help -h}} {
+                set words [list $command]
+                set command help
+            }
+        }
+
         switch -- $command {
-            model {
-                set words [lrange $arguments 1 end]
-                set output ""
-                if {[lindex $words 0] eq "--output"} {
-                    if {[llength $words] < 2} {
-                        error [usage] {} {SLARIN USAGE}
-                    }
-                    set output [lindex $words 1]
-                    set words [lrange $words 2 end]
+            help - --help - -h {
+                if {[llength $words] > 1} {
+                    usage_error "help takes one command at most"
                 }
-                set overrides [parameters::from_words $words]
-                set path [study::write $overrides $output]
-                puts "slarin: wrote $path"
+                puts [help {*}$words]
+            }
+            model {
+                run_model $words
             }
             default {
-                error [usage] {} {SLARIN USAGE}
+                usage_error "unknown command '$command', the commands are [join [command_names] {, }]"
             }
         }
     } trap {SLARIN} {message} {
@@ -41,4 +91,31 @@ proc slarin::main {arguments} {
         return 1
     }
     return 0
+}
+
+proc slarin::run_model {words} {
+    set output ""
+    set assignments {}
+    while {[llength $words] > 0} {
+        set words [lassign $words word]
+        switch -glob -- $word {
+            --output {
+                if {$output ne ""} {
+                    usage_error "--output given twice"
+                }
+                set words [lassign $words output]
+                if {$output eq ""} {
+                    usage_error "--output needs a path"
+                }
+            }
+            -* {
+                usage_error "unknown option $word of model"
+            }
+            default {
+                lappend assignments $word
+            }
+        }
+    }
+    set path [study::write [parameters::from_words $assignments] $output]
+    puts "slarin: wrote $path"
 }

@@ -6,19 +6,13 @@ namespace eval slarin::study {}
 # below beta. The third drives the starved switch close to its saturation current, so
 # that its triode phase shows.
 proc slarin::study::points {overrides} {
-    set base [dict create load 100e-15 vdd 1.8 vth 0.5 k 200e-6 beta 0.5 source_current 20e-6]
-    dict set base alpha [expr {1.0 - [dict get $base vth] / [dict get $base vdd]}]
+    set base [::slarin::parameters::complete {}]
     set points [dict create \
         "A, the paper's alpha" $base \
         "B, alpha at the knee" [dict replace $base alpha 0.25] \
         "C, source near the switch's saturation" [dict replace $base source_current 160e-6]]
     if {[dict size $overrides] > 0} {
-        dict for {name value} $overrides {
-            if {![dict exists $base $name]} {
-                ::slarin::parameters::fail $name "is not a parameter of the model"
-            }
-        }
-        dict set points "D, as given" [dict merge $base $overrides]
+        dict set points "D, as given" [::slarin::parameters::complete $overrides]
     }
     return $points
 }
@@ -66,6 +60,8 @@ proc slarin::study::report {overrides} {
     lappend lines "Each edge of a stage is the discharge of its load C from VDD to the next stage's threshold (beta VDD). The basic stage's device carries its saturation current Isat = k (VDD - Vth)^2 / 2 down to the knee at alpha VDD, then the triode current Isat (2x - x^2) with x = V / (alpha VDD). The starved stage carries the lesser of its source current Is and that switch current. Every phase below has a closed form and an adaptive Simpson integration of the same integrand. The paper's equations (Delay Time Analysis of Combined CMOS Ring Oscillator, section 2) are re-derived and evaluated at the same parameters."
     lappend lines ""
     lappend lines "## Operating points"
+    lappend lines ""
+    lappend lines "Points A and C take the paper's alpha, 1 - Vth/VDD, and point B takes alpha at the Id-Vds knee. A point given on the command line (D) holds point A's value of every parameter that it does not give, except alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given."
     lappend lines ""
     lappend lines "| point | C (fF) | VDD (V) | Vth (V) | k (uA/V2) | alpha | beta | Is (uA) | Is / Isat |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
@@ -163,9 +159,31 @@ proc slarin::study::write {overrides {path ""}} {
         set path [file join $::slarin::root doc model_study.md]
     }
     set text [report $overrides]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+
+    set folder [file dirname $path]
+    if {[catch {file mkdir $folder} message options]} {
+        error "cannot create the folder $folder for $path ([reason $message $options])" {} \
+            [list SLARIN OUTPUT $path]
+    }
+    set channel ""
+    if {[catch {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    } message options]} {
+        if {$channel ne ""} {
+            catch {close $channel}
+        }
+        error "cannot write $path ([reason $message $options])" {} [list SLARIN OUTPUT $path]
+    }
     return $path
+}
+
+# The system's words for a failed file operation, else Tcl's message
+proc slarin::study::reason {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX"} {
+        return [lindex $code 2]
+    }
+    return $message
 }

@@ -6,6 +6,8 @@ Each edge of a stage is the discharge of its load C from VDD to the next stage's
 
 ## Operating points
 
+Points A and C take the paper's alpha, 1 - Vth/VDD, and point B takes alpha at the Id-Vds knee. A point given on the command line (D) holds point A's value of every parameter that it does not give, except alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given.
+
 | point | C (fF) | VDD (V) | Vth (V) | k (uA/V2) | alpha | beta | Is (uA) | Is / Isat |
 |---|---|---|---|---|---|---|---|---|
 | A, the paper's alpha | 100 | 1.8 | 0.5 | 200 | 0.7222 | 0.5 | 20 | 0.118 |
