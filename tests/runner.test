@@ -46,6 +46,10 @@ test runner-pass {one result line per file and the closing line} -body {
     sample_run pass passing.test
 } -result {0 {{passing.test: passed 1, failed 0, skipped 0} {1 passed, 0 failed, 0 skipped}}}
 
+test runner-own-state {globals set by a test file leave the runner's counts and names alone} -body {
+    sample_run own-state {clobber.test passing.test}
+} -result {0 {{clobber.test: passed 1, failed 0, skipped 0} {passing.test: passed 1, failed 0, skipped 0} {2 passed, 0 failed, 0 skipped}}}
+
 # FAILURES
 test runner-source-error {a file that errors while sourcing fails the run and is named} -body {
     lassign [sample_run source-error {passing.test broken.test}] code lines
