@@ -1,33 +1,63 @@
 # slarin
 
-slarin sizes supply-compensated ring oscillators and proves them on SKY130 and SG13G2. The block is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) so far holds the delay model that the fit, the proof and the sizing will use. The fit, the sizing, the SG13G2 port and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
-The first cut is the SKY130 ring (ring_combined), sized by hand, laid out in Magic and signed off. The tool (bin/slarin, in Tcl) so far holds the delay model that the fit, the proof and the sizing will use. The fit, the sizing, the SG13G2 port and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
-## Tools
+## Set-up
 
-| tool | version |
-|---|---|
-| tclsh with tcllib | 8.6 as shipped with Magic, tcllib 2.0 |
-| xschem | 3.4 |
-| ngspice | 45 |
-| Magic | 8.3 |
-| netgen | 1.5 |
-| KLayout | 0.30 |
-| signoff | the machine's sign-off command |
-| SKY130 PDK | sky130A under $PDK_ROOT |
+A fresh machine needs the tools below on its PATH and the SKY130 PDK.
 
-signoff is the project's sign-off and must be installed. It runs the kit's DRC and LVS, extracts the layout and runs our testbenches on the extracted netlist over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+| tool | version | used for |
+|---|---|---|
+| tclsh with tcltest | 8.6, as shipped with Magic (tcltest is part of Tcl) | the tool and the tests |
+| ngspice | 45 | the testbenches and the tests |
+| Magic | 8.3 | the layout, and signoff's DRC and extraction |
+| netgen | 1.5 | signoff's LVS |
+| KLayout | 0.30 | signoff's DRC |
+| xschem | 3.4 | nothing yet (the sizing will write xschem schematics), but CI requires it |
+| signoff | the machine's sign-off command | the sign-off |
+| make, bash | any recent | the build |
+
+- PDK_ROOT must point at the folder that holds sky130A (the Makefile reads its Magic startup file, sky130A/libs.tech/magic/sky130A.magicrc).
+- signoff compares the locked limits and pending list with a folder named `shared` beside the checkout (../shared/lock), when one exists. Without it the lock check is not applicable and nothing is compared.
+
+signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the layout and runs our testbenches on the extracted netlist over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds the SKY130 ring_combined netlist and layout into build/sky130, and the model study into build/doc |
-| `make test` | runs every test, builds the layout, then `signoff run signoff/slarin_sky130.toml` |
+| `make` | builds the ring_combined netlist and layout into build/sky130, and the model study into build/doc |
+| `make check` | runs the tests in tests/ (under a minute) |
+| `make test` | runs the tests, builds, then `signoff run signoff/slarin_sky130.toml` |
+| `make clean` | removes build/ |
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
+| `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
-PDK_ROOT must point at the folder that holds sky130A.
+Each make stage prints one line with its time, and errors print themselves. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
+
+`make test` takes about five minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
+
+| file | holds |
+|---|---|
+| spec/table.md | every row of the specification with its limit, worst value, corner and status |
+| spec/values.csv | every measured value |
+| report.json | the verdict, the figures and each check's items |
+| spec/BENCH/CORNER | each run's deck (run.sp), log and command line |
+
+## Rerunning a bench
+
+The decks in benches/ cannot run on their own. `ngspice -b benches/sky130/startup.sp` stops with "no simulations run", because signoff supplies the models, the temperature, vdd and the cells. To run a bench on the schematic at one corner and see all that it prints:
+
+    signoff sim signoff/slarin_sky130.toml startup --corner tt --schematic
+
+At tt it also runs the mismatch samples, which `--samples 0` leaves out. The runs land in build/signoff/slarin_sky130.sim.startup. A run of `make test` on the extracted netlist can be repeated in its own folder, where signoff left the whole deck:
+
+    cd build/signoff/slarin_sky130/spec/startup/tt
+    ngspice -b run.sp
+
+run.log.cmd in the same folder holds the command line that signoff used.
 
 ## Files
 
@@ -40,3 +70,5 @@ PDK_ROOT must point at the folder that holds sky130A.
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest files, our own inputs in tests/cases and the list of known misses |
 | doc | the design review and the first cut's figures |
+
+`tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run.
