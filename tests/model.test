@@ -204,15 +204,19 @@ test parameters-decimal {only plain decimal numbers are read} -body {
 } -result {1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0}
 
 test parameters-past-bounds {each parameter just past its least and greatest value fails and is named} -body {
-    set results {}
+    set missed {}
     foreach {name unit default least greatest meaning} $slarin::parameters::table {
-        lappend results [string match "parameter $name: * must be at least $least" \
-            [error_of {slarin::parameters::complete [dict create $name [expr {$least * 0.999}]]}]]
-        lappend results [string match "parameter $name: * must be at most $greatest" \
-            [error_of {slarin::parameters::complete [dict create $name [expr {$greatest * 1.001}]]}]]
+        if {![string match "parameter $name: * must be at least $least" \
+                [error_of {slarin::parameters::complete [dict create $name [expr {$least * 0.999}]]}]]} {
+            lappend missed "$name below $least"
+        }
+        if {![string match "parameter $name: * must be at most $greatest" \
+                [error_of {slarin::parameters::complete [dict create $name [expr {$greatest * 1.001}]]}]]} {
+            lappend missed "$name above $greatest"
+        }
     }
-    lsort -unique $results
-} -result 1
+    set missed
+} -result {}
 
 # Vth at its greatest needs VDD above it, and VDD at its least a Vth below it.
 test parameters-at-bounds {each parameter at its least and greatest value gives a whole study} -body {
