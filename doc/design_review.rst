@@ -25,8 +25,8 @@ First review
    * - R2
      - The fitted alpha (0.245 on SKY130, 0.25 on SG13G2) lies below beta (0.5), so the saturation phase alone is 1.43 times the quasi-static delay, and with the paper's alpha equation 20 loses its VDD term.
      - high
-     - The model handles both orders of alpha and beta, treats the starved stage as source-limited until the switch takes over, and measures delay from threshold to threshold. The proof holds the log slope within 0.3 of ngspice.
-     - Not built yet (slarin:model:delay, slarin:fit:sky130, slarin:fit:sg13g2, slarin:proof:sky130, slarin:proof:sg13g2).
+     - The model handles both orders of alpha and beta, treats the starved stage as source-limited until the switch takes over, and measures delay from threshold to threshold. The proof holds the log slope within 0.3 of ngspice. The fit found alpha from 0.21 to 0.38 against beta near 0.40 (SKY130) and 0.43 (SG13G2). The proof also showed that the node between a starved stage's switch and its source gives up charge when the switch closes (19 fC on the SKY130 rising edge, where the swing to threshold holds 45 fC), so the model starts the source phase below VDD by that charge.
+     - The model's tests on both sides of each boundary (tests/model.test). The fit on both kits with its hand checks and a second simulation of the load (tests/fit.test, fit-alpha-below-beta and fit-alpha-both-orders for the two orders). ``slarin prove sky130`` and ``slarin prove sg13g2`` in every CI run, whose reports are rebuilt and compared by signoff, and the starved_vdd_flipped fault, which the proof catches. The held-parameter slope of the starved rising edge misses our 0.3 bar on both kits and stands in tests/misses.
    * - R3
      - VCTRL at the point of flattest bias current still moves the ring by 7 to 9% over temperature, because the starved node's low level rises when hot.
      - high

@@ -77,6 +77,41 @@ test model-handover-around-threshold {handover just above and just below beta VD
     set results
 } -result {ok ok}
 
+# CHARGE SHARING
+# With 100 fF, 20 fC of shared charge starts the source phase 0.2 V below VDD.
+test model-shared-hand {shared charge shortens the source phase by hand} -body {
+    set times [slarin::model::starved_closed [dict replace $point shared_charge 20e-15]]
+    # source: 100e-15 * (1.6 - 0.9) / 20e-6 = 3.5 ns
+    close_to [dict get $times source] 3.5e-9
+} -result 1
+
+test model-shared-phases {closed forms against integration with shared charge, across each boundary} -body {
+    set results {}
+    foreach {current charge} [list 20e-6 20e-15 160e-6 20e-15 160e-6 70e-15 20e-6 95e-15 200e-6 30e-15 200e-6 95e-15] {
+        lappend results [agrees starved [dict replace $point source_current $current shared_charge $charge]]
+    }
+    set results
+} -result {ok ok ok ok ok ok}
+
+test model-shared-slopes {slopes with shared charge against finite differences} -body {
+    set results {}
+    foreach {current charge} [list 20e-6 20e-15 160e-6 20e-15 160e-6 70e-15 200e-6 30e-15] {
+        set parameters [dict replace $point source_current $current shared_charge $charge]
+        lappend results [expr {abs([slarin::model::starved_slope $parameters] - [finite_slope starved $parameters]) < 1e-4}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test model-shared-limit {shared charge just past C VDD, or below 0, must fail} -body {
+    list [string match {parameter shared_charge: 181e-15 must be below 1.8*e-13} \
+            [error_of {slarin::model::starved_closed [dict replace $point shared_charge 181e-15]}]] \
+        [error_of {slarin::model::starved_closed [dict replace $point shared_charge -1e-15]}]
+} -result {1 {parameter shared_charge: -1e-15 must be at least 0}}
+
+test model-shared-inside {shared charge just under C VDD is accepted} -body {
+    dict exists [slarin::model::starved_closed [dict replace $point shared_charge 179e-15]] total
+} -result 1
+
 # GREATER AND LESSER, IN BOTH ORDERS
 test model-alpha-over-beta {with alpha over beta the linear phase runs from alpha VDD} -body {
     set times [slarin::model::basic_closed [dict replace $point alpha 0.7 beta 0.4]]

@@ -17,8 +17,21 @@ proc slarin::model::edge_parameters {parameters {kind basic}} {
     set checked [dict create load $load vdd $vdd vth $vth k $k alpha $alpha beta $beta]
     if {$kind eq "starved"} {
         dict set checked source_current [$number $parameters source_current -above 0]
+        if {![dict exists $parameters shared_charge]} {
+            dict set parameters shared_charge 0
+        }
+        dict set checked shared_charge [$number $parameters shared_charge -min 0 -below [expr {$load * $vdd}]]
     }
     return $checked
+}
+
+# CHARGE SHARING
+# A starved edge begins when the switch joins the output to the node between switch
+# and source, which the source had held at the far rail. That node takes
+# shared_charge from the load at once, so the source starts below VDD.
+proc slarin::model::starved_start {edge} {
+    dict with edge {}
+    expr {$vdd - $shared_charge / $load}
 }
 
 proc slarin::model::saturation_current {edge} {
@@ -69,20 +82,29 @@ proc slarin::model::basic_phases {edge} {
 proc slarin::model::starved_phases {edge} {
     dict with edge {}
     set end [expr {$beta * $vdd}]
+    set top [max_of [starved_start $edge] $end]
     set ratio [expr {$source_current / [saturation_current $edge]}]
     if {$ratio >= 1.0} {
         # the switch limits from the start, as in a basic stage
-        lassign [basic_phases $edge] saturation linear
+        set knee [expr {$alpha * $vdd}]
         return [list \
-            [list source $vdd $vdd starved_current] \
-            [list switch_saturation {*}[lrange $saturation 1 2] starved_current] \
-            [list switch_linear {*}[lrange $linear 1 2] starved_current]]
+            [list source $top $top starved_current] \
+            [list switch_saturation [min_of [max_of $knee $end] $top] $top starved_current] \
+            [list switch_linear $end [min_of [max_of $knee $end] $top] starved_current]]
     }
-    set handover [handover_voltage $edge]
+    set handover [min_of [max_of [handover_voltage $edge] $end] $top]
     return [list \
-        [list source [expr {max($handover, $end)}] $vdd starved_current] \
-        [list switch_saturation $vdd $vdd starved_current] \
-        [list switch_linear $end [expr {max($handover, $end)}] starved_current]]
+        [list source $handover $top starved_current] \
+        [list switch_saturation $top $top starved_current] \
+        [list switch_linear $end $handover starved_current]]
+}
+
+proc slarin::model::max_of {a b} {
+    expr {max($a, $b)}
+}
+
+proc slarin::model::min_of {a b} {
+    expr {min($a, $b)}
 }
 
 # Output voltage where the switch's triode current falls to the source current
@@ -123,15 +145,17 @@ proc slarin::model::starved_closed {parameters} {
     set edge [edge_parameters $parameters starved]
     dict with edge {}
     set saturation [saturation_current $edge]
+    set end [expr {$beta * $vdd}]
+    set top [expr {max([starved_start $edge], $end)}]
     if {$source_current >= $saturation} {
-        set times [basic_closed $edge]
+        set knee [expr {min(max($alpha * $vdd, $end), $top)}]
         set result [dict create source 0.0 \
-            switch_saturation [dict get $times saturation] switch_linear [dict get $times linear]]
+            switch_saturation [expr {$load * ($top - $knee) / $saturation}] \
+            switch_linear [triode_time $edge $end $knee]]
     } else {
-        set end [expr {$beta * $vdd}]
-        set handover [handover_voltage $edge]
+        set handover [expr {min(max([handover_voltage $edge], $end), $top)}]
         set result [dict create \
-            source [expr {$load * ($vdd - max($handover, $end)) / $source_current}] \
+            source [expr {$load * ($top - $handover) / $source_current}] \
             switch_saturation 0.0 \
             switch_linear [triode_time $edge $end $handover]]
     }
@@ -177,22 +201,27 @@ proc slarin::model::starved_slope {parameters} {
     set edge [edge_parameters $parameters starved]
     dict with edge {}
     set saturation [saturation_current $edge]
-    if {$source_current >= $saturation} {
-        return [basic_slope $edge]
-    }
     set times [starved_closed $edge]
+    set top [starved_start $edge]
+    set handover [handover_voltage $edge]
+    set end [expr {$beta * $vdd}]
+    if {$source_current >= $saturation || $handover > $top || $top <= $end} {
+        # outside the source-limited edge, the slope of the closed form itself
+        return [central_slope starved_closed $edge]
+    }
     set overdrive [expr {$vdd - $vth}]
     set ratio [expr {$source_current / $saturation}]
     set root [expr {sqrt(1.0 - $ratio)}]
-    set handover [handover_voltage $edge]
-    if {$handover <= $beta * $vdd} {
-        # the source alone carries the edge, so t is proportional to VDD
-        return 1.0
+    # the shared charge is held, so the start moves with VDD one for one
+    set top_slope 1.0
+    if {$handover <= $end} {
+        # the source alone carries the edge
+        return [expr {$vdd * ($top_slope - $beta) / ($top - $end)}]
     }
 
-    # source phase: C (VDD - Vx) / Is, with Vx = alpha VDD (1 - sqrt(1 - Is/Isat))
+    # source phase: C (top - Vx) / Is, with Vx = alpha VDD (1 - sqrt(1 - Is/Isat))
     set handover_slope [expr {$alpha * (1.0 - $root) - $alpha * $vdd * $ratio / ($overdrive * $root)}]
-    set source_slope [expr {$load * (1.0 - $handover_slope) / $source_current}]
+    set source_slope [expr {$load * ($top_slope - $handover_slope) / $source_current}]
 
     # triode phase: C alpha VDD / (2 Isat) L, with dL/dVDD = -2 / ((VDD - Vth) sqrt(1 - Is/Isat))
     set knee_time [expr {$load * $alpha / 2.0}]
@@ -201,6 +230,15 @@ proc slarin::model::starved_slope {parameters} {
         - $vdd / $saturation * 2.0 / ($overdrive * $root))}]
 
     return [expr {$vdd / [dict get $times total] * ($source_slope + $triode_slope)}]
+}
+
+# d ln t / d ln VDD of a closed form by a central difference, alpha, beta and the rest held
+proc slarin::model::central_slope {form edge} {
+    set vdd [dict get $edge vdd]
+    set step 1e-6
+    set up [dict get [$form [dict replace $edge vdd [expr {$vdd * (1 + $step)}]]] total]
+    set down [dict get [$form [dict replace $edge vdd [expr {$vdd * (1 - $step)}]]] total]
+    expr {(log($up) - log($down)) / (log(1 + $step) - log(1 - $step))}
 }
 
 # THE PAPER'S CLOSED FORMS

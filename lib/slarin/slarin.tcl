@@ -16,7 +16,7 @@ namespace eval slarin {
     }
 }
 
-foreach part {parameters integrate model study} {
+foreach part {parameters integrate model study options kit ngspice fit prove} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -81,6 +81,12 @@ proc slarin::main {arguments} {
             }
             model {
                 run_model $words
+            }
+            fit {
+                fit::command [lrange $arguments 1 end]
+            }
+            prove {
+                prove::command [lrange $arguments 1 end]
             }
             default {
                 usage_error "unknown command '$command', the commands are [join [command_names] {, }]"

@@ -1,0 +1,80 @@
+namespace eval slarin::kit {
+    variable folder [file join [file dirname [info script]] kits]
+}
+
+proc slarin::kit::names {} {
+    variable folder
+    lsort [lmap path [glob -nocomplain -directory $folder *.tcl] {file rootname [file tail $path]}]
+}
+
+# The kit's table, once its files are found under PDK_ROOT
+proc slarin::kit::load {name} {
+    variable folder
+    if {$name ni [names]} {
+        error "unknown kit '$name' (the kits are [join [names] {, }])" {} {SLARIN KIT}
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit $name: PDK_ROOT is not set" {} {SLARIN KIT}
+    }
+    set kit [apply {{path} {source $path}} [file join $folder $name.tcl]]
+    foreach key {library capacitors spiceinit} {
+        set path [dict get $kit $key]
+        if {$path ne "" && ![file isfile $path]} {
+            error "kit $name is not installed: no $path" {} {SLARIN KIT}
+        }
+    }
+    return $kit
+}
+
+proc slarin::kit::device {kit kind} {
+    if {![dict exists $kit devices $kind]} {
+        error "kit [dict get $kit name] has no device $kind" {} {SLARIN KIT}
+    }
+    dict get $kit devices $kind
+}
+
+# One of the kit's MOS devices, W and L in um, refused outside the model's range
+proc slarin::kit::mos {kit kind name drain gate source bulk width length} {
+    set device [device $kit $kind]
+    foreach {what value} [list width $width length $length] {
+        lassign [dict get $device $what] low high
+        if {$value < $low || $value > $high} {
+            error "$name: $what $value um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
+        }
+    }
+    set unit [dict get $kit unit]
+    format "X%s %s %s %s %s %s w=%s%s l=%s%s" $name $drain $gate $source $bulk \
+        [dict get $device model] $width $unit $length $unit
+}
+
+proc slarin::kit::mim {kit name top bottom width length} {
+    set device [device $kit mim]
+    foreach {what value} [list width $width length $length] {
+        lassign [dict get $device $what] low high
+        if {$value < $low || $value > $high} {
+            error "$name: $what $value um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
+        }
+    }
+    set unit [dict get $kit unit]
+    format "X%s %s %s %s w=%s%s l=%s%s" $name $top $bottom [dict get $device model] $width $unit $length $unit
+}
+
+# A stage device from the kit's table: {kind width length}
+proc slarin::kit::stage {kit role} {
+    if {![dict exists $kit stages $role]} {
+        error "kit [dict get $kit name] has no stage device $role" {} {SLARIN KIT}
+    }
+    dict get $kit stages $role
+}
+
+# Model lines for a process corner (tt, ss, ff, sf, fs)
+proc slarin::kit::header {kit process} {
+    if {![dict exists $kit sections $process]} {
+        error "kit [dict get $kit name] has no process corner '$process'" {} {SLARIN KIT}
+    }
+    set lines [list ".lib [dict get $kit library] [dict get $kit sections $process]"]
+    if {[dict get $kit capacitors] ne ""} {
+        lappend lines ".lib [dict get $kit capacitors] [dict get $kit capacitor_section]"
+    }
+    return $lines
+}

@@ -1,0 +1,37 @@
+# SKY130 AS THE TOOL SEES IT
+# Sizes are in um. The combined library's continuous models cover L from 0.15 to
+# 20 um. Note that nfet_01v8 at W = 0.42 um and L = 20 um stops ngspice at ss
+# ("Pclm is not positive"), so long devices must also be tried at every corner.
+
+set folder [file join $::env(PDK_ROOT) sky130A]
+
+dict create \
+    name sky130 \
+    folder $folder \
+    vdd 1.8 \
+    library [file join $folder libs.tech combined sky130.lib.spice] \
+    sections {tt tt ss ss ff ff sf sf fs fs} \
+    capacitors "" \
+    capacitor_section "" \
+    spiceinit "" \
+    environment {} \
+    devices {
+        nfet {model sky130_fd_pr__nfet_01v8 width {0.42 100} length {0.15 20}}
+        pfet {model sky130_fd_pr__pfet_01v8 width {0.42 100} length {0.15 20}}
+        mim {model sky130_fd_pr__cap_mim_m3_1 width {2 30} length {2 30}}
+    } \
+    unit "" \
+    stages {
+        basic_n {nfet 1 0.5}
+        basic_p {pfet 2 0.5}
+        switch_n {nfet 1 0.15}
+        switch_p {pfet 2 0.15}
+        source_n {nfet 4 1}
+        source_p {pfet 24 1}
+        reference {nfet 4 1}
+        diode {pfet 24 1}
+        load_starved {mim 5 5}
+        load_basic {mim 8.5 8.5}
+    } \
+    origin {the SKY130 first cut} \
+    vctrl 0.95

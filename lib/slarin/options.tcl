@@ -1,0 +1,59 @@
+namespace eval slarin::options {}
+
+# Splits WORDS into the options that ALLOWED names (option to default) and the
+# remaining words. Every option takes one value, and none may be given twice.
+proc slarin::options::parse {command words allowed} {
+    set given [dict create]
+    set rest {}
+    while {[llength $words] > 0} {
+        set words [lassign $words word]
+        if {[string match -* $word]} {
+            if {![dict exists $allowed $word]} {
+                error "$command has no option $word (its options are [join [dict keys $allowed] {, }])" {} {SLARIN USAGE}
+            }
+            if {[dict exists $given $word]} {
+                error "$command: $word given twice" {} {SLARIN USAGE}
+            }
+            if {[llength $words] == 0 || [string match -* [lindex $words 0]]} {
+                error "$command: $word needs a value" {} {SLARIN USAGE}
+            }
+            set words [lassign $words value]
+            dict set given $word $value
+        } else {
+            lappend rest $word
+        }
+    }
+    list [dict merge $allowed $given] $rest
+}
+
+# A job count: a whole number of at least 1
+proc slarin::options::jobs {command value} {
+    if {![regexp {^[0-9]+$} $value] || $value < 1 || $value > 256} {
+        error "$command: -j takes a whole number from 1 to 256, not '$value'" {} {SLARIN USAGE}
+    }
+    scan $value %d
+}
+
+# The cores that this process may use, for the default job count
+proc slarin::options::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Writes TEXT to PATH, turning any failure into one line that names the path
+proc slarin::options::write_text {path text} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a directory" {} {SLARIN OUTPUT}
+    }
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    } message]} {
+        error "cannot write $path: $message" {} {SLARIN OUTPUT}
+    }
+    return $path
+}
