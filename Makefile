@@ -8,11 +8,34 @@ ifeq ($(filter $(KIT),$(KITS)),)
 $(error KIT=$(KIT) is not built, the kits built today are $(KITS))
 endif
 
-# Recipes are not echoed. Each stage prints its own time, and errors print themselves.
-all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/doc/model_study.md
+# a failed proof leaves its report behind, which must not count as built
+.DELETE_ON_ERROR:
 
-build/doc/model_study.md: bin/slarin $(wildcard lib/slarin/*.tcl)
+TOOL = bin/slarin $(wildcard lib/slarin/*.tcl lib/slarin/kits/*.tcl)
+FITTED = sky130 sg13g2
+
+# Recipes are not echoed. Each stage prints its own time, and errors print themselves.
+all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/doc/model_study.md \
+	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
+
+build/doc/model_study.md: $(TOOL)
 	@TIMEFORMAT='model study: %1R s'; time tclsh bin/slarin model --output $@ >/dev/null
+
+# FIT AND PROOF
+# signoff compares these with the committed fit/KIT.tcl and doc/proof_KIT.md. The
+# proof reads the committed fit and fails the build unless it holds.
+build/fit/%.tcl: $(TOOL)
+	@TIMEFORMAT='fit $*: %1R s'; time tclsh bin/slarin fit $* --output $@ >/dev/null
+
+build/doc/proof_%.md: fit/%.tcl $(TOOL)
+	@TIMEFORMAT='proof $*: %1R s'; time tclsh bin/slarin prove $* --output $@ >/dev/null
+
+# the committed fits and proofs, after a change to the model, the fit or a kit table
+fit:
+	@for kit in $(FITTED); do tclsh bin/slarin fit $$kit || exit 1; done
+
+prove:
+	@for kit in $(FITTED); do tclsh bin/slarin prove $$kit || exit 1; done
 
 build/sky130/ring_combined.spice: cells/sky130/ring_combined.spice
 	@mkdir -p $(@D)
@@ -40,4 +63,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test check signoff clean
+.PHONY: all test check signoff clean fit prove

@@ -206,6 +206,16 @@ test fit-ngspice-failed {a deck that ngspice refuses stops with the run's name} 
     error_of {slarin::ngspice::run $kit [file join $scratch broken] [dict create broken $deck] 1}
 } -match glob -result {ngspice failed in broken*}
 
+test fit-ngspice-one-thread {every run folder tells ngspice to use one thread} -body {
+    set kit [slarin::kit::load sg13g2]
+    set deck "one thread\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    slarin::ngspice::run $kit [file join $scratch threads] [dict create op $deck] 1
+    set channel [open [file join $scratch threads op .spiceinit]]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^set num_threads=1$} $text] [regexp -line {^osdi } $text]
+} -result {1 1}
+
 # FIT FILE
 test fit-file-missing-entry {a fit file without a supply's source current must fail} -body {
     set fit [slarin::fit::read [file join $root fit sky130.tcl]]

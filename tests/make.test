@@ -9,7 +9,7 @@ proc make_copy {name} {
     set folder [file join $::root build tests make-$name]
     file delete -force $folder
     file mkdir $folder
-    foreach part {Makefile layout cells bin lib} {
+    foreach part {Makefile layout cells bin lib fit} {
         file copy [file join $::root $part] $folder
     }
     return $folder
@@ -79,6 +79,6 @@ test make-quiet {a whole build prints one time line for each stage and nothing e
     lassign [run_make $folder] code lines
     list $code [lsort [lmap line $lines {regsub {[0-9]+\.[0-9] s$} $line "N s"}]] \
         [expr {[file size [file join $folder $gds]] > 0}]
-} -result {0 {{layout: N s} {model study: N s}} 1}
+} -result {0 {{fit sg13g2: N s} {fit sky130: N s} {layout: N s} {model study: N s} {proof sg13g2: N s} {proof sky130: N s}} 1}
 
 cleanupTests

@@ -87,7 +87,7 @@ test model-shared-hand {shared charge shortens the source phase by hand} -body {
 
 test model-shared-phases {closed forms against integration with shared charge, across each boundary} -body {
     set results {}
-    foreach {current charge} [list 20e-6 20e-15 160e-6 20e-15 160e-6 70e-15 20e-6 95e-15 200e-6 30e-15 200e-6 95e-15] {
+    foreach {current charge} [list 20e-6 20e-15 160e-6 20e-15 160e-6 70e-15 20e-6 89e-15 200e-6 30e-15 200e-6 89e-15] {
         lappend results [agrees starved [dict replace $point source_current $current shared_charge $charge]]
     }
     set results
@@ -102,14 +102,15 @@ test model-shared-slopes {slopes with shared charge against finite differences} 
     set results
 } -result {1 1 1 1}
 
-test model-shared-limit {shared charge just past C VDD, or below 0, must fail} -body {
-    list [string match {parameter shared_charge: 181e-15 must be below 1.8*e-13} \
-            [error_of {slarin::model::starved_closed [dict replace $point shared_charge 181e-15]}]] \
+# C (1 - beta) VDD = 100 fF * 0.5 * 1.8 V = 90 fC carries the output to the threshold
+test model-shared-limit {shared charge just past C (1 - beta) VDD, or below 0, must fail} -body {
+    list [string match {parameter shared_charge: 91e-15 must be below 9*e-14} \
+            [error_of {slarin::model::starved_closed [dict replace $point shared_charge 91e-15]}]] \
         [error_of {slarin::model::starved_closed [dict replace $point shared_charge -1e-15]}]
 } -result {1 {parameter shared_charge: -1e-15 must be at least 0}}
 
-test model-shared-inside {shared charge just under C VDD is accepted} -body {
-    dict exists [slarin::model::starved_closed [dict replace $point shared_charge 179e-15]] total
+test model-shared-inside {shared charge just under C (1 - beta) VDD is accepted} -body {
+    expr {[dict get [slarin::model::starved_closed [dict replace $point shared_charge 89e-15]] total] > 0}
 } -result 1
 
 # GREATER AND LESSER, IN BOTH ORDERS
@@ -242,7 +243,7 @@ test parameters-past-bounds {each parameter just past its least and greatest val
     set missed {}
     foreach {name unit default least greatest meaning} $slarin::parameters::table {
         if {![string match "parameter $name: * must be at least $least" \
-                [error_of {slarin::parameters::complete [dict create $name [expr {$least * 0.999}]]}]]} {
+                [error_of {slarin::parameters::complete [dict create $name [expr {$least == 0 ? -1e-18 : $least * 0.999}]]}]]} {
             lappend missed "$name below $least"
         }
         if {![string match "parameter $name: * must be at most $greatest" \
@@ -265,6 +266,9 @@ test parameters-at-bounds {each parameter at its least and greatest value gives 
             if {$name eq "vdd" && $value == $least} {
                 dict set given vth 0.01
             }
+            if {$name eq "shared_charge" && $value == $greatest} {
+                dict set given load 1e-9
+            }
             if {[catch {slarin::study::report $given} message]} {
                 lappend results "$name=$value: $message"
             }
@@ -280,7 +284,7 @@ test parameters-vdd-near-vth {VDD 0.01 V above Vth is accepted and just under th
 
 test parameters-unknown {an unknown name fails and the valid names are listed} -body {
     error_of {slarin::parameters::complete {kit nokit}}
-} -result {unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current)}
+} -result {unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current, shared_charge)}
 
 test parameters-twice {a name given twice fails} -body {
     error_of {slarin::parameters::from_words {vdd=1.2 vdd=1.5}}
@@ -361,11 +365,11 @@ test command-model-help {model --help and help model give the model's usage and 
 
 test command-no-command {no command fails in one line} -body {
     slarin_command
-} -result {1 {slarin: no command given, the commands are model, help (see slarin --help)}}
+} -result {1 {slarin: no command given, the commands are model, fit, prove, help (see slarin --help)}}
 
 test command-unknown-parameter {an unknown parameter's error lists the valid names} -body {
     slarin_command model --output [file join $root build tests unknown.md] kit=nokit
-} -result {1 {slarin: unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current)}}
+} -result {1 {slarin: unknown parameter kit (the parameters are load, vdd, vth, k, alpha, beta, source_current, shared_charge)}}
 
 test command-hexadecimal {a hexadecimal value is refused} -body {
     slarin_command model --output [file join $root build tests hex.md] vdd=0x10
@@ -418,14 +422,14 @@ test command-alpha-from-vdd {the given point takes alpha from its own VDD} -body
     set path [file join $root build tests alpha.md]
     lassign [slarin_command model --output $path vdd=1.2] code
     set text [read_text $path]
-    list $code [regexp -line {^\| D, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.5833 \|} $text] \
+    list $code [regexp -line {^\| E, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.5833 \|} $text] \
         [string match "*alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given*" $text]
 } -result {0 1 1}
 
 test command-alpha-given {a given alpha is kept} -body {
     set path [file join $root build tests alpha-given.md]
     lassign [slarin_command model --output $path vdd=1.2 alpha=0.3] code
-    list $code [regexp -line {^\| D, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.3000 \|} [read_text $path]]
+    list $code [regexp -line {^\| E, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.3000 \|} [read_text $path]]
 } -result {0 1}
 
 cleanupTests

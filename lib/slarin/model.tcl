@@ -20,7 +20,9 @@ proc slarin::model::edge_parameters {parameters {kind basic}} {
         if {![dict exists $parameters shared_charge]} {
             dict set parameters shared_charge 0
         }
-        dict set checked shared_charge [$number $parameters shared_charge -min 0 -below [expr {$load * $vdd}]]
+        # charge that alone carries the output past the threshold leaves no edge to model
+        dict set checked shared_charge [$number $parameters shared_charge -min 0 \
+            -below [expr {$load * $vdd * (1.0 - $beta)}]]
     }
     return $checked
 }
@@ -205,7 +207,7 @@ proc slarin::model::starved_slope {parameters} {
     set top [starved_start $edge]
     set handover [handover_voltage $edge]
     set end [expr {$beta * $vdd}]
-    if {$source_current >= $saturation || $handover > $top || $top <= $end} {
+    if {$source_current >= $saturation || $handover > $top} {
         # outside the source-limited edge, the slope of the closed form itself
         return [central_slope starved_closed $edge]
     }

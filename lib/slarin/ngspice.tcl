@@ -29,9 +29,16 @@ proc slarin::ngspice::run {kit folder decks jobs} {
         set channel [open [file join $place deck.sp] w]
         puts -nonewline $channel $text
         close $channel
+        # ngspice runs OpenMP models on two threads unless told, and two-thread runs
+        # side by side on few cores slowed to minutes a deck here
+        set init ""
         if {[dict get $kit spiceinit] ne ""} {
-            file copy -force [dict get $kit spiceinit] [file join $place .spiceinit]
+            set init [read_file [dict get $kit spiceinit]]
         }
+        set channel [open [file join $place .spiceinit] w]
+        puts $channel "$init
+set num_threads=1"
+        close $channel
         lappend queue $name $place
     }
 

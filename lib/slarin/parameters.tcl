@@ -11,6 +11,7 @@ namespace eval slarin::parameters {
         alpha           -     ""       0.01   1      "knee of the Id-Vds curve over VDD, 1 - vth/vdd when not given"
         beta            -     0.5      0.01   0.99   "next stage's switching threshold over VDD"
         source_current  A     20e-6    1e-15  0.1    "current of the starved stage's source"
+        shared_charge   C     0        0      1e-12  "charge that the node between switch and source takes from the load when the switch closes"
     }
 }
 

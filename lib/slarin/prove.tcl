@@ -351,7 +351,7 @@ proc slarin::prove::command {words} {
     set failures [failures $result]
     if {[llength $failures] > 0} {
         foreach failure $failures {
-            puts "slarin: proof failed: $failure"
+            puts stderr "slarin: proof failed: $failure"
         }
         error "the proof of $name failed" {} {SLARIN PROOF}
     }

@@ -10,6 +10,12 @@ namespace eval slarin {
         model {[--output PATH] [NAME=VALUE ...]}
             "writes the delay model study, to doc/model_study.md unless --output is given"
             ::slarin::parameters::help
+        fit {KIT [-j JOBS] [--output PATH]}
+            "fits the delay model to KIT (sky130, sg13g2) from ngspice sweeps at tt, 27 C, and writes fit/KIT.tcl unless --output is given; JOBS ngspice runs at once, one thread each (default: the cores)"
+            {}
+        prove {KIT [-j JOBS] [--fit PATH] [--output PATH]}
+            "simulates one stage of each type over VDD from 0.9 to 1.1 of nominal, sets the model beside ngspice, writes doc/proof_KIT.md unless --output is given, and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches"
+            {}
         help {[COMMAND]}
             "prints this help, or the help of one command"
             {}

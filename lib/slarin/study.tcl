@@ -4,15 +4,17 @@ namespace eval slarin::study {}
 # Round numbers of the order of a SKY130 nfet at 1.8 V, not a fit. The second point
 # takes alpha from the Id-Vds knee (0.245 for nfet 0.42/0.15 at 1.8 V), which lies
 # below beta. The third drives the starved switch close to its saturation current, so
-# that its triode phase shows.
+# that its triode phase shows. The fourth shares 30 fC with the switch's source node,
+# about what the SKY130 proof found for a rising edge.
 proc slarin::study::points {overrides} {
     set base [::slarin::parameters::complete {}]
     set points [dict create \
         "A, the paper's alpha" $base \
         "B, alpha at the knee" [dict replace $base alpha 0.25] \
-        "C, source near the switch's saturation" [dict replace $base source_current 160e-6]]
+        "C, source near the switch's saturation" [dict replace $base source_current 160e-6] \
+        "D, charge shared at the switch" [dict replace $base shared_charge 30e-15]]
     if {[dict size $overrides] > 0} {
-        dict set points "D, as given" [::slarin::parameters::complete $overrides]
+        dict set points "E, as given" [::slarin::parameters::complete $overrides]
     }
     return $points
 }
@@ -57,20 +59,21 @@ proc slarin::study::report {overrides} {
     lappend lines ""
     lappend lines "# Delay model study"
     lappend lines ""
-    lappend lines "Each edge of a stage is the discharge of its load C from VDD to the next stage's threshold (beta VDD). The basic stage's device carries its saturation current Isat = k (VDD - Vth)^2 / 2 down to the knee at alpha VDD, then the triode current Isat (2x - x^2) with x = V / (alpha VDD). The starved stage carries the lesser of its source current Is and that switch current. Every phase below has a closed form and an adaptive Simpson integration of the same integrand. The paper's equations (Delay Time Analysis of Combined CMOS Ring Oscillator, section 2) are re-derived and evaluated at the same parameters."
+    lappend lines "Each edge of a stage is the discharge of its load C from VDD to the next stage's threshold (beta VDD). The basic stage's device carries its saturation current Isat = k (VDD - Vth)^2 / 2 down to the knee at alpha VDD, then the triode current Isat (2x - x^2) with x = V / (alpha VDD). The starved stage carries the lesser of its source current Is and that switch current, and its edge starts below VDD by Q / C, where Q is the charge that the node between switch and source takes from the load when the switch closes. Every phase below has a closed form and an adaptive Simpson integration of the same integrand. The paper's equations (Delay Time Analysis of Combined CMOS Ring Oscillator, section 2) are re-derived and evaluated at the same parameters."
     lappend lines ""
     lappend lines "## Operating points"
     lappend lines ""
-    lappend lines "Points A and C take the paper's alpha, 1 - Vth/VDD, and point B takes alpha at the Id-Vds knee. A point given on the command line (D) holds point A's value of every parameter that it does not give, except alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given."
+    lappend lines "Points A and C take the paper's alpha, 1 - Vth/VDD, and point B takes alpha at the Id-Vds knee. Point D adds shared charge to point A. A point given on the command line (E) holds point A's value of every parameter that it does not give, except alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given."
     lappend lines ""
-    lappend lines "| point | C (fF) | VDD (V) | Vth (V) | k (uA/V2) | alpha | beta | Is (uA) | Is / Isat |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| point | C (fF) | VDD (V) | Vth (V) | k (uA/V2) | alpha | beta | Is (uA) | Is / Isat | Q (fC) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     dict for {name point} $points {
         set edge [::slarin::model::edge_parameters $point starved]
         dict with edge {}
-        lappend lines [format "| %s | %g | %g | %g | %g | %.4f | %g | %g | %.3f |" $name \
+        lappend lines [format "| %s | %g | %g | %g | %g | %.4f | %g | %g | %.3f | %g |" $name \
             [expr {$load * 1e15}] $vdd $vth [expr {$k * 1e6}] $alpha $beta \
-            [expr {$source_current * 1e6}] [expr {$source_current / [::slarin::model::saturation_current $edge]}]]
+            [expr {$source_current * 1e6}] [expr {$source_current / [::slarin::model::saturation_current $edge]}] \
+            [expr {$shared_charge * 1e15}]]
     }
 
     # PHASES

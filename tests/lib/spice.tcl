@@ -89,6 +89,7 @@ proc spice::run {name deck header} {
     set lines [split [read_text $deck] \n]
     set text [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
     write_text [file join $folder deck.sp] $text
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
 
     set ::env(OMP_NUM_THREADS) 1
     set status 0

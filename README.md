@@ -1,12 +1,12 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) so far holds the delay model that the fit, the proof and the sizing will use. The fit, the sizing, the SG13G2 port and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, and the proof of the fitted model against ngspice transients of single stages on both kits. The sizing, the SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
 ## Set-up
 
-A fresh machine needs the tools below on its PATH and the SKY130 PDK.
+A fresh machine needs the tools below on its PATH, and the SKY130 and SG13G2 PDKs.
 
 | tool | version | used for |
 |---|---|---|
@@ -19,7 +19,7 @@ A fresh machine needs the tools below on its PATH and the SKY130 PDK.
 | signoff | the machine's sign-off command | the sign-off |
 | make, bash | any recent | the build |
 
-- PDK_ROOT must point at the folder that holds sky130A (the Makefile reads its Magic startup file, sky130A/libs.tech/magic/sky130A.magicrc).
+- PDK_ROOT must point at the folder that holds sky130A and ihp-sg13g2. The Makefile reads SKY130's Magic startup file (sky130A/libs.tech/magic/sky130A.magicrc), and the fit and proof read each kit's ngspice models. For SG13G2 the tool copies the kit's .spiceinit beside each deck and sets PDK=ihp-sg13g2 for ngspice.
 - signoff compares the locked limits and pending list with a folder named `shared` beside the checkout (../shared/lock), when one exists. Without it the lock check is not applicable and nothing is compared.
 
 signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the layout and runs our testbenches on the extracted netlist over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
@@ -28,11 +28,14 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 
 | command | does |
 |---|---|
-| `make` | builds the ring_combined netlist and layout into build/sky130, and the model study into build/doc |
+| `make` | builds the ring_combined netlist and layout into build/sky130, the model study, both kits' fits into build/fit and both kits' proofs into build/doc, and fails if a proof fails |
+| `make fit`, `make prove` | rewrite the committed fit/KIT.tcl and doc/proof_KIT.md for both kits, after a change to the model, the fit or a kit table |
 | `make check` | runs the tests in tests/ (under a minute) |
 | `make test` | runs the tests, builds, then `signoff run signoff/slarin_sky130.toml` |
 | `make clean` | removes build/ |
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
+| `bin/slarin fit KIT` | fits the model to KIT (sky130 or sg13g2) from ngspice sweeps and writes fit/KIT.tcl |
+| `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
 Each make stage prints one line with its time, and errors print themselves. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
@@ -63,12 +66,13 @@ run.log.cmd in the same folder holds the command line that signoff used.
 
 | folder | holds |
 |---|---|
-| bin, lib/slarin | the tool |
+| bin, lib/slarin | the tool, with one table for each kit in lib/slarin/kits |
+| fit | the fitted model of each kit, written by `slarin fit` |
 | cells/sky130 | the ring's schematic netlist |
 | layout/sky130 | the Magic Tcl layout script |
 | benches/sky130 | ngspice testbenches that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tcltest files, our own inputs in tests/cases and the list of known misses |
-| doc | the design review and the first cut's figures |
+| tests | tcltest files, our own inputs in tests/cases, planted faults in tests/faults and the list of known misses |
+| doc | the design review, the first cut's figures, the model study and each kit's fit and proof |
 
 `tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run.
