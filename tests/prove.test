@@ -118,6 +118,48 @@ test prove-wrong-kit {a proof of a kit that the tool does not know must fail} -b
     list $status [string match {*unknown kit 'nokit'*} $output]
 } -result {1 1}
 
+# COMMAND LINE
+proc slarin_command {args} {
+    set status [catch {exec tclsh [file join $::root bin slarin] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    list $status $output
+}
+
+test prove-command-no-kit {a command without its kit fails in one line} -body {
+    slarin_command prove
+} -result {1 {slarin: prove takes one kit (sg13g2, sky130)}}
+
+test prove-command-jobs {a job count of 0 or a word fails} -body {
+    list [slarin_command fit sky130 -j 0] [slarin_command prove sky130 -j two]
+} -result {{1 {slarin: fit: -j takes a whole number from 1 to 256, not '0'}} {1 {slarin: prove: -j takes a whole number from 1 to 256, not 'two'}}}
+
+test prove-command-twice {an option given twice fails} -body {
+    slarin_command prove sky130 --fit a.tcl --fit b.tcl
+} -result {1 {slarin: prove: --fit given twice}}
+
+test prove-command-no-value {an option without its value fails} -body {
+    slarin_command fit sky130 --output
+} -result {1 {slarin: fit: --output needs a value}}
+
+test prove-command-unknown {an unknown option fails and the options are named} -body {
+    slarin_command prove sky130 --seed 3
+} -result {1 {slarin: prove has no option --seed (its options are -j, --output, --fit)}}
+
+test prove-command-wrong-fit {a fit of another kit is refused} -body {
+    slarin_command prove sg13g2 --fit [file join $::root fit sky130.tcl]
+} -match glob -result {1 {slarin: fit file */fit/sky130.tcl is for sky130, not sg13g2}}
+
+test prove-output-folder {a report path that is a folder fails in one line} -body {
+    catch {slarin::options::write_text [file join $::root build] text} message
+    set message
+} -match glob -result {cannot write */build: it is a directory}
+
+test prove-output-unwritable {a report path that cannot be written fails in one line} -body {
+    # /sys refuses a new file even to root, who runs the tests
+    catch {slarin::options::write_text /sys/slarin_proof.md text} message
+    set message
+} -match glob -result {cannot write /sys/slarin_proof.md: *}
+
 # THE COMMITTED PROOFS
 # signoff proves that doc/proof_KIT.md equals a fresh run, so the slope bars are read there.
 proc slope_rows {kit} {

@@ -486,13 +486,8 @@ proc slarin::fit::read {path} {
 # COMMAND
 # slarin fit KIT [-j JOBS] [--output PATH]
 proc slarin::fit::command {words} {
-    lassign [::slarin::options::parse fit $words [dict create -j [::slarin::options::cores] --output ""]] options rest
-    if {[llength $rest] != 1} {
-        error "fit takes one kit ([join [::slarin::kit::names] {, }])" {} {SLARIN USAGE}
-    }
-    set name [lindex $rest 0]
-    set jobs [::slarin::options::jobs fit [dict get $options -j]]
-    set kit [::slarin::kit::load $name]
+    lassign [::slarin::options::kit_command fit $words] options kit jobs
+    set name [dict get $kit name]
     set output [dict get $options --output]
     if {$output eq ""} {
         set output [file join $::slarin::root fit $name.tcl]

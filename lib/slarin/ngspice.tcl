@@ -16,10 +16,6 @@ proc slarin::ngspice::run {kit folder decks jobs} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed" {} {SLARIN NGSPICE}
     }
-    set ::env(OMP_NUM_THREADS) 1
-    dict for {name value} [dict get $kit environment] {
-        set ::env($name) $value
-    }
 
     set queue {}
     dict for {name text} $decks {
@@ -48,7 +44,7 @@ set num_threads=1"
     while {[llength $queue] > 0 || $running > 0} {
         while {$running < $jobs && [llength $queue] > 0} {
             set queue [lassign $queue name place]
-            start $name $place
+            start $name $place [dict get $kit environment]
         }
         vwait [namespace current]::running
     }
@@ -70,10 +66,15 @@ set num_threads=1"
     return $logs
 }
 
-proc slarin::ngspice::start {name place} {
+# The kit's variables reach the run alone, not this process
+proc slarin::ngspice::start {name place environment} {
     variable running
     set script {cd "$1" && exec ngspice -b deck.sp >run.log 2>&1}
-    set channel [open |[list sh -c $script sh $place] r]
+    set settings [list OMP_NUM_THREADS=1]
+    dict for {variable value} $environment {
+        lappend settings $variable=$value
+    }
+    set channel [open |[list env {*}$settings sh -c $script sh $place] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::finish $channel $name $place]
     incr running

@@ -57,3 +57,15 @@ proc slarin::options::write_text {path text} {
     }
     return $path
 }
+
+# The words of a command on one kit: its options (with -j and --output always
+# allowed), the kit's table and the job count
+proc slarin::options::kit_command {command words {allowed {}}} {
+    set allowed [dict merge [dict create -j [cores] --output ""] $allowed]
+    lassign [parse $command $words $allowed] options rest
+    if {[llength $rest] != 1} {
+        error "$command takes one kit ([join [::slarin::kit::names] {, }])" {} {SLARIN USAGE}
+    }
+    set jobs [jobs $command [dict get $options -j]]
+    list $options [::slarin::kit::load [lindex $rest 0]] $jobs
+}

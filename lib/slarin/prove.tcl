@@ -323,13 +323,8 @@ proc slarin::prove::report {kit fit fit_path result} {
 # COMMAND
 # slarin prove KIT [-j JOBS] [--fit PATH] [--output PATH]
 proc slarin::prove::command {words} {
-    lassign [::slarin::options::parse prove $words [dict create -j [::slarin::options::cores] --fit "" --output ""]] options rest
-    if {[llength $rest] != 1} {
-        error "prove takes one kit ([join [::slarin::kit::names] {, }])" {} {SLARIN USAGE}
-    }
-    set name [lindex $rest 0]
-    set jobs [::slarin::options::jobs prove [dict get $options -j]]
-    set kit [::slarin::kit::load $name]
+    lassign [::slarin::options::kit_command prove $words {--fit ""}] options kit jobs
+    set name [dict get $kit name]
     set fit_path [dict get $options --fit]
     if {$fit_path eq ""} {
         set fit_path [file join $::slarin::root fit $name.tcl]
