@@ -4,6 +4,8 @@ source [file join [file dirname [info script]] lib spice.tcl]
 
 set startup [file join $spice::root benches sky130 startup.sp]
 set supply [file join $spice::root benches sky130 supply.sp]
+set temperature [file join $spice::root benches sky130 temperature.sp]
+set step [file join $spice::root benches sky130 step.sp]
 
 proc stub {parameters {file stub_ring.sp}} {
     set header [list ".param vdd = 1.8" ".include [file join $spice::root tests cases $file]"]
@@ -117,6 +119,235 @@ test supply-stuck {a CLK that never moves must fail} -body {
 test supply-no-starved-node {a ring without the starved node n1 must fail} -body {
     dict get [spice::run supply-no-starved-node $supply [stub {} stub_ring_no_n1.sp]] status
 } -result 1
+
+# TEMPERATURE BENCH
+# Each point settles until 133 ns and is measured over the next 10 cycles, from 140 ns
+# to 240 ns at 100 MHz. The stand-in moves by tempco_cold per degree below 27 C and by
+# tempco_hot above it.
+proc temperature_stub {parameters} {
+    return [stub $parameters stub_ring_temperature.sp]
+}
+
+# A failed run must print no figure in place of the one it could not measure
+proc refused {result figure} {
+    list [dict get $result status] [dict exists $result figures $figure]
+}
+
+test temperature-cold-worst {the greater deviation, at -40 C, is picked} -body {
+    set result [spice::run temperature-cold-worst $temperature [temperature_stub {tempco_cold -1e-3 tempco_hot 0.5e-3}]]
+    lassign [spice::figures $result {temp_error_pct f_m40_mhz f_27_mhz f_125_mhz}] error cold room hot
+    list [spice::near $error 6.7 0.01] [spice::near $cold 106.7 0.01] [spice::near $room 100 0.01] [spice::near $hot 104.9 0.01]
+} -result {1 1 1 1}
+
+test temperature-hot-worst {the greater deviation, at 125 C, is picked} -body {
+    set result [spice::run temperature-hot-worst $temperature [temperature_stub {tempco_cold -0.5e-3 tempco_hot 1e-3}]]
+    lassign [spice::figures $result {temp_error_pct f_m40_mhz f_125_mhz}] error cold hot
+    list [spice::near $error 9.8 0.01] [spice::near $cold 103.35 0.01] [spice::near $hot 109.8 0.01]
+} -result {1 1 1}
+
+test temperature-read-back {each point reports the temperature that it ran at} -body {
+    set result [spice::run temperature-read-back $temperature [temperature_stub {tempco_hot 1e-3}]]
+    spice::figures $result {used_m40_c used_0_c used_27_c used_85_c used_125_c}
+} -result {-40 0 27 85 125}
+
+test temperature-quiet {the bench prints its figures and not each point's measurements} -body {
+    set log [dict get [spice::run temperature-quiet $temperature [temperature_stub {tempco_hot 1e-3}]] log]
+    list [regexp -line {^(first|middle|tenth) } $log] [regexp -line {^temp_error_pct = } $log]
+} -result {0 1}
+
+# The fault of the first plan: the temperature set before the reset, which restores the
+# header's 27 C
+test temperature-set-before-reset {a deck that sets the temperature before each reset must fail} -body {
+    set deck [spice::deck_variant temperature-set-before-reset $temperature {
+        "  reset\n  let setting = asked\[index\]\n  option temp = $&setting\n"
+        "  let setting = asked\[index\]\n  option temp = $&setting\n  reset\n"
+    }]
+    set result [spice::run temperature-set-before-reset $deck [temperature_stub {tempco_hot 1e-3}]]
+    list {*}[refused $result temp_error_pct] [regexp {asked for at -40 C ran at 27 C} [dict get $result log]]
+} -result {1 0 1}
+
+test temperature-read-back-past {a point 0.02 C away from the one asked for must fail} -body {
+    set deck [spice::deck_variant temperature-read-back-past $temperature {
+        "  option temp = $&setting\n" "  let shifted = setting + 0.02\n  option temp = $&shifted\n"
+    }]
+    refused [spice::run temperature-read-back-past $deck [temperature_stub {tempco_hot 1e-3}]] temp_error_pct
+} -result {1 0}
+
+test temperature-read-back-inside {a point 0.005 C away from the one asked for passes} -body {
+    set deck [spice::deck_variant temperature-read-back-inside $temperature {
+        "  option temp = $&setting\n" "  let shifted = setting + 0.005\n  option temp = $&shifted\n"
+    }]
+    lassign [spice::figures [spice::run temperature-read-back-inside $deck [temperature_stub {tempco_hot 1e-3}]] temp_error_pct] error
+    spice::near $error 9.8 0.02
+} -result 1
+
+test temperature-ignored {a ring that ignores the temperature must fail} -body {
+    set result [spice::run temperature-ignored $temperature [temperature_stub {}]]
+    list {*}[refused $result temp_error_pct] [regexp {every point ran at the same frequency} [dict get $result log]]
+} -result {1 0 1}
+
+test temperature-spread-inside {a spread of 0.005% counts as equal points and must fail} -body {
+    refused [spice::run temperature-spread-inside $temperature [temperature_stub {tempco_hot 0.5e-6}]] temp_error_pct
+} -result {1 0}
+
+test temperature-spread-past {a spread of 0.02% is measured} -body {
+    lassign [spice::figures [spice::run temperature-spread-past $temperature [temperature_stub {tempco_hot 2e-6}]] temp_error_pct] error
+    spice::near $error 0.0196 0.003
+} -result 1
+
+test temperature-slow-limit {a 59 MHz ring is slower than the points allow and must fail} -body {
+    refused [spice::run temperature-slow-limit $temperature [temperature_stub {fnom 59e6 tempco_hot 1e-3}]] temp_error_pct
+} -result {1 0}
+
+test temperature-slow-inside {a 61 MHz ring fits the points} -body {
+    lassign [spice::figures [spice::run temperature-slow-inside $temperature [temperature_stub {fnom 61e6 tempco_hot 1e-3}]] f_27_mhz] room
+    spice::near $room 61 0.01
+} -result 1
+
+# The middle edge of each point comes at 190 ns.
+test temperature-unsettled {a 0.6% jump at the middle edge must fail} -body {
+    refused [spice::run temperature-unsettled $temperature [temperature_stub {fstep 0.006 tstep 189n tempco_hot 1e-3}]] temp_error_pct
+} -result {1 0}
+
+test temperature-settled-enough {a 0.4% jump at the middle edge passes} -body {
+    lassign [spice::figures [spice::run temperature-settled-enough $temperature [temperature_stub {fstep 0.004 tstep 189n tempco_hot 1e-3}]] temp_error_pct] error
+    spice::near $error 9.8 0.05
+} -result 1
+
+test temperature-stops-hot {a ring that stops above 100 C must fail} -body {
+    refused [spice::run temperature-stops-hot $temperature [temperature_stub {stop_above 100 tempco_hot 1e-3}]] temp_error_pct
+} -result {1 0}
+
+test temperature-stuck {a CLK that never moves must fail} -body {
+    refused [spice::run temperature-stuck $temperature [stub {} stub_ring_stuck.sp]] temp_error_pct
+} -result {1 0}
+
+# STEP BENCH
+# VDD steps down at 233.3 ns and back up at 483.3 ns, and VSS with VDD steps up at
+# 733.3 ns, each edge 1 ns long. The run ends at 1333.3 ns. The stand-in's CLK rises
+# at 7.5 ns and every 10 ns after while it runs at 100 MHz, so the first full cycles
+# after the three edges start at 237.5, 487.5 and 737.5 ns. A pulse of f lasts one
+# cycle at its own frequency, 10 ns / (1 + f), and moves every later edge by the
+# difference.
+proc step_stub {parameters} {
+    return [stub $parameters stub_ring_step.sp]
+}
+
+test step-quiet {the bench prints its figures and not each edge} -body {
+    set log [dict get [spice::run step-quiet $step [step_stub {slope 1}]] log]
+    list [regexp -line {^edge_time} $log] [regexp -line {^pushing_pct = } $log]
+} -result {0 1}
+
+test step-slope {a supply slope of 1 moves every cycle at the lower VDD by 50/1800} -body {
+    set result [spice::run step-slope $step [step_stub {slope 1}]]
+    lassign [spice::figures $result {pushing_pct f_before_mhz f_down_mhz settle_ns ground_pushing_pct}] pushing before down settle ground
+    list [spice::near $pushing 2.778 0.01] [spice::near $before 100 0.01] [spice::near $down 97.222 0.01] \
+        [spice::near $settle 4.2 0.2] [expr {$ground < 0.01}]
+} -result {1 1 1 1 1}
+
+# The compensation of S1 in the design review: right after the edge, for one cycle only
+test step-one-cycle-down {a 4% deviation in the first cycle after the down edge is seen} -body {
+    set result [spice::run step-one-cycle-down $step [step_stub {fpulse_a 0.04 tpulse_a 237.5n wpulse_a 9.6154n}]]
+    lassign [spice::figures $result {pushing_pct settle_ns}] pushing settle
+    list [spice::near $pushing 4 0.02] [spice::near $settle 13.8 0.2]
+} -result {1 1}
+
+test step-one-cycle-up {a 4% deviation in the first cycle after the up edge is seen} -body {
+    lassign [spice::figures [spice::run step-one-cycle-up $step [step_stub {fpulse_a 0.04 tpulse_a 487.5n wpulse_a 9.6154n}]] pushing_pct] pushing
+    spice::near $pushing 4 0.02
+} -result 1
+
+test step-worst-down-edge {the greater deviation, after the down edge, is picked} -body {
+    lassign [spice::figures [spice::run step-worst-down-edge $step [step_stub {fpulse_a -0.05 tpulse_a 267.5n wpulse_a 10.5263n fpulse_b 0.03 tpulse_b 518.0263n wpulse_b 9.7087n}]] pushing_pct] pushing
+    spice::near $pushing 5 0.02
+} -result 1
+
+test step-worst-up-edge {the greater deviation, after the up edge, is picked} -body {
+    lassign [spice::figures [spice::run step-worst-up-edge $step [step_stub {fpulse_a 0.03 tpulse_a 267.5n wpulse_a 9.7087n fpulse_b -0.05 tpulse_b 517.2087n wpulse_b 10.5263n}]] pushing_pct] pushing
+    spice::near $pushing 5 0.02
+} -result 1
+
+test step-worst-later {within one level the greater, later deviation is picked} -body {
+    lassign [spice::figures [spice::run step-worst-later $step [step_stub {fpulse_a 0.03 tpulse_a 267.5n wpulse_a 9.7087n fpulse_b 0.05 tpulse_b 327.2087n wpulse_b 9.5238n}]] pushing_pct] pushing
+    spice::near $pushing 5 0.02
+} -result 1
+
+test step-worst-earlier {within one level the greater, earlier deviation is picked} -body {
+    lassign [spice::figures [spice::run step-worst-earlier $step [step_stub {fpulse_a 0.05 tpulse_a 267.5n wpulse_a 9.5238n fpulse_b 0.03 tpulse_b 327.0238n wpulse_b 9.7087n}]] pushing_pct] pushing
+    spice::near $pushing 5 0.02
+} -result 1
+
+# The sixth full cycle after the down edge starts at 287.5 ns, the next at 297.5 ns.
+test step-settle-past {a cycle 0.6% off, the sixth after the down edge, delays settling past it} -body {
+    lassign [spice::figures [spice::run step-settle-past $step [step_stub {fpulse_a 0.006 tpulse_a 287.5n wpulse_a 9.9404n}]] settle_ns] settle
+    spice::near $settle 64.1 0.2
+} -result 1
+
+test step-settle-inside {a cycle 0.4% off, the sixth after the down edge, is inside the band} -body {
+    lassign [spice::figures [spice::run step-settle-inside $step [step_stub {fpulse_a 0.004 tpulse_a 287.5n wpulse_a 9.9602n}]] settle_ns] settle
+    spice::near $settle 4.2 0.2
+} -result 1
+
+# The last five full cycles before the up edge start from 427.5 to 467.5 ns. The final
+# frequency is their mean, so an odd cycle among them lies 4/5 of its own deviation
+# away from it: 0.56% for a cycle 0.7% off, 0.44% for one 0.55% off.
+test step-final-unsettled {a cycle 0.7% off among the last five before the up edge must fail} -body {
+    refused [spice::run step-final-unsettled $step [step_stub {fpulse_a 0.007 tpulse_a 447.5n wpulse_a 9.9305n}]] pushing_pct
+} -result {1 0}
+
+test step-final-settled {a cycle 0.55% off among the last five before the up edge passes} -body {
+    lassign [spice::figures [spice::run step-final-settled $step [step_stub {fpulse_a 0.0055 tpulse_a 447.5n wpulse_a 9.9453n}]] pushing_pct] pushing
+    spice::near $pushing 0.55 0.02
+} -result 1
+
+# The reference is the nine cycles from 137.5 to 227.5 ns.
+test step-reference-unsettled {a 0.6% jump inside the reference must fail} -body {
+    refused [spice::run step-reference-unsettled $step [step_stub {fstep 0.006 tstep 187.5n}]] pushing_pct
+} -result {1 0}
+
+test step-reference-settled {a 0.4% jump inside the reference passes} -body {
+    lassign [spice::figures [spice::run step-reference-settled $step [step_stub {fstep 0.004 tstep 187.5n}]] f_before_mhz] before
+    expr {$before > 100.1 && $before < 100.3}
+} -result 1
+
+# The stand-in follows VSS through a 100 ns lag to 10% below its start. By hand, the
+# first full cycle, from 737.5 to 747.5 ns against the edge's middle at 733.8 ns, runs
+# 0.1 (1 - tau/T (exp(-a/tau) - exp(-(a + T)/tau))) slow. The cycles come within 0.5%
+# of the final frequency 3.1 tau after the edge, less half a cycle, less the 0.03% that
+# the final cycles still lack after 6 tau.
+test step-ground {the first, the worst and the settling after the VSS step against the hand values} -body {
+    set result [spice::run step-ground $step [step_stub {ground_slope -2 tau_ground 100n}]]
+    lassign [spice::figures $result {ground_first_cycle_pct ground_pushing_pct ground_settle_ns f_ground_mhz pushing_pct}] first worst settle final pushing
+    set tau 100.0
+    set start [expr {737.5 - 733.83}]
+    set first_hand [expr {10 * (1 - $tau / 10 * (exp(-$start / $tau) - exp(-($start + 10) / $tau)))}]
+    list [spice::near $first $first_hand 0.02] [spice::near $worst 9.975 0.01] [spice::near $final 90.02 0.03] \
+        [expr {$settle > 295 && $settle < 312}] [expr {$pushing < 0.01}]
+} -result {1 1 1 1 1}
+
+test step-slow-limit {a 59 MHz ring is slower than the run allows and must fail} -body {
+    refused [spice::run step-slow-limit $step [step_stub {fnom 59e6}]] pushing_pct
+} -result {1 0}
+
+test step-slow-inside {a 61 MHz ring fits the run} -body {
+    lassign [spice::figures [spice::run step-slow-inside $step [step_stub {fnom 61e6 slope 1}]] {f_before_mhz pushing_pct}] before pushing
+    list [spice::near $before 61 0.01] [spice::near $pushing 2.778 0.01]
+} -result {1 1}
+
+test step-stuck {a CLK that never moves must fail} -body {
+    refused [spice::run step-stuck $step [stub {} stub_ring_stuck.sp]] pushing_pct
+} -result {1 0}
+
+test step-stops-low {a CLK that stops at the lower VDD must fail} -body {
+    refused [spice::run step-stops-low $step [step_stub {tfreeze 300n}]] pushing_pct
+} -result {1 0}
+
+# The last rising edge comes at 1327.5 ns. Stopped at 1320 ns, the clock leaves a gap of
+# 1.58 periods to the end.
+test step-stops-late {a CLK that stops 1.58 periods before the end must fail} -body {
+    set result [spice::run step-stops-late $step [step_stub {tfreeze 1320n}]]
+    list {*}[refused $result pushing_pct] [regexp {CLK stops before the end} [dict get $result log]]
+} -result {1 0 1}
 
 # ONE BIAS POINT
 # VCTRL is a design value, repeated in each deck that runs the ring.

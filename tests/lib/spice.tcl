@@ -78,6 +78,21 @@ proc spice::ring_variant {name map} {
     return $path
 }
 
+# A copy of DECK with each pair of MAP applied, written under NAME
+proc spice::deck_variant {name deck map} {
+    variable scratch
+    set text [read_text $deck]
+    foreach {from to} $map {
+        if {[string first $from $text] < 0} {
+            error "[file tail $deck] has no part '$from'"
+        }
+    }
+    file mkdir $scratch
+    set path [file join $scratch $name.sp]
+    write_text $path [string map $map $text]
+    return $path
+}
+
 # Runs DECK with HEADER placed after its title line, in a folder of its own.
 # Returns a dict: status (ngspice's exit code), figures (name to last value), log.
 proc spice::run {name deck header} {
