@@ -6,6 +6,7 @@ set startup [file join $spice::root benches sky130 startup.sp]
 set supply [file join $spice::root benches sky130 supply.sp]
 set temperature [file join $spice::root benches sky130 temperature.sp]
 set step [file join $spice::root benches sky130 step.sp]
+set ripple [file join $spice::root benches sky130 ripple.sp]
 
 proc stub {parameters {file stub_ring.sp}} {
     set header [list ".param vdd = 1.8" ".include [file join $spice::root tests cases $file]"]
@@ -349,12 +350,101 @@ test step-stops-late {a CLK that stops 1.58 periods before the end must fail} -b
     list {*}[refused $result pushing_pct] [regexp {CLK stops before the end} [dict get $result log]]
 } -result {1 0 1}
 
+# RIPPLE BENCH
+# The reference runs from 133.3 to 233.3 ns, and the chain toggles from 233.3 ns to the
+# end at 566.7 ns. The stand-in ring's CLK rises at 7.5 ns and every 10 ns after, so
+# the first full cycle with the chain toggling starts at 237.5 ns. The chain is the
+# stand-in of tests/cases/stub_inverters.sp in place of the kit's cells.
+proc ripple_run {name parameters {chain_current 2m} {map {}}} {
+    set kit {.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+    set cells ".include [file join $spice::root tests cases stub_inverters.sp]\n.param chain_current = $chain_current"
+    set deck [spice::deck_variant $name $::ripple [list $kit $cells {*}$map]]
+    return [spice::run $name $deck [ripple_stub $parameters]]
+}
+
+# Gear integration, since trapezoidal rings on rail nodes that hold no capacitance
+proc ripple_stub {parameters} {
+    return [list {*}[stub $parameters stub_ring_step.sp] ".options method=gear"]
+}
+
+test ripple-quiet {the bench prints its figures and not each edge or rail extreme} -body {
+    set log [dict get [ripple_run ripple-quiet {}] log]
+    list [regexp -line {^(edge_time|vdd_high|vdd_low|vss_high|vss_low|chain_high|chain_low) } $log] \
+        [regexp -line {^ripple_error_pct = } $log]
+} -result {0 1}
+
+# 2 mA through 1 Ohm and 1 nH with 100 ps edges: 2 (1 + 2 x 10) = 42 mV on each rail
+test ripple-rails {the ripple on both rails against the hand value} -body {
+    lassign [spice::figures [ripple_run ripple-rails {}] {vdd_ripple_mv vss_ripple_mv ripple_error_pct}] vdd vss error
+    list [spice::near $vdd 42 0.5] [spice::near $vss 42 0.5] [expr {$error < 0.01}]
+} -result {1 1 1}
+
+test ripple-first-cycle {a 2% deviation in the first cycle with the chain toggling is seen} -body {
+    lassign [spice::figures [ripple_run ripple-first-cycle {fpulse_a 0.02 tpulse_a 237.5n wpulse_a 9.8039n}] ripple_error_pct] error
+    spice::near $error 2 0.02
+} -result 1
+
+test ripple-worst-later {the greater, later deviation is picked} -body {
+    lassign [spice::figures [ripple_run ripple-worst-later {fpulse_a 0.03 tpulse_a 267.5n wpulse_a 9.7087n fpulse_b -0.05 tpulse_b 327.2087n wpulse_b 10.5263n}] ripple_error_pct] error
+    spice::near $error 5 0.02
+} -result 1
+
+test ripple-worst-earlier {the greater, earlier deviation is picked} -body {
+    lassign [spice::figures [ripple_run ripple-worst-earlier {fpulse_a -0.05 tpulse_a 267.5n wpulse_a 10.5263n fpulse_b 0.03 tpulse_b 328.0263n wpulse_b 9.7087n}] ripple_error_pct] error
+    spice::near $error 5 0.02
+} -result 1
+
+# The reference is the nine cycles from 137.5 to 227.5 ns.
+test ripple-reference-unsettled {a 0.6% jump inside the reference must fail} -body {
+    refused [ripple_run ripple-reference-unsettled {fstep 0.006 tstep 187.5n}] ripple_error_pct
+} -result {1 0}
+
+test ripple-reference-settled {a 0.4% jump inside the reference passes} -body {
+    lassign [spice::figures [ripple_run ripple-reference-settled {fstep 0.004 tstep 187.5n}] f_idle_mhz] idle
+    expr {$idle > 100.1 && $idle < 100.3}
+} -result 1
+
+test ripple-slow-limit {a 59 MHz ring is slower than the run allows and must fail} -body {
+    refused [ripple_run ripple-slow-limit {fnom 59e6}] ripple_error_pct
+} -result {1 0}
+
+test ripple-slow-inside {a 61 MHz ring fits the run} -body {
+    lassign [spice::figures [ripple_run ripple-slow-inside {fnom 61e6}] f_idle_mhz] idle
+    spice::near $idle 61 0.01
+} -result 1
+
+test ripple-stuck {a CLK that never moves must fail} -body {
+    set kit {.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+    set cells ".include [file join $spice::root tests cases stub_inverters.sp]\n.param chain_current = 2m"
+    set deck [spice::deck_variant ripple-stuck $ripple [list $kit $cells]]
+    refused [spice::run ripple-stuck $deck [list {*}[stub {} stub_ring_stuck.sp] ".options method=gear"]] ripple_error_pct
+} -result {1 0}
+
+# The last rising edge comes at 557.5 ns. Stopped at 550 ns, the clock leaves a gap of
+# 1.92 periods to the end.
+test ripple-stops-late {a CLK that stops 1.92 periods before the end must fail} -body {
+    set result [ripple_run ripple-stops-late {tfreeze 550n}]
+    list {*}[refused $result ripple_error_pct] [regexp {CLK stops before the end} [dict get $result log]]
+} -result {1 0 1}
+
+# The stand-in chain's last output swings as far as the clock, and the bench asks for
+# half of {vdd}.
+test ripple-chain-idle {a chain clock of 0.85 V leaves the chain idle and must fail} -body {
+    set result [ripple_run ripple-chain-idle {} 2m {"pulse(0 {vdd}" "pulse(0 0.85"}]
+    list {*}[refused $result ripple_error_pct] [regexp {the chain does not toggle} [dict get $result log]]
+} -result {1 0 1}
+
+test ripple-chain-inside {a chain clock of 0.95 V counts as toggling} -body {
+    lassign [spice::figures [ripple_run ripple-chain-inside {} 2m {"pulse(0 {vdd}" "pulse(0 0.95"}] vdd_ripple_mv] vdd
+    spice::near $vdd [expr {42 * 0.95 / 1.8}] 0.5
+} -result 1
+
 # ONE BIAS POINT
 # VCTRL is a design value, repeated in each deck that runs the ring.
 test vctrl-same {every deck that runs the ring drives VCTRL at the same value} -body {
     set values {}
     foreach deck [list {*}[glob [file join $spice::root benches sky130 *.sp]] \
-            [file join $spice::root tests cases ring_plain_tran.sp] \
+            {*}[glob [file join $spice::root tests cases ring_*.sp]] \
             [file join $spice::root tests cases mirror_headroom.sp]] {
         if {![regexp -line {^\.param vctrl = ([0-9.]+)$} [spice::read_text $deck] -> value]} {
             error "$deck sets no VCTRL"

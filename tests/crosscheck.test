@@ -57,4 +57,64 @@ test crosscheck-startup {startup_ns against the ramp and the supply slope} -body
     expr {$startup <= $expected + 0.5 && $startup >= $expected - 2 * $period}
 } -result 1
 
+
+# TEMPERATURE
+# The bench's -40 and 125 C points against plain transients whose header sets .temp,
+# over the same window. A point run at the header's 27 C would miss by several percent.
+set bench_temperature [spice::run crosscheck-temperature [file join $spice::root benches sky130 temperature.sp] $header]
+
+proc plain_temperature {temp} {
+    set result [spice::run crosscheck-temperature-plain-$temp [file join $spice::root tests cases ring_temperature_plain.sp] \
+        [spice::sky130_header tt 1.8 $temp]]
+    lindex [spice::figures $result plain_mhz] 0
+}
+
+test crosscheck-temperature-cold {the bench's -40 C point within 0.1% of a .temp deck} -body {
+    lassign [spice::figures $bench_temperature {f_m40_mhz f_27_mhz}] cold room
+    set plain [plain_temperature -40]
+    list [expr {abs($cold / $plain - 1) < 0.001}] [expr {abs($room / $plain - 1) > 0.005}]
+} -result {1 1}
+
+test crosscheck-temperature-hot {the bench's 125 C point within 0.1% of a .temp deck} -body {
+    lassign [spice::figures $bench_temperature {f_125_mhz f_27_mhz}] hot room
+    set plain [plain_temperature 125]
+    list [expr {abs($hot / $plain - 1) < 0.001}] [expr {abs($room / $plain - 1) > 0.005}]
+} -result {1 1}
+
+# STEP
+# pushing_pct against plain transients at {vdd} and 50 mV below it, and
+# ground_pushing_pct against one with both rails 50 mV up and VCTRL's source on the
+# true ground. The first cut has no slow path from VDD to its starved currents, so its
+# cycles settle at once and its largest deviation is the settled one. Its ground
+# deviation comes through the VCTRL filter and has settled by the end of the run.
+set bench_step [spice::run crosscheck-step [file join $spice::root benches sky130 step.sp] $header]
+set plain_step [spice::run crosscheck-step-plain [file join $spice::root tests cases ring_step_plain.sp] $header]
+
+proc plain_step {case} {
+    if {[dict get $::plain_step status] ne "0" ||
+        ![regexp -line "^plain $case: (\\S+) MHz\$" [dict get $::plain_step log] -> mhz]} {
+        error "the plain transient has no $case run"
+    }
+    return $mhz
+}
+
+test crosscheck-pushing {pushing_pct within 0.3 points of the plain runs} -body {
+    lassign [spice::figures $bench_step pushing_pct] pushing
+    set plain [expr {(1 - [plain_step low] / [plain_step nominal]) * 100}]
+    expr {abs($pushing - $plain) < 0.3}
+} -result 1
+
+test crosscheck-ground-pushing {ground_pushing_pct within 0.3 points of the plain runs} -body {
+    lassign [spice::figures $bench_step ground_pushing_pct] ground
+    set plain [expr {(1 - [plain_step ground] / [plain_step nominal]) * 100}]
+    expr {abs($ground - $plain) < 0.3}
+} -result 1
+
+# The down edge is followed by part of a cycle, and the first full cycle starts
+# within one period of the edge's end.
+test crosscheck-settle {settle_ns falls within the first full cycle after the edge} -body {
+    lassign [spice::figures $bench_step {settle_ns f_down_mhz}] settle down
+    expr {$settle >= 1 && $settle <= 1 + 1e3 / $down}
+} -result 1
+
 cleanupTests

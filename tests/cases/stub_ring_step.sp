@@ -4,7 +4,8 @@
 * rail through a lag (tau_supply, tau_ground). Two pulses (fpulse_a from tpulse_a for
 * wpulse_a, and the same for b) and a lasting jump (fstep at tstep) come on top, and
 * the clock stops at tfreeze. CLK starts high, like the ring's, and rises at 7.5 ns
-* and every 1/fnom after while the frequency holds.
+* and every 1/fnom after while the frequency holds. It is driven against the true
+* ground, at VSS plus its swing, so that the load's current stays out of VSS.
 
 .param fnom = 100e6
 .param slope = 0
@@ -36,10 +37,10 @@ bfreq 0 phase i = (time > 0 && time < tfreeze ? 1 : 0) * fnom
 + * (time < tstep ? 1 : 1 + fstep)
 cphase phase 0 1
 rphase phase 0 1e15
-bclk clk vss v = v(vdd, vss) * (0.5 + 0.5 * tanh(5 * sin(2 * pi * v(phase))))
+bclk clk 0 v = v(vss) + v(vdd, vss) * (0.5 + 0.5 * tanh(5 * sin(2 * pi * v(phase))))
 bdraw vdd vss i = 100e-6
 rctrl vctrl vss 1g
-rn1 n1 vss 1k
-rn2 n2 vss 1k
-rn3 n3 vss 1k
+rn1 n1 vss 1meg
+rn2 n2 vss 1meg
+rn3 n3 vss 1meg
 .ends ring_combined

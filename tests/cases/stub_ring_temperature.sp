@@ -17,7 +17,7 @@ rphase phase 0 1e15
 bclk clk vss v = v(vdd, vss) * (0.5 + 0.5 * tanh(5 * sin(2 * pi * v(phase))))
 bsupply vdd vss i = 100e-6
 rctrl vctrl vss 1g
-rn1 n1 vss 1k
-rn2 n2 vss 1k
-rn3 n3 vss 1k
+rn1 n1 vss 1meg
+rn2 n2 vss 1meg
+rn3 n3 vss 1meg
 .ends ring_combined
