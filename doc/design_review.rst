@@ -31,17 +31,17 @@ First review
      - VCTRL at the point of flattest bias current still moves the ring by 7 to 9% over temperature, because the starved node's low level rises when hot.
      - high
      - VCTRL and loads come from ring runs over temperature at ss and ff inside the sizing search, with the starved swing held at the hot end.
-     - Not built yet (slarin:benches:temperature, slarin:sizing:search). The supply bench already prints starved_swing_pct.
+     - The temperature bench at tt, ss_hot and ff_cold in every signoff run, which the first cut meets. The sizing search that must keep it met is not built yet (slarin:sizing:search). The supply bench prints starved_swing_pct.
    * - R4
      - The temperature bench can report 0% without sweeping, because ngspice's reset restores the corner's .temp after an option set before it.
      - high
      - The temperature is set after each reset and read back from a B source on temper, and the measure fails unless the five points are the five asked for.
-     - Not built yet (slarin:benches:temperature, with its comparison against separate .temp decks).
+     - The temperature bench (benches/sky130/temperature.sp) in every signoff run. On a stand-in (tests/benches.test), a copy of the bench that sets the temperature before the reset fails, as do a point 0.02 C away from the one asked for and a ring that ignores the temperature. The -40 and 125 C points are held within 0.1% of separate decks that set .temp (tests/crosscheck.test, crosscheck-temperature-cold and crosscheck-temperature-hot).
    * - R5
      - Ground bounce reaches VCTRL uncompensated. A 50 mV lift of VSS moved the ring 12.9%, against 3.1% for the same step on VDD, and no bench moved VSS.
      - high
      - VCTRL is filtered inside the cell to the ring's own VSS (RF, a 125 kOhm xhigh poly resistor, and CF, a 0.5 pF MIM), so that bounce faster than about 2 MHz moves the inner VCTRL with VSS. The filter is in the first cut's schematic and layout.
-     - The step bench's VSS step (ground_pushing_pct) will show it, and the two-rail ripple bench will show it under logic noise. Neither is built yet (slarin:benches:step, slarin:benches:ripple).
+     - The step bench's VSS step with VCTRL's source on the true ground (ground_pushing_pct, ground_first_cycle_pct) and the ripple bench, whose inverter chain shares both rails through 1 Ohm and 1 nH (ripple_error_pct), in every signoff run. Their measurements are tested on stand-ins in tests/benches.test (step-ground, ripple-rails), and ground_pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-ground-pushing).
    * - R6
      - An ideal VCTRL source hides kickback and mux switching. Through 20 kOhm the ring's kickback put 73 mV on VCTRL and moved f by 3.9%.
      - high
@@ -88,7 +88,7 @@ These cases were found by reading the plan and the specification. Each was run a
      - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for tens of nanoseconds, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
      - high
      - The step bench must report pushing_pct as the largest single-cycle deviation from the first cycle after the edge, and the sizing search must be bounded by it. A feedforward, if the sizing takes one, must act on the starved currents directly rather than on the node that CF holds. The first cut has no feedforward.
-     - Not built yet (slarin:benches:step, slarin:sizing:search).
+     - The step bench (benches/sky130/step.sp) in every signoff run. A stand-in whose deviation lasts only the first cycle after the down or the up edge is read in full (tests/benches.test, step-one-cycle-down and step-one-cycle-up), and pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-pushing). The search that it must bound is not built yet (slarin:sizing:search).
    * - S2
      - A feedforward draws DC current from the VCTRL pin, so f0 and the compensation follow the resistance of the user's VCTRL source (about 0.1 V between a 1 kOhm reference and the 20 kOhm of the benches).
      - high

@@ -326,6 +326,13 @@ test step-ground {the first, the worst and the settling after the VSS step again
         [expr {$settle > 295 && $settle < 312}] [expr {$pushing < 0.01}]
 } -result {1 1 1 1 1}
 
+# A lag that outlasts the level: the frequency still drifts at the up edge, by 0.23%
+# over the last five cycles, and reads as settled 1.95% below the start.
+test step-slow-drift {a supply lag of 200 ns must fail or show the settled 2.78%} -body {
+    set result [spice::run step-slow-drift $step [step_stub {slope 1 tau_supply 200n}]]
+    expr {[dict get $result status] ne "0" || [lindex [spice::figures $result pushing_pct] 0] > 2.7}
+} -result 1
+
 test step-slow-limit {a 59 MHz ring is slower than the run allows and must fail} -body {
     refused [spice::run step-slow-limit $step [step_stub {fnom 59e6}]] pushing_pct
 } -result {1 0}

@@ -37,9 +37,32 @@ From `signoff run signoff/slarin_sky130.toml` on the netlist that Magic extracts
 
 Under mismatch (20 samples at tt, signoff's seeds) f0 runs from 90.53 to 93.68 MHz and vdd_error from 9.54 to 9.98%. The area is 627.6 um2 against 2500. The f0, idd and area rows are met. The vdd_error rows are not, and stand on the pending list.
 
+## Temperature, steps and ripple
+
+The CI run named under CI time also measures the ring over temperature, after 50 mV steps on its rails and under logic ripple on them. Each bench starts the ring from an initial condition on N1, N2 and N3 at a fixed supply, which is shorter than a ramp and leaves VCI at its operating point.
+
+| corner | temp_error (%) | pushing (%) | settle (ns) | ground, first cycle (%) | ground_pushing (%) | ground settle (ns) | ripple_error (%) | ripple on VDD, VSS (mV p-p) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.82 | 5.43 | 9.0 | 0.65 | 6.46 | 247 | 0.039 | 67.0, 67.1 |
+| ss_hot | 0.88 | 4.47 | 10.2 | 0.46 | 5.44 | 279 | 0.040 | 54.7, 51.0 |
+| ss_cold | | 6.74 | 12.1 | 0.32 | 8.96 | 347 | 0.046 | 59.5, 60.8 |
+| ff_cold | 3.01 | 6.58 | 5.7 | 0.87 | 7.43 | 213 | 0.035 | 73.6, 74.8 |
+| ff_hot | | 3.93 | 8.6 | 0.60 | 5.02 | 183 | 0.032 | 69.0, 64.2 |
+
+- The temperature row is met at its three corners. The ring runs fastest at -40 C at each of them (93.6 MHz at -40 C against 90.4 MHz at 125 C at tt).
+- The pushing row is missed at every corner. A 50 mV step is 2.8% of VDD, and the supply slope is not cancelled, so it stays on the pending list with vdd_error. The first full cycle after each VDD edge is already settled, which settle_ns shows: it ends within the first cycle after the 1 ns edge.
+- For the VSS step, VDD steps up with VSS, so the supply across the ring is held and only the ground under it moves against VCTRL's source. CF holds VCI to the ring's VSS, so the first cycle moves by under 1%. The ring then slows by 5.0 to 9.0% as RF lets VCI fall back to VCTRL, which is 50 mV closer to the lifted VSS. This is the lasting offset that the port table rules out by asking for VCTRL to be referred to the ring's own VSS.
+- The inverter chain (sky130_fd_sc_hd inv_1, inv_2, inv_4 and inv_8 toggling at 47 MHz with 100 ps clock edges) puts 51 to 75 mV peak to peak on each rail. The ring's cycles move by at most 0.046%. With the chain's clock held low, the same run at tt reads 0.029%, which is the ring still settling from its initial condition, so most of the figure is not ripple.
+
+The ripple deck includes the kit's netlist of sky130_fd_sc_hd. signoff drops that line and supplies the four inverters as it extracts them from the kit's layout, so the chain carries its wiring capacitance as the ring does.
+
 ## Checks of the testbenches
 
-Each figure of the startup and supply testbenches was compared once with a plain transient of the same schematic at tt (tests/crosscheck.test): f0 against the period of N2's falling edges at fixed VDD, vdd_error against the same at 0.95, 1 and 1.05 VDD, idd against the plain average current at 1.05 VDD, and the starved swing against the plain minimum and maximum of N1. startup_ns is compared with a hand estimate from the ramp and the ring's supply slope. The measurement code itself is tested on a behavioural stand-in of the ring (tests/benches.test) whose figures are known by hand.
+Each figure of the startup and supply testbenches was compared once with a plain transient of the same schematic at tt (tests/crosscheck.test): f0 against the period of N2's falling edges at fixed VDD, vdd_error against the same at 0.95, 1 and 1.05 VDD, idd against the plain average current at 1.05 VDD, and the starved swing against the plain minimum and maximum of N1. startup_ns is compared with a hand estimate from the ramp and the ring's supply slope.
+
+The temperature bench's -40 and 125 C points are held within 0.1% of plain transients whose header sets .temp, and each is also held more than 0.5% away from the 27 C point, so a bench that ran every point at the header's temperature would fail. pushing_pct and ground_pushing_pct are held within 0.3 points of plain transients at {vdd}, at {vdd} less 50 mV and with both rails 50 mV up, and settle_ns must fall within the first full cycle after the edge. At tt on the schematic the bench gave 5.49% and 6.82% against 5.47% and 6.80% from the plain runs.
+
+The measurement code itself is tested on behavioural stand-ins of the ring (tests/benches.test) whose figures are known by hand. The temperature stand-in follows the B-source variable temper, and a copy of the bench that sets the temperature before each reset fails on it. The step stand-in follows its rails through set lags and can add single-cycle pulses, so a deviation that lasts only the first cycle after an edge is read. In the ripple tests, stand-in inverters replace the kit's cells, and the last one draws a set current, so each rail's ripple is compared with R I + 2 L I / t. ripple_error_pct has no second simulation, because no plain run holds the chain's ripple without the chain.
 
 ## CI time
 
