@@ -40,7 +40,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 
 Each make stage prints one line with its time, and errors print themselves. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
 
-`make test` takes about five minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
+`make test` takes about 12 minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
 
 | file | holds |
 |---|---|

@@ -66,12 +66,14 @@ The measurement code itself is tested on behavioural stand-ins of the ring (test
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit b51af0e, held to two cores (`taskset -c 0,1`) with an empty HOME, took 3 min 58 s and ended SIGNOFF OPEN.
+`.ci/run` on a fresh clone of commit 9c83a7e, held to two cores (`taskset -c 2,3`) with an empty HOME, took 12 min 21 s and ended SIGNOFF OPEN. The temperature, step and ripple figures above come from this run.
 
 | stage | time |
 |---|---|
-| tests (tcltest, 61 cases) | 27 s |
-| layout in Magic | 0.7 s |
-| signoff run, of which drc 5 s, lvs 1 s, pex 2 s and spec 210 s | 3 min 30 s |
+| tests (tcltest, 215 cases) | 188 s |
+| layout in Magic | 0.6 s |
+| fit of both kits | 32 s |
+| proof of both kits | 40 s |
+| signoff run, of which drc 4 s, lvs 1 s, pex 2 s, spec 348 s and faults 130 s | 8 min 0 s |
 
-The spec stage simulates the netlist extracted with wiring resistance (`parasitics = "rc"`), so it takes longer than the 98 s of an earlier run on capacitance alone.
+The spec stage simulates the netlist extracted with wiring resistance (`parasitics = "rc"`). The temperature, step and ripple benches add 13 ngspice runs to it, each of 0.57 to 1.58 us of simulated time.
