@@ -16,7 +16,7 @@ FITTED = sky130 sg13g2
 
 # Recipes are not echoed. Each stage prints its own time, and errors print themselves.
 all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/doc/model_study.md \
-	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
+	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md) build/sky130/ring_combined_sized.spice
 
 build/doc/model_study.md: $(TOOL)
 	@TIMEFORMAT='model study: %1R s'; time tclsh bin/slarin model --output $@ >/dev/null
@@ -29,6 +29,15 @@ build/fit/%.tcl: $(TOOL)
 
 build/doc/proof_%.md: fit/%.tcl $(TOOL)
 	@TIMEFORMAT='proof $*: %1R s'; time tclsh bin/slarin prove $* --output $@ >/dev/null
+
+# SIZING
+# The search runs outside CI. The sized netlist is written from the committed design
+# file, beside the first cut that the sign-off still uses.
+build/sky130/ring_combined_sized.spice: design/sky130/ring_combined.tcl $(TOOL)
+	@tclsh bin/slarin write sky130 ring_combined --output $@ >/dev/null
+
+size:
+	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --count 40
 
 # the committed fits and proofs, after a change to the model, the fit or a kit table
 fit:
@@ -63,4 +72,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test check signoff clean fit prove
+.PHONY: all test check signoff clean fit prove size

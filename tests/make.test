@@ -9,7 +9,7 @@ proc make_copy {name} {
     set folder [file join $::root build tests make-$name]
     file delete -force $folder
     file mkdir $folder
-    foreach part {Makefile layout cells bin lib fit} {
+    foreach part {Makefile layout cells bin lib fit design} {
         file copy [file join $::root $part] $folder
     }
     return $folder

@@ -78,3 +78,47 @@ proc slarin::kit::header {kit process} {
     }
     return $lines
 }
+
+# A poly resistor of the kit, of fixed width, L in um, with its body on BODY
+proc slarin::kit::resistor {kit kind name first second body length} {
+    set device [device $kit $kind]
+    lassign [dict get $device length] low high
+    if {$length < $low || $length > $high} {
+        error "$name: length $length um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
+    }
+    format "X%s %s %s %s %s l=%s%s" $name $first $second $body [dict get $device model] $length [dict get $kit unit]
+}
+
+# Model lines for a process with the resistor and capacitor corners given, built
+# from the files that the kit's own sections include (SKY130 only)
+proc slarin::kit::corner_header {kit process res cap} {
+    if {$res in {"" nom} && $cap in {"" nom}} {
+        return [header $kit $process]
+    }
+    if {[dict get $kit name] ne "sky130"} {
+        error "kit [dict get $kit name]: passive corners are not set up" {} {SLARIN KIT}
+    }
+    set combined [file dirname [dict get $kit library]]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    set files [list continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_$res.spice continuous/parameters_cap_$cap.spice]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$part.spice
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file exists $path]} {
+            error "kit sky130 has no $file" {} {SLARIN KIT}
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}

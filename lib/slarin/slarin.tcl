@@ -16,13 +16,19 @@ namespace eval slarin {
         prove {KIT [-j JOBS] [--fit PATH] [--output PATH]}
             "simulates one stage of each type over VDD from 0.9 to 1.1 of nominal, sets the model beside ngspice, writes doc/proof_KIT.md unless --output is given, and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches"
             {}
+        size {KIT ring_combined [-j JOBS] [--count N] [--output PATH]}
+            "searches the ring's sizes and VCTRL on ngspice runs at the corners, for N evaluations (40 unless given), and writes the best point to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit"
+            {}
+        write {KIT ring_combined [--design PATH] [--output PATH]}
+            "writes the ring's netlist from its design file, to build/KIT/ring_combined_sized.spice unless --output is given"
+            {}
         help {[COMMAND]}
             "prints this help, or the help of one command"
             {}
     }
 }
 
-foreach part {parameters integrate model study options kit ngspice fit prove} {
+foreach part {parameters integrate model study options kit ngspice fit prove design size} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -93,6 +99,12 @@ proc slarin::main {arguments} {
             }
             prove {
                 prove::command [lrange $arguments 1 end]
+            }
+            size {
+                size::command [lrange $arguments 1 end]
+            }
+            write {
+                size::write_command [lrange $arguments 1 end]
             }
             default {
                 usage_error "unknown command '$command', the commands are [join [command_names] {, }]"

@@ -2,6 +2,8 @@
 # Sizes are in um. The combined library's continuous models cover L from 0.15 to
 # 20 um. Note that nfet_01v8 at W = 0.42 um and L = 20 um stops ngspice at ss
 # ("Pclm is not positive"), so long devices must also be tried at every corner.
+# res_xhigh_po keeps no temperature coefficient in ngspice, so it may only carry
+# no DC current (the VCTRL filter); a resistor that sets a current is res_high_po.
 
 set folder [file join $::env(PDK_ROOT) sky130A]
 
@@ -19,6 +21,8 @@ dict create \
         nfet {model sky130_fd_pr__nfet_01v8 width {0.42 100} length {0.15 20}}
         pfet {model sky130_fd_pr__pfet_01v8 width {0.42 100} length {0.15 20}}
         mim {model sky130_fd_pr__cap_mim_m3_1 width {2 30} length {2 30}}
+        res_high {model sky130_fd_pr__res_high_po_0p35 width {0.35 0.35} length {0.5 200}}
+        res_xhigh {model sky130_fd_pr__res_xhigh_po_0p35 width {0.35 0.35} length {0.5 200}}
     } \
     unit "" \
     stages {
