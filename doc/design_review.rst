@@ -109,3 +109,39 @@ These cases were found by reading the plan and the specification. Each was run a
      - high
      - The layout labels the inner node VCI on metal. The rule must trace the NMOS gates from VCI and fail unless all four mirror devices are found, and the gap fault must be planted in each of the two rings.
      - Not built yet (slarin:rules:guard_ring, slarin:faults:guard_ring_gap).
+
+Third review
+------------
+
+These cases were found by running short schematic decks of the grown bias (feedforward into PBIAS, NMOS branch on NBIAS, degenerated MB6) on SKY130.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The grown bias runs at 66.0 MHz on the schematic at ss, -40 C with resistors and capacitors high. The first cut lost 12 to 15% of f0 to extraction, so the extracted ring would sit near 56 to 58 MHz, below the window.
+     - high
+     - The search simulates the ring with the first cut's extracted wiring on N1, N2 and N3 (7, 12 and 12 fF) and aims the middle of f0 over the locked corners 8% above the window's geometric middle, for the junctions and wire resistance that the wiring does not hold.
+     - The search's f figures (doc/sizing_sky130.md). The extracted figure comes with the sized layout (slarin_sky130:spec:f0 is met by the first cut today).
+   * - T2
+     - MB5's current at -40 C runs from 10.9 uA (fs) to 18.1 uA (sf), so the feedforward's cut in it spans 12 to 22%, and sf with low passives gave 4.23% supply error.
+     - medium
+     - Every evaluation of the search runs sf and fs at -40 C with both passive corners, and the feedforward lever steers the middle of the supply slopes over all corners to zero, so the skewed corners sit either side of it.
+     - The search's evaluations (lib/slarin/size.tcl, corners) and doc/sizing_sky130.md, where the corner with the worst supply error is named.
+   * - T3
+     - The degenerated MB6's source rises about 0.19 V at power-up and couples onto VCI, and RF with CF takes hundreds of ns to restore it. A wide MB6 made the supply bench stop with "not settled in plateau 0".
+     - medium
+     - Each evaluation ramps VDD from 0 in 100 ns as the benches do and bounds VCI's offset after the ramp to 10 mV.
+     - tests/size.test (size-cost-constraints, a kick of 10.1 mV breaks the point and 9.9 mV does not) and the kick figure of every evaluation.
+   * - T4
+     - The headroom deck runs a fixed 400 ns, so it stops at ss_cold on the new cell, its variants are built from the old MB5 line, and the pending guard-ring row expects four mirror devices traced from VCI.
+     - medium
+     - The search reads MB6's vds - vdsat at ss, -40 C and 0.95 VDD while the ring runs, in every evaluation, from runs sized in cycles of a 30 MHz ring. The headroom test and the guard-ring rule move to the sized cell with its layout.
+     - The search's mb6_margin_mv figure. Not built yet for the sized layout (slarin:rules:guard_ring, which must cover all seven bias transistors and find MFF by its drain).
+

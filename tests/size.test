@@ -44,6 +44,7 @@ proc stand_in {floor design} {
     set temperature [expr {8.0 * log($rs / 6.0)}]
     set middle [expr {sqrt(60.0 * 160.0) / (1.0 - $slarin::size::extraction_loss) * ($vctrl / 1.0) ** 2}]
     dict create vdd_error [expr {$floor + 1.0 + abs($balance) / 2.0}] vdd_error_at tt \
+        skew_vdd_error [expr {$floor + 3.0 + abs($balance) / 2.0}] skew_vdd_error_at sf_cold_lo \
         temp_error [expr {0.5 + abs($temperature)}] temp_error_at tt pushing 0.3 \
         f_least [expr {$middle / 1.3}] f_greatest [expr {$middle * 1.3}] f_tt $middle spread 1.69 \
         idd 100 swing 95 mb6_margin_mv 50 kick_mv 5 \
@@ -89,6 +90,11 @@ test size-search-failed-run {a failed run stops the search with its error} -body
 test size-search-missing-figure {an evaluation without a figure stops the search} -body {
     error_of {slarin::size::search {apply {{design} {dict remove [stand_in 0 $design] temp_error}}} $small 40}
 } -result {the evaluation gave no number for temp_error}
+
+test size-lever-whole {a lever written as a whole number is read as a real, so 4 / 6 is not 0} -body {
+    set design [dict create parts {RS {length 4}}]
+    expr {[slarin::size::lever_value $design {parts RS length}] / 6}
+} -result 0.6666666666666666
 
 test size-search-count {a count under 2 is refused} -body {
     error_of {slarin::size::search {stand_in 0} $small 1}

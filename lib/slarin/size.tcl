@@ -191,22 +191,28 @@ proc slarin::size::summarise {runs} {
     lassign [lmap level $levels {string map {. p} $level}] low middle high
     set figures [dict create]
 
-    # supply error at every corner, and the signed slope at tt
-    set worst 0.0
-    set worst_at ""
-    foreach {name process res cap temp} [corners] {
-        set run [dict get $runs $name]
-        set nominal [dict get $run f_$middle]
-        foreach tag [list $low $high] {
-            set error [expr {abs([dict get $run f_$tag] / $nominal - 1.0) * 100}]
-            if {$error > $worst} {
-                set worst $error
-                set worst_at $name
+    # supply error at every corner of the three locked processes, which the cost
+    # judges, and apart from it at the skewed crossings, which are reported
+    foreach {key skewed} {vdd_error 0 skew_vdd_error 1} {
+        set worst 0.0
+        set worst_at ""
+        foreach {name process res cap temp} [corners] {
+            if {($process in {sf fs}) != $skewed} {
+                continue
+            }
+            set run [dict get $runs $name]
+            set nominal [dict get $run f_$middle]
+            foreach tag [list $low $high] {
+                set error [expr {abs([dict get $run f_$tag] / $nominal - 1.0) * 100}]
+                if {$error > $worst} {
+                    set worst $error
+                    set worst_at $name
+                }
             }
         }
+        dict set figures $key $worst
+        dict set figures ${key}_at $worst_at
     }
-    dict set figures vdd_error $worst
-    dict set figures vdd_error_at $worst_at
     set slopes [lmap {name process res cap temp} [corners] {
         set run [dict get $runs $name]
         expr {([dict get $run f_$high] - [dict get $run f_$low]) / [dict get $run f_$middle] * 100}
@@ -299,20 +305,20 @@ proc slarin::size::meets {figures} {
 
 # FIRST GUESS
 # The first cut's ring with the feedforward, the NMOS branch and the degeneration
-# added. The feedforward, the starved load and VCTRL were set from a few ring runs at
-# the corners, which put f0 inside the window and the starved swing above 90%.
+# added. The diode and its mirrors, the degeneration, the feedforward, the starved load
+# and VCTRL were set from a few ring runs at the corners (doc/sizing_sky130.md).
 proc slarin::size::first_guess {kit} {
     dict create kit [dict get $kit name] cell ring_combined status unmet vctrl 1.0 parts {
         RF   {length 17}
         CF   {width 16 length 16}
         MB6  {width 4 length 1 fingers 1}
-        RS   {length 4}
-        MB5  {width 12 length 1 fingers 1}
-        RFF  {length 26}
+        RS   {length 6}
+        MB5  {width 6 length 1 fingers 1}
+        RFF  {length 30}
         MFF  {width 1 length 1 fingers 1}
-        MPX  {width 12 length 1 fingers 1}
+        MPX  {width 6 length 1 fingers 1}
         MNX  {width 4 length 1 fingers 1}
-        MPS  {width 12 length 1 fingers 1}
+        MPS  {width 6 length 1 fingers 1}
         MPW  {width 2 length 0.15 fingers 1}
         MNW  {width 1 length 0.15 fingers 1}
         MNS  {width 4 length 1 fingers 1}
@@ -340,7 +346,7 @@ proc slarin::size::levers {} {
 }
 
 proc slarin::size::lever_value {design path} {
-    dict get $design {*}$path
+    expr {double([dict get $design {*}$path])}
 }
 
 proc slarin::size::set_lever {design path value} {
@@ -442,7 +448,11 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
         lappend points $candidate
         if {[dict get $candidate cost] < [dict get $current cost]} {
             set change [lmap a [residuals $levers [dict get $candidate figures]] b $here {expr {$a - $b}}]
-            set matrix [broyden $matrix $moved $change]
+            if {[catch {broyden $matrix $moved $change} updated]} {
+                puts stderr "slarin: Broyden update refused ($updated) for matrix {$matrix} move {$moved} change {$change}, probing again"
+                set updated {}
+            }
+            set matrix $updated
             set current $candidate
             set rejected 0
             set damping 1.0
@@ -543,8 +553,11 @@ proc slarin::size::conclude {points feasible} {
     set design [dict get $best design]
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
     set figures [dict create]
-    foreach key {vdd_error vdd_error_at temp_error temp_error_at pushing f_least f_greatest f_tt spread idd swing
-            mb6_margin_mv kick_mv slope_least slope_greatest temperature_slope} {
+    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing f_least
+            f_greatest f_tt spread idd swing mb6_margin_mv kick_mv slope_least slope_greatest temperature_slope} {
+        if {![dict exists $best figures $key]} {
+            error "the best point has no figure $key" {} {SLARIN SIZE}
+        }
         set value [dict get $best figures $key]
         dict set figures $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]
     }
@@ -614,8 +627,9 @@ proc slarin::size::command {words} {
     }} $kit [file join $folder evaluation] $jobs]
     set report [list apply {{log index point} {
         set figures [dict get $point figures]
-        set line [format "%2d %-20s cost %.3f vdd_error %.2f temp_error %.2f pushing %.2f f %.1f-%.1f idd %.0f swing %.0f margin %.0f kick %.1f | %s" \
-            $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] [dict get $figures temp_error] \
+        set line [format "%2d %-20s cost %.3f vdd_error %.2f (skewed %.2f) temp_error %.2f pushing %.2f f %.1f-%.1f idd %.0f swing %.0f margin %.0f kick %.1f | %s" \
+            $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] \
+            [dict get $figures skew_vdd_error] [dict get $figures temp_error] \
             [dict get $figures pushing] [dict get $figures f_least] [dict get $figures f_greatest] [dict get $figures idd] \
             [dict get $figures swing] [dict get $figures mb6_margin_mv] [dict get $figures kick_mv] \
             [lmap {name path least greatest figure aim probe} [::slarin::size::levers] {
