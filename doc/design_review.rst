@@ -21,7 +21,7 @@ First review
      - The supply slope has no zero while the starved node swings fully. The basic ring's log slope is -1.73 and the starved stage's +1.06, and the best ring error found with the paper's levers was 5.4%, never 4%. The slope against starved load is U-shaped, so a secant step jumps to 487 fF.
      - high
      - The sizing is a bounded search for the least error with a feasibility step, a first guess from the tool's closed forms, and the best point written with an unmet flag. A supply feedforward on the bias was added to the levers because it turns the slope negative.
-     - Not built yet (slarin:sizing:search). The supply bench shows the error of the hand-sized first cut, which does not cancel the slope (slarin_sky130:spec:vdd_error is pending).
+     - ``slarin size`` (lib/slarin/size.tcl) with its feasibility step, which found the supply slope at tt +8.2% with the feedforward weakest and -34.5% with it strongest, and its tests on stand-ins (tests/size.test: a known minimum found within 40 evaluations, a stand-in with no point inside the supply limit written unmet, a failed run that stops the search). The sized schematic gives 1.85 to 2.37% supply error at the locked corners (doc/sizing_sky130.md). The signed-off first cut still misses the row (slarin_sky130:spec:vdd_error).
    * - R2
      - The fitted alpha (0.245 on SKY130, 0.25 on SG13G2) lies below beta (0.5), so the saturation phase alone is 1.43 times the quasi-static delay, and with the paper's alpha equation 20 loses its VDD term.
      - high
@@ -31,7 +31,7 @@ First review
      - VCTRL at the point of flattest bias current still moves the ring by 7 to 9% over temperature, because the starved node's low level rises when hot.
      - high
      - VCTRL and loads come from ring runs over temperature at ss and ff inside the sizing search, with the starved swing held at the hot end.
-     - The temperature bench at tt, ss_hot and ff_cold in every signoff run, which the first cut meets. The sizing search that must keep it met is not built yet (slarin:sizing:search). The supply bench prints starved_swing_pct.
+     - The temperature bench at tt, ss_hot and ff_cold in every signoff run, which the first cut meets. Every evaluation of the sizing search runs tt, ss and ff at -40, 27 and 125 C and holds the starved swing to 90% or more. The sized schematic gives 1.1 to 2.6% temperature error (doc/sizing_sky130.md). The supply bench prints starved_swing_pct.
    * - R4
      - The temperature bench can report 0% without sweeping, because ngspice's reset restores the corner's .temp after an option set before it.
      - high
@@ -88,7 +88,7 @@ These cases were found by reading the plan and the specification. Each was run a
      - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for tens of nanoseconds, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
      - high
      - The step bench must report pushing_pct as the largest single-cycle deviation from the first cycle after the edge, and the sizing search must be bounded by it. A feedforward, if the sizing takes one, must act on the starved currents directly rather than on the node that CF holds. The first cut has no feedforward.
-     - The step bench (benches/sky130/step.sp) in every signoff run. A stand-in whose deviation lasts only the first cycle after the down or the up edge is read in full (tests/benches.test, step-one-cycle-down and step-one-cycle-up), and pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-pushing). The search that it must bound is not built yet (slarin:sizing:search).
+     - The step bench (benches/sky130/step.sp) in every signoff run. A stand-in whose deviation lasts only the first cycle after the down or the up edge is read in full (tests/benches.test, step-one-cycle-down and step-one-cycle-up), and pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-pushing). The sizing search takes the first five cycles after a 50 mV step into its cost, and the sized bias feeds PBIAS directly. The sized schematic gives 0.23 to 0.91% pushing (doc/sizing_sky130.md).
    * - S2
      - A feedforward draws DC current from the VCTRL pin, so f0 and the compensation follow the resistance of the user's VCTRL source (about 0.1 V between a 1 kOhm reference and the 20 kOhm of the benches).
      - high

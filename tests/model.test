@@ -365,7 +365,7 @@ test command-model-help {model --help and help model give the model's usage and 
 
 test command-no-command {no command fails in one line} -body {
     slarin_command
-} -result {1 {slarin: no command given, the commands are model, fit, prove, help (see slarin --help)}}
+} -result {1 {slarin: no command given, the commands are model, fit, prove, size, write, help (see slarin --help)}}
 
 test command-unknown-parameter {an unknown parameter's error lists the valid names} -body {
     slarin_command model --output [file join $root build tests unknown.md] kit=nokit

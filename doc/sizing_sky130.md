@@ -54,11 +54,24 @@ From `signoff sim signoff/slarin_sky130.toml supply startup --schematic --sample
 | ff_cold | 137.88 | 2.37 | 107.1 | 97.3 | 162.4 |
 | ff_hot | 133.86 | 1.85 | 112.5 | 95.2 | 154.4 |
 
-vdd_error meets 4% at every locked corner and the 2% stretch at two of them. The area estimate is not made yet, because the design file has no layout. The first cut's layout held a larger bias in 627.6 um2, against 2500.
+vdd_error meets 4% at every locked corner and the 2% stretch at two of them.
+
+From `signoff sim signoff/slarin_sky130.toml temperature step ripple --schematic --samples 0 -j 4 -D netlist=build/sky130/ring_combined_sized.spice --at vctrl=0.9798`. The temperature bench runs only at the three corners that the specification names for it.
+
+| corner | temp_error (%) | pushing (%) | settle (ns) | ground pushing, first cycle (%) | ground pushing (%) | ripple error (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.10 | 0.78 | 11.0 | 1.61 | 16.36 | 0.014 |
+| ss_hot | 2.58 | 0.28 | 5.9 | 0.85 | 14.78 | 0.020 |
+| ss_cold | | 0.63 | 13.5 | 1.47 | 20.66 | 0.015 |
+| ff_cold | 2.48 | 0.91 | 7.0 | 0.72 | 17.53 | 0.028 |
+| ff_hot | | 0.23 | 6.6 | 1.37 | 13.13 | 0.019 |
+
+Every binding row that these benches feed is met on the schematic. Ground pushing, a stretch row, reads the settled frequency with VSS lifted against VCTRL's source, so it holds the lasting offset of about 0.3% per mV that the port table warns of. The first cycle after the VSS step moves by under 1.7%.
+
+The area estimate is not made yet, because the design file has no layout. The first cut's layout held a larger bias in 627.6 um2, against 2500.
 
 ## Not met and not done
 
 - The skewed crossings miss the supply row: 8.1% at sf, -40 C with low passives, where the supply slope is +10.7% against -9.8% at fs. The corner is outside the locked list, and the search centres its feedforward between the two.
 - MB6 leaves saturation at sf and -40 C in the first guess (vds - vdsat of -31 mV with high passives). The search reads MB6's margin only at ss, -40 C.
-- The temperature and step testbenches of the sign-off are not yet run on the sized netlist here.
 - The xschem schematic is not written, only the netlist.
