@@ -116,7 +116,7 @@ proc slarin::kit::corner_header {kit process res cap} {
     foreach file $files {
         set path [file join $combined $file]
         if {![file exists $path]} {
-            error "kit sky130 has no $file" {} {SLARIN KIT}
+            error "sky130 corner: the kit has no $file" {} {SLARIN KIT}
         }
         lappend lines ".include $path"
     }

@@ -1,3 +1,6 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] .. .. lib]]
+package require slarin
+
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable scratch [file join $root build tests]
@@ -29,33 +32,11 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
     if {$netlist eq ""} {
         set netlist [file join $root cells sky130 ring_combined.spice]
     }
-    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set lines {}
+    set kit [slarin::kit::load sky130]
     if {[llength $corner] == 1} {
-        lappend lines ".lib [file join $combined sky130.lib.spice] $corner"
+        set lines [slarin::kit::header $kit $corner]
     } elseif {[llength $corner] == 3} {
-        lassign $corner process res cap
-        foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-            lappend lines ".param $name=0"
-        }
-        foreach name {corner_factor process_mc_factor mismatch_factor} {
-            lappend lines ".param $name=1"
-        }
-        set files [list continuous/parameters_fet_$process.spice \
-                       continuous/parameters_res_$res.spice \
-                       continuous/parameters_cap_$cap.spice]
-        foreach part {global fet bjt diodes resistors capacitors} {
-            lappend files continuous/models_$part.spice
-        }
-        lappend files corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice
-        foreach file $files {
-            set path [file join $combined $file]
-            if {![file exists $path]} {
-                error "sky130 corner: the kit has no $file"
-            }
-            lappend lines ".include $path"
-        }
+        set lines [slarin::kit::corner_header $kit {*}$corner]
     } else {
         error "sky130 corner: '$corner' is neither a section nor process, res and cap"
     }
