@@ -68,7 +68,9 @@ From `signoff sim signoff/slarin_sky130.toml temperature step ripple --schematic
 
 Every binding row that these benches feed is met on the schematic. Ground pushing, a stretch row, reads the settled frequency with VSS lifted against VCTRL's source, so it holds the lasting offset of about 0.3% per mV that the port table warns of. The first cycle after the VSS step moves by under 1.7%.
 
-The area estimate is not made yet, because the design file has no layout. The first cut's layout held a larger bias in 627.6 um2, against 2500.
+## Area
+
+The sized ring has no layout yet, so its area is estimated from the first cut's, which is 627.6 um2 (28.22 x 22.24 um) with the MIM capacitors drawn over the transistors. The MIM area falls from 425 um2 (CF 256, C1 25, C2 and C3 72 each) to 363 um2 (CF 256, C1 9, C2 and C3 49 each). The gate area of the bias falls from 56 um2 (MB5 and MPS at 24 um, MB6 and MNS at 4 um) to 31 um2 with MFF, MPX and MNX added, and RS and RFF add two poly resistors of 0.35 x 4 um and 0.35 x 20 um. We therefore expect the sized ring to fit in the first cut's outline, about 630 um2 against the limit of 2500 um2. The figure is an estimate, not a measurement.
 
 ## Not met and not done
 
