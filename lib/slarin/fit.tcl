@@ -205,7 +205,6 @@ proc slarin::fit::square_law {name points low high} {
 # alpha: the output conductance at the smallest Vds, drawn as a line, meets the
 # current at Vds = VDD at alpha VDD.
 proc slarin::fit::knee {name points vdd} {
-    lassign [lsort -real -stride 2 -index 0 $points] first_v first_i
     set sorted [lsort -real -stride 2 -index 0 $points]
     set low_v ""
     foreach {v current} $sorted {

@@ -33,15 +33,20 @@ proc slarin::kit::device {kit kind} {
     dict get $kit devices $kind
 }
 
+# Refuses each size (name, um) that lies outside the device's range
+proc slarin::kit::check_size {device part args} {
+    foreach {what value} $args {
+        lassign [dict get $device $what] low high
+        if {$value < $low || $value > $high} {
+            error "$part: $what $value um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
+        }
+    }
+}
+
 # One of the kit's MOS devices, W and L in um, refused outside the model's range
 proc slarin::kit::mos {kit kind name drain gate source bulk width length} {
     set device [device $kit $kind]
-    foreach {what value} [list width $width length $length] {
-        lassign [dict get $device $what] low high
-        if {$value < $low || $value > $high} {
-            error "$name: $what $value um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
-        }
-    }
+    check_size $device $name width $width length $length
     set unit [dict get $kit unit]
     format "X%s %s %s %s %s %s w=%s%s l=%s%s" $name $drain $gate $source $bulk \
         [dict get $device model] $width $unit $length $unit
@@ -49,12 +54,7 @@ proc slarin::kit::mos {kit kind name drain gate source bulk width length} {
 
 proc slarin::kit::mim {kit name top bottom width length} {
     set device [device $kit mim]
-    foreach {what value} [list width $width length $length] {
-        lassign [dict get $device $what] low high
-        if {$value < $low || $value > $high} {
-            error "$name: $what $value um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
-        }
-    }
+    check_size $device $name width $width length $length
     set unit [dict get $kit unit]
     format "X%s %s %s %s w=%s%s l=%s%s" $name $top $bottom [dict get $device model] $width $unit $length $unit
 }
@@ -82,10 +82,7 @@ proc slarin::kit::header {kit process} {
 # A poly resistor of the kit, of fixed width, L in um, with its body on BODY
 proc slarin::kit::resistor {kit kind name first second body length} {
     set device [device $kit $kind]
-    lassign [dict get $device length] low high
-    if {$length < $low || $length > $high} {
-        error "$name: length $length um is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
-    }
+    check_size $device $name length $length
     format "X%s %s %s %s %s l=%s%s" $name $first $second $body [dict get $device model] $length [dict get $kit unit]
 }
 

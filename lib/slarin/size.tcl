@@ -181,7 +181,6 @@ proc slarin::size::evaluate {kit design folder jobs} {
     }
     dict set runs step [::slarin::ngspice::figures step [dict get $logs step] pushing_pct]
     dict set runs kick [::slarin::ngspice::figures kick [dict get $logs kick] kick_mv]
-    variable last_runs $runs
     summarise $runs
 }
 

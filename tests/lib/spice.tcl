@@ -46,30 +46,25 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
 # A copy of the committed ring netlist with each pair of MAP applied, written under NAME
 proc spice::ring_variant {name map} {
     variable root
-    variable scratch
-    set text [read_text [file join $root cells sky130 ring_combined.spice]]
-    foreach {from to} $map {
-        if {[string first $from $text] < 0} {
-            error "the ring netlist has no line part '$from'"
-        }
-    }
-    file mkdir $scratch
-    set path [file join $scratch $name.spice]
-    write_text $path [string map $map $text]
-    return $path
+    variant $name.spice [file join $root cells sky130 ring_combined.spice] $map
 }
 
 # A copy of DECK with each pair of MAP applied, written under NAME
 proc spice::deck_variant {name deck map} {
+    variant $name.sp $deck $map
+}
+
+# Each part of MAP must stand in the file, so that a renamed line cannot pass unchanged
+proc spice::variant {file source map} {
     variable scratch
-    set text [read_text $deck]
+    set text [read_text $source]
     foreach {from to} $map {
         if {[string first $from $text] < 0} {
-            error "[file tail $deck] has no part '$from'"
+            error "[file tail $source] has no part '$from'"
         }
     }
     file mkdir $scratch
-    set path [file join $scratch $name.sp]
+    set path [file join $scratch $file]
     write_text $path [string map $map $text]
     return $path
 }
