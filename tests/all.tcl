@@ -8,6 +8,7 @@ package require tcltest
 namespace eval runner {
     variable here [file dirname [file normalize [info script]]]
     variable passed 0
+    variable passed_names {}
     variable failed {}
     variable skipped 0
     variable misses {}
@@ -42,6 +43,7 @@ proc tcltest::test {name args} {
         incr ::runner::skipped
     } elseif {$numTests(Passed) > $earlier(Passed)} {
         incr ::runner::passed
+        lappend ::runner::passed_names $name
     }
 }
 
@@ -94,9 +96,12 @@ proc runner::run {files} {
 }
 
 # SUMMARY
-# Prints every reason for failing and the closing line. Returns the exit code.
-proc runner::summary {unmatched broken} {
+# Prints every reason for failing and the closing line. Returns the exit code. A miss
+# that passes fails any run, so that the list cannot outlive its repair. A miss that does
+# not run fails only a run of every file (WHOLE), as a selection leaves most misses out.
+proc runner::summary {unmatched broken whole} {
     variable passed
+    variable passed_names
     variable failed
     variable skipped
     variable misses
@@ -112,6 +117,17 @@ proc runner::summary {unmatched broken} {
     foreach name $unlisted {
         puts "FAILED: $name"
     }
+    set stale {}
+    foreach name $misses {
+        if {$name in $passed_names} {
+            lappend stale "listed miss $name passed"
+        } elseif {$whole && $name ni $failed} {
+            lappend stale "listed miss $name did not run"
+        }
+    }
+    foreach line $stale {
+        puts "FAILED: $line"
+    }
     foreach pattern $unmatched {
         puts "FAILED: no test file matches $pattern"
     }
@@ -124,9 +140,9 @@ proc runner::summary {unmatched broken} {
     }
     puts "$passed passed, [llength $failed] failed, $skipped skipped"
     return [expr {[llength $unlisted] > 0 || $skipped > 0 || [llength $unmatched] > 0
-        || [llength $broken] > 0 || $executed == 0}]
+        || [llength $broken] > 0 || $executed == 0 || [llength $stale] > 0}]
 }
 
 set runner::misses [runner::read_misses]
 lassign [runner::select $argv] runner::files runner::unmatched
-exit [runner::summary $runner::unmatched [runner::run $runner::files]]
+exit [runner::summary $runner::unmatched [runner::run $runner::files] [expr {[llength $argv] == 0}]]

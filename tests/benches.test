@@ -16,6 +16,14 @@ proc stub {parameters {file stub_ring.sp}} {
     return $header
 }
 
+# A refused run: ngspice's exit status, whether the figure was printed anyway (a failed
+# run must print none) and the bench's own message, so that a crash cannot pass for it
+proc refused {result figure} {
+    set message ""
+    regexp -line {^(?:startup|supply|temperature|step|ripple): .*$} [dict get $result log] message
+    list [dict get $result status] [dict exists $result figures $figure] $message
+}
+
 # STARTUP BENCH
 # The run is 100 ns of ramp and 667 ns more. The stub settles as soon as its CLK
 # crosses mid-rail, which the ramp allows after 50 ns.
@@ -40,12 +48,12 @@ test startup-step-inside {a 0.8% jump at 405 ns is inside the 1% band} -body {
 } -result 1
 
 test startup-late {a jump with fewer than 10 cycles after it must fail} -body {
-    dict get [spice::run startup-late $startup [stub {fstep 0.05 tstep 700n}]] status
-} -result 1
+    refused [spice::run startup-late $startup [stub {fstep 0.05 tstep 700n}]] f0_mhz
+} -result {1 0 {startup: CLK did not settle with 10 cycles to spare within the run}}
 
 test startup-few-edges {19 rising edges in the run must fail} -body {
-    dict get [spice::run startup-few-edges $startup [stub {fnom 26e6}]] status
-} -result 1
+    refused [spice::run startup-few-edges $startup [stub {fnom 26e6}]] f0_mhz
+} -result {1 0 {startup: only 19 rising edges on CLK, too few to judge settling}}
 
 test startup-enough-edges {22 rising edges in the run are enough} -body {
     lassign [spice::figures [spice::run startup-enough-edges $startup [stub {fnom 29e6}]] f0_mhz] f0
@@ -53,8 +61,8 @@ test startup-enough-edges {22 rising edges in the run are enough} -body {
 } -result 1
 
 test startup-stuck {a CLK that never moves must fail} -body {
-    dict get [spice::run startup-stuck $startup [stub {} stub_ring_stuck.sp]] status
-} -result 1
+    refused [spice::run startup-stuck $startup [stub {} stub_ring_stuck.sp]] f0_mhz
+} -result {1 0 {startup: only 0 rising edges on CLK, too few to judge settling}}
 
 # SUPPLY BENCH
 # With a slope s, the plateau at (1 + d) VDD runs at fnom (1 + s d).
@@ -95,8 +103,8 @@ test supply-swing-high {the least swing, at 1.05 VDD, is picked} -body {
 } -result 1
 
 test supply-slow-limit {a 59 MHz ring is slower than the plateaus allow and must fail} -body {
-    dict get [spice::run supply-slow-limit $supply [stub {fnom 59e6}]] status
-} -result 1
+    refused [spice::run supply-slow-limit $supply [stub {fnom 59e6}]] vdd_error_pct
+} -result {1 0 {supply: the ring is slower than the plateaus allow in plateau 0}}
 
 test supply-slow-inside {a 61 MHz ring fits the plateaus} -body {
     lassign [spice::figures [spice::run supply-slow-inside $supply [stub {fnom 61e6}]] f_nominal_mhz] nominal
@@ -105,8 +113,8 @@ test supply-slow-inside {a 61 MHz ring fits the plateaus} -body {
 
 # Plateau 2 is measured from 717 ns, for 10 cycles at 100 MHz.
 test supply-unsettled {a 1% jump inside the measured cycles must fail} -body {
-    dict get [spice::run supply-unsettled $supply [stub {fstep 0.01 tstep 770n}]] status
-} -result 1
+    refused [spice::run supply-unsettled $supply [stub {fstep 0.01 tstep 770n}]] vdd_error_pct
+} -result {1 0 {supply: the ring has not settled in plateau 2}}
 
 test supply-settled-enough {a 0.3% jump inside the measured cycles passes} -body {
     lassign [spice::figures [spice::run supply-settled-enough $supply [stub {fstep 0.003 tstep 770n}]] f_nominal_mhz] nominal
@@ -114,12 +122,12 @@ test supply-settled-enough {a 0.3% jump inside the measured cycles passes} -body
 } -result 1
 
 test supply-stuck {a CLK that never moves must fail} -body {
-    dict get [spice::run supply-stuck $supply [stub {} stub_ring_stuck.sp]] status
-} -result 1
+    refused [spice::run supply-stuck $supply [stub {} stub_ring_stuck.sp]] vdd_error_pct
+} -result {1 0 {supply: CLK does not run 10 cycles in plateau 0}}
 
 test supply-no-starved-node {a ring without the starved node n1 must fail} -body {
-    dict get [spice::run supply-no-starved-node $supply [stub {} stub_ring_no_n1.sp]] status
-} -result 1
+    refused [spice::run supply-no-starved-node $supply [stub {} stub_ring_no_n1.sp]] vdd_error_pct
+} -result {1 0 {supply: current or starved node not measured in plateau 0}}
 
 # TEMPERATURE BENCH
 # Each point settles until 133 ns and is measured over the next 10 cycles, from 140 ns
@@ -127,11 +135,6 @@ test supply-no-starved-node {a ring without the starved node n1 must fail} -body
 # tempco_hot above it.
 proc temperature_stub {parameters} {
     return [stub $parameters stub_ring_temperature.sp]
-}
-
-# A failed run must print no figure in place of the one it could not measure
-proc refused {result figure} {
-    list [dict get $result status] [dict exists $result figures $figure]
 }
 
 test temperature-cold-worst {the greater deviation, at -40 C, is picked} -body {
@@ -164,15 +167,15 @@ test temperature-set-before-reset {a deck that sets the temperature before each 
         "  let setting = asked\[index\]\n  option temp = $&setting\n  reset\n"
     }]
     set result [spice::run temperature-set-before-reset $deck [temperature_stub {tempco_hot 1e-3}]]
-    list {*}[refused $result temp_error_pct] [regexp {asked for at -40 C ran at 27 C} [dict get $result log]]
-} -result {1 0 1}
+    refused $result temp_error_pct
+} -result {1 0 {temperature: the point asked for at -40 C ran at 27 C}}
 
 test temperature-read-back-past {a point 0.02 C away from the one asked for must fail} -body {
     set deck [spice::deck_variant temperature-read-back-past $temperature {
         "  option temp = $&setting\n" "  let shifted = setting + 0.02\n  option temp = $&shifted\n"
     }]
     refused [spice::run temperature-read-back-past $deck [temperature_stub {tempco_hot 1e-3}]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: the point asked for at -40 C ran at -39.98 C}}
 
 test temperature-read-back-inside {a point 0.005 C away from the one asked for passes} -body {
     set deck [spice::deck_variant temperature-read-back-inside $temperature {
@@ -184,12 +187,12 @@ test temperature-read-back-inside {a point 0.005 C away from the one asked for p
 
 test temperature-ignored {a ring that ignores the temperature must fail} -body {
     set result [spice::run temperature-ignored $temperature [temperature_stub {}]]
-    list {*}[refused $result temp_error_pct] [regexp {every point ran at the same frequency} [dict get $result log]]
-} -result {1 0 1}
+    refused $result temp_error_pct
+} -result {1 0 {temperature: every point ran at the same frequency}}
 
 test temperature-spread-inside {a spread of 0.005% counts as equal points and must fail} -body {
     refused [spice::run temperature-spread-inside $temperature [temperature_stub {tempco_hot 0.5e-6}]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: every point ran at the same frequency}}
 
 test temperature-spread-past {a spread of 0.02% is measured} -body {
     lassign [spice::figures [spice::run temperature-spread-past $temperature [temperature_stub {tempco_hot 2e-6}]] temp_error_pct] error
@@ -198,7 +201,7 @@ test temperature-spread-past {a spread of 0.02% is measured} -body {
 
 test temperature-slow-limit {a 59 MHz ring is slower than the points allow and must fail} -body {
     refused [spice::run temperature-slow-limit $temperature [temperature_stub {fnom 59e6 tempco_hot 1e-3}]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: the ring is slower than the run allows at -40 C}}
 
 test temperature-slow-inside {a 61 MHz ring fits the points} -body {
     lassign [spice::figures [spice::run temperature-slow-inside $temperature [temperature_stub {fnom 61e6 tempco_hot 1e-3}]] f_27_mhz] room
@@ -208,7 +211,7 @@ test temperature-slow-inside {a 61 MHz ring fits the points} -body {
 # The middle edge of each point comes at 190 ns.
 test temperature-unsettled {a 0.6% jump at the middle edge must fail} -body {
     refused [spice::run temperature-unsettled $temperature [temperature_stub {fstep 0.006 tstep 189n tempco_hot 1e-3}]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: the ring has not settled at -40 C}}
 
 test temperature-settled-enough {a 0.4% jump at the middle edge passes} -body {
     lassign [spice::figures [spice::run temperature-settled-enough $temperature [temperature_stub {fstep 0.004 tstep 189n tempco_hot 1e-3}]] temp_error_pct] error
@@ -217,11 +220,11 @@ test temperature-settled-enough {a 0.4% jump at the middle edge passes} -body {
 
 test temperature-stops-hot {a ring that stops above 100 C must fail} -body {
     refused [spice::run temperature-stops-hot $temperature [temperature_stub {stop_above 100 tempco_hot 1e-3}]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: CLK does not run 10 cycles at 125 C}}
 
 test temperature-stuck {a CLK that never moves must fail} -body {
     refused [spice::run temperature-stuck $temperature [stub {} stub_ring_stuck.sp]] temp_error_pct
-} -result {1 0}
+} -result {1 0 {temperature: CLK does not run 10 cycles at -40 C}}
 
 # STEP BENCH
 # VDD steps down at 233.3 ns and back up at 483.3 ns, and VSS with VDD steps up at
@@ -294,7 +297,7 @@ test step-settle-inside {a cycle 0.4% off, the sixth after the down edge, is ins
 # away from it: 0.56% for a cycle 0.7% off, 0.44% for one 0.55% off.
 test step-final-unsettled {a cycle 0.7% off among the last five before the up edge must fail} -body {
     refused [spice::run step-final-unsettled $step [step_stub {fpulse_a 0.007 tpulse_a 447.5n wpulse_a 9.9305n}]] pushing_pct
-} -result {1 0}
+} -result {1 0 {step: the ring has not settled within 0.5% after edge 0}}
 
 test step-final-settled {a cycle 0.55% off among the last five before the up edge passes} -body {
     lassign [spice::figures [spice::run step-final-settled $step [step_stub {fpulse_a 0.0055 tpulse_a 447.5n wpulse_a 9.9453n}]] pushing_pct] pushing
@@ -304,7 +307,7 @@ test step-final-settled {a cycle 0.55% off among the last five before the up edg
 # The reference is the nine cycles from 137.5 to 227.5 ns.
 test step-reference-unsettled {a 0.6% jump inside the reference must fail} -body {
     refused [spice::run step-reference-unsettled $step [step_stub {fstep 0.006 tstep 187.5n}]] pushing_pct
-} -result {1 0}
+} -result {1 0 {step: the ring has not settled before the first edge}}
 
 test step-reference-settled {a 0.4% jump inside the reference passes} -body {
     lassign [spice::figures [spice::run step-reference-settled $step [step_stub {fstep 0.004 tstep 187.5n}]] f_before_mhz] before
@@ -328,14 +331,18 @@ test step-ground {the first, the worst and the settling after the VSS step again
 
 # A lag that outlasts the level: the frequency still drifts at the up edge, by 0.23%
 # over the last five cycles, and reads as settled 1.95% below the start.
-test step-slow-drift {a supply lag of 200 ns must fail or show the settled 2.78%} -body {
+# A failed run passes only with the bench's own refusal, so that a crash cannot count.
+test step-slow-drift {a supply lag of 200 ns must be refused as unsettled or show the settled 2.78%} -body {
     set result [spice::run step-slow-drift $step [step_stub {slope 1 tau_supply 200n}]]
-    expr {[dict get $result status] ne "0" || [lindex [spice::figures $result pushing_pct] 0] > 2.7}
+    if {[dict get $result status] ne "0"} {
+        return [string match {1 0 {step: the ring has not settled*}} [refused $result pushing_pct]]
+    }
+    expr {[lindex [spice::figures $result pushing_pct] 0] > 2.7}
 } -result 1
 
 test step-slow-limit {a 59 MHz ring is slower than the run allows and must fail} -body {
     refused [spice::run step-slow-limit $step [step_stub {fnom 59e6}]] pushing_pct
-} -result {1 0}
+} -result {1 0 {step: the ring is slower than the run allows}}
 
 test step-slow-inside {a 61 MHz ring fits the run} -body {
     lassign [spice::figures [spice::run step-slow-inside $step [step_stub {fnom 61e6 slope 1}]] {f_before_mhz pushing_pct}] before pushing
@@ -344,18 +351,18 @@ test step-slow-inside {a 61 MHz ring fits the run} -body {
 
 test step-stuck {a CLK that never moves must fail} -body {
     refused [spice::run step-stuck $step [stub {} stub_ring_stuck.sp]] pushing_pct
-} -result {1 0}
+} -result {1 0 {step: CLK does not run}}
 
 test step-stops-low {a CLK that stops at the lower VDD must fail} -body {
     refused [spice::run step-stops-low $step [step_stub {tfreeze 300n}]] pushing_pct
-} -result {1 0}
+} -result {1 0 {step: CLK runs only 0 full cycles after edge 1}}
 
 # The last rising edge comes at 1327.5 ns. Stopped at 1320 ns, the clock leaves a gap of
 # 1.58 periods to the end.
 test step-stops-late {a CLK that stops 1.58 periods before the end must fail} -body {
     set result [spice::run step-stops-late $step [step_stub {tfreeze 1320n}]]
-    list {*}[refused $result pushing_pct] [regexp {CLK stops before the end} [dict get $result log]]
-} -result {1 0 1}
+    refused $result pushing_pct
+} -result {1 0 {step: CLK stops before the end of the run}}
 
 # RIPPLE BENCH
 # The reference runs from 133.3 to 233.3 ns, and the chain toggles from 233.3 ns to the
@@ -404,7 +411,7 @@ test ripple-worst-earlier {the greater, earlier deviation is picked} -body {
 # The reference is the nine cycles from 137.5 to 227.5 ns.
 test ripple-reference-unsettled {a 0.6% jump inside the reference must fail} -body {
     refused [ripple_run ripple-reference-unsettled {fstep 0.006 tstep 187.5n}] ripple_error_pct
-} -result {1 0}
+} -result {1 0 {ripple: the ring has not settled before the chain starts}}
 
 test ripple-reference-settled {a 0.4% jump inside the reference passes} -body {
     lassign [spice::figures [ripple_run ripple-reference-settled {fstep 0.004 tstep 187.5n}] f_idle_mhz] idle
@@ -413,7 +420,7 @@ test ripple-reference-settled {a 0.4% jump inside the reference passes} -body {
 
 test ripple-slow-limit {a 59 MHz ring is slower than the run allows and must fail} -body {
     refused [ripple_run ripple-slow-limit {fnom 59e6}] ripple_error_pct
-} -result {1 0}
+} -result {1 0 {ripple: the ring is slower than the run allows}}
 
 test ripple-slow-inside {a 61 MHz ring fits the run} -body {
     lassign [spice::figures [ripple_run ripple-slow-inside {fnom 61e6}] f_idle_mhz] idle
@@ -425,21 +432,21 @@ test ripple-stuck {a CLK that never moves must fail} -body {
     set cells ".include [file join $spice::root tests cases stub_inverters.sp]\n.param chain_current = 2m"
     set deck [spice::deck_variant ripple-stuck $ripple [list $kit $cells]]
     refused [spice::run ripple-stuck $deck [list {*}[stub {} stub_ring_stuck.sp] ".options method=gear"]] ripple_error_pct
-} -result {1 0}
+} -result {1 0 {ripple: CLK does not run}}
 
 # The last rising edge comes at 557.5 ns. Stopped at 550 ns, the clock leaves a gap of
 # 1.92 periods to the end.
 test ripple-stops-late {a CLK that stops 1.92 periods before the end must fail} -body {
     set result [ripple_run ripple-stops-late {tfreeze 550n}]
-    list {*}[refused $result ripple_error_pct] [regexp {CLK stops before the end} [dict get $result log]]
-} -result {1 0 1}
+    refused $result ripple_error_pct
+} -result {1 0 {ripple: CLK stops before the end of the run}}
 
 # The stand-in chain's last output swings as far as the clock, and the bench asks for
 # half of {vdd}.
 test ripple-chain-idle {a chain clock of 0.85 V leaves the chain idle and must fail} -body {
     set result [ripple_run ripple-chain-idle {} 2m {"pulse(0 {vdd}" "pulse(0 0.85"}]
-    list {*}[refused $result ripple_error_pct] [regexp {the chain does not toggle} [dict get $result log]]
-} -result {1 0 1}
+    refused $result ripple_error_pct
+} -result {1 0 {ripple: the chain does not toggle}}
 
 test ripple-chain-inside {a chain clock of 0.95 V counts as toggling} -body {
     lassign [spice::figures [ripple_run ripple-chain-inside {} 2m {"pulse(0 {vdd}" "pulse(0 0.95"}] vdd_ripple_mv] vdd

@@ -54,8 +54,10 @@ test fit-square-law-saturation {the fitted law gives the measured current at Vgs
             dict for {fraction point} [dict get $fit supplies] {
                 set vdd [dict get $point vdd]
                 set law [expr {0.5 * [dict get $device k] * ($vdd - [dict get $device vth]) ** 2}]
-                if {![close_to $law [dict get $point saturation $role] 0.03]} {
-                    lappend results "$kit $role at $vdd V: $law against [dict get $point saturation $role]"
+                set measured [dict get $point saturation $role]
+                if {![close_to $law $measured 0.03]} {
+                    lappend results [format "%s %s at %.3f V: the law gives %.2f uA against %.2f uA measured (%+.1f%%)" \
+                        $kit $role $vdd [expr {$law * 1e6}] [expr {$measured * 1e6}] [expr {($law / $measured - 1.0) * 100}]]
                 }
             }
         }
@@ -71,16 +73,36 @@ test fit-square-law-poor {a current that does not follow the square law must fai
     error_of {slarin::fit::square_law "nfet Id-Vgs" $points 1.2 1.9}
 } -match glob -result {nfet Id-Vgs: the square law misses Id by *}
 
-# An exact square law with its last point raised by a factor: 9.2% leaves the fit's
-# largest error at 4.96%, and 9.3% at 5.01%.
-proc raised_law {factor} {
+# An exact square law with its point at RAISED raised by a factor. At either end, 9.2%
+# leaves the fit's largest error just under 5%, and 9.3% just over.
+proc raised_law {factor {raised 1.9}} {
     set points {}
     foreach vgs {1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9} {
         set current [expr {1e-4 * ($vgs - 0.4) ** 2}]
-        if {$vgs == 1.9} {
+        if {$vgs == $raised} {
             set current [expr {$current * $factor}]
         }
         lappend points $vgs $current
+    }
+    return $points
+}
+
+# An exact square law over Vgs from 1.2 V (or FIRST) to 1.9 V, with its threshold at VTH
+proc exact_law {vth {first 1.2}} {
+    set points {}
+    foreach vgs {1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9} {
+        if {$vgs >= $first} {
+            lappend points $vgs [expr {1e-4 * ($vgs - $vth) ** 2}]
+        }
+    }
+    return $points
+}
+
+# sqrt(Id) as a straight line of SLOPE sqrt(A)/V from 10 mA^0.5 at 0 V
+proc root_line {slope} {
+    set points {}
+    foreach vgs {1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9} {
+        lappend points $vgs [expr {(1e-2 + $slope * $vgs) ** 2}]
     }
     return $points
 }
@@ -93,6 +115,55 @@ test fit-square-law-inside {a residual just inside 5% is fitted} -body {
 test fit-square-law-past {a residual just past 5% must fail} -body {
     error_of {slarin::fit::square_law raised [raised_law 1.093] 1.2 1.9}
 } -result {raised: the square law misses Id by 5.0% between 1.2 and 1.9 V}
+
+test fit-square-law-past-first {a residual just past 5% at the first point must fail} -body {
+    error_of {slarin::fit::square_law raised [raised_law 1.093 1.2] 1.2 1.9}
+} -result {raised: the square law misses Id by 5.0% between 1.2 and 1.9 V}
+
+test fit-square-law-inside-first {a residual just inside 5% at the first point is fitted} -body {
+    set law [slarin::fit::square_law raised [raised_law 1.092 1.2] 1.2 1.9]
+    expr {[dict get $law residual] > 0.049 && [dict get $law residual] < 0.05}
+} -result 1
+
+test fit-square-law-zero-current {a current of zero inside the range must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [lreplace [exact_law 0.4] 1 1 0.0] 1.2 1.9}
+} -result {nfet Id-Vgs: Id is 0.0 at Vgs = 1.2 V, not positive}
+
+test fit-square-law-zero-outside {a current of zero just below the range is left out} -body {
+    dict exists [slarin::fit::square_law "nfet Id-Vgs" [list 1.199 0.0 {*}[exact_law 0.4]] 1.2 1.9] k
+} -result 1
+
+test fit-square-law-falling {a sqrt(Id) that falls by a hair must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [root_line -1e-6] 1.2 1.9}
+} -result {nfet Id-Vgs: sqrt(Id) does not rise with Vgs}
+
+test fit-square-law-rising {a sqrt(Id) that rises by a hair passes the slope and meets the Vth bound} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [root_line 1e-6] 1.2 1.9}
+} -result {nfet Id-Vgs: the square law puts Vth at -10000.000 V, outside 0 to 1.2 V}
+
+test fit-square-law-vth-negative {a Vth just below 0 V must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [exact_law -0.001] 1.2 1.9}
+} -result {nfet Id-Vgs: the square law puts Vth at -0.001 V, outside 0 to 1.2 V}
+
+test fit-square-law-vth-positive {a Vth just above 0 V is fitted} -body {
+    close_to [dict get [slarin::fit::square_law "nfet Id-Vgs" [exact_law 0.001] 1.2 1.9] vth] 0.001 1e-6
+} -result 1
+
+test fit-square-law-vth-high {a Vth just above the range's low end must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [exact_law 1.25 1.3] 1.249 1.9}
+} -result {nfet Id-Vgs: the square law puts Vth at 1.250 V, outside 0 to 1.249 V}
+
+test fit-square-law-vth-low {a Vth just below the range's low end is fitted} -body {
+    close_to [dict get [slarin::fit::square_law "nfet Id-Vgs" [exact_law 1.25 1.3] 1.251 1.9] vth] 1.25 1e-6
+} -result 1
+
+test fit-square-law-garbled {a word for a Vgs must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [lreplace [exact_law 0.4] 14 14 x1.9] 1.2 1.9}
+} -result {nfet Id-Vgs: 'x1.9' is not a number}
+
+test fit-square-law-unpaired {a sweep of unpaired values must fail} -body {
+    error_of {slarin::fit::square_law "nfet Id-Vgs" [lrange [exact_law 0.4] 0 end-1] 1.2 1.9}
+} -result {nfet Id-Vgs: 15 values do not make pairs}
 
 test fit-square-law-few {three points are too few} -body {
     error_of {slarin::fit::square_law "nfet Id-Vgs" {1.2 1e-4 1.5 2e-4 1.8 3e-4} 1.2 1.9}
@@ -118,6 +189,37 @@ test fit-knee-inside {a first Vds step just inside 5% of VDD is taken} -body {
 test fit-knee-short {a sweep that stops short of VDD must fail} -body {
     error_of {slarin::fit::knee "nfet Id-Vds" {0 0 0.018 36e-6 0.5 200e-6 1.5 215e-6} 1.8}
 } -match glob -result {*does not run from 0 to 1.8 V}
+
+# A line of 2 mS up to 18 mV and TOP at 1.8 V, where 3.6 mA would put alpha at 1
+proc knee_sweep {top} {
+    list 0 0 0.018 36e-6 0.5 [expr {0.9 * $top}] 1.8 $top
+}
+
+test fit-knee-alpha-past {an alpha just past 1 must fail} -body {
+    error_of {slarin::fit::knee "nfet Id-Vds" [knee_sweep 3.6036e-3] 1.8}
+} -result {nfet Id-Vds: alpha 1.001 lies outside 0 to 1}
+
+test fit-knee-alpha-inside {an alpha just under 1 is taken} -body {
+    close_to [dict get [slarin::fit::knee "nfet Id-Vds" [knee_sweep 3.5964e-3] 1.8] alpha] 0.999 1e-9
+} -result 1
+
+test fit-knee-flat {a current at VDD no higher than at the first step must fail} -body {
+    error_of {slarin::fit::knee "nfet Id-Vds" {0 0 0.018 36e-6 0.5 36e-6 1.8 36e-6} 1.8}
+} -result {nfet Id-Vds: Id does not rise with Vds}
+
+test fit-knee-zero {a current of zero at the first step must fail} -body {
+    error_of {slarin::fit::knee "nfet Id-Vds" {0 0 0.018 0.0 0.5 200e-6 1.8 220e-6} 1.8}
+} -result {nfet Id-Vds: Id does not rise with Vds}
+
+test fit-knee-reversed {a sweep from VDD down gives the same alpha as one from 0 up} -body {
+    set points {0 0 0.018 36e-6 0.036 72e-6 0.5 200e-6 1.0 210e-6 1.8 220e-6}
+    set reversed [concat {*}[lreverse [lmap {v current} $points {list $v $current}]]]
+    expr {[dict get [slarin::fit::knee up $points 1.8] alpha] == [dict get [slarin::fit::knee down $reversed 1.8] alpha]}
+} -result 1
+
+test fit-knee-garbled {a word for a current must fail} -body {
+    error_of {slarin::fit::knee "nfet Id-Vds" {0 0 0.018 36e-6 0.5 200e-6 1.8 2.2e-4A} 1.8}
+} -result {nfet Id-Vds: '2.2e-4A' is not a number}
 
 # THRESHOLD
 test fit-threshold-hand {the crossing of a transfer curve, interpolated by hand} -body {
@@ -157,6 +259,54 @@ test fit-capacitance-static {a DC current of the node is taken off before the ch
 test fit-capacitance-short {a run that ends before the ramp must fail} -body {
     error_of {slarin::fit::charge_capacitance ramp {0 0 1e-9 0 2e-9 9e-5} 1.8 2e-9 1.8 0.72}
 } -match glob -result {ramp: the run does not cover *}
+
+# CURRENT flows into the node throughout a run of 7 ns
+proc steady_run {current} {
+    list 0 $current 7e-9 $current
+}
+
+test fit-capacitance-none {a node that takes no charge must fail} -body {
+    error_of {slarin::fit::charge_capacitance ramp [steady_run 0.0] 1.8 2e-9 1.8 0.72}
+} -result {ramp: no charge flows into the node}
+
+test fit-capacitance-least {a node that takes the least charge is measured} -body {
+    expr {[slarin::fit::charge_capacitance ramp [steady_run 1e-15] 1.8 2e-9 1.8 0.72] > 0}
+} -result 1
+
+test fit-capacitance-garbled {a word for a current must fail} -body {
+    error_of {slarin::fit::charge_capacitance ramp {0 0 7e-9 9e-5uA} 1.8 2e-9 1.8 0.72}
+} -result {ramp: '9e-5uA' is not a number}
+
+test fit-capacitance-static-garbled {a word in the static current must fail} -body {
+    error_of {slarin::fit::charge_capacitance ramp [steady_run 1e-6] 1.8 2e-9 1.8 0.72 {0 20e-6 1.8 nan}}
+} -result {ramp: 'nan' is not a number}
+
+# STARVED STAGE FIGURES
+test fit-source-current-zero {a source current of zero must fail} -body {
+    error_of {slarin::fit::source_current 1.8 fall 0.0}
+} -result {starved source at 1.8 V: the fall current is 0.0 A, not positive}
+
+test fit-source-current-least {the least positive source current is taken} -body {
+    slarin::fit::source_current 1.8 rise 1e-15
+} -result 1e-15
+
+test fit-source-current-garbled {a source current that is not a number must fail} -body {
+    error_of {slarin::fit::source_current 1.8 rise nan}
+} -result {starved source at 1.8 V: the rise current is nan A, not positive}
+
+test fit-levels-inside {internal levels just inside the rails are taken} -body {
+    slarin::fit::internal_levels 1.8 1e-6 1.799999
+} -result {1e-6 1.799999}
+
+test fit-levels-past {each internal level at either rail must fail} -body {
+    lmap levels {{0.0 0.9} {1.8 0.9} {0.9 0.0} {0.9 1.8}} {
+        error_of {slarin::fit::internal_levels 1.8 {*}$levels}
+    }
+} -result {{starved stage at 1.8 V: internal levels 0.0 and 0.9 V lie outside the rails} {starved stage at 1.8 V: internal levels 1.8 and 0.9 V lie outside the rails} {starved stage at 1.8 V: internal levels 0.9 and 0.0 V lie outside the rails} {starved stage at 1.8 V: internal levels 0.9 and 1.8 V lie outside the rails}}
+
+test fit-levels-garbled {an internal level that is not a number must fail} -body {
+    error_of {slarin::fit::internal_levels 1.8 0.4 nan}
+} -result {starved stage at 1.8 V: internal levels 0.4 and nan V lie outside the rails}
 
 # The fit's charge-based load against a second simulation: the small-signal
 # capacitance of the same node, from an AC run at the middle of the falling swing
@@ -229,6 +379,51 @@ test fit-file-garbled {a fit file that is not a table must fail} -body {
     error_of {slarin::fit::read $path}
 } -match glob -result {fit file * cannot be read: *}
 
+test fit-file-four-supplies {a fit file with four supplies must fail} -body {
+    set fit [slarin::fit::read [file join $root fit sky130.tcl]]
+    dict unset fit supplies 1.1
+    set path [write_file [file join $scratch four_supplies.tcl] [slarin::fit::text $fit]]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */four_supplies.tcl has fewer than five supplies}
+
+test fit-file-no-supplies {a fit file without supplies must fail} -body {
+    set path [write_file [file join $scratch no_supplies.tcl] "dict create kit sky130 vdd 1.8 devices \{[dict get [slarin::fit::read [file join $root fit sky130.tcl]] devices]\}\n"]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */no_supplies.tcl has no table of supplies}
+
+test fit-file-odd-supplies {a fit file whose supplies are not a table must fail naming the file} -body {
+    set path [write_file [file join $scratch odd_supplies.tcl] "dict create kit sky130 vdd 1.8 devices \{[dict get [slarin::fit::read [file join $root fit sky130.tcl]] devices]\} supplies {0.9 {vdd 1.62} 1.0}\n"]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */odd_supplies.tcl has no table of supplies}
+
+test fit-file-garbled-threshold {a fit file with a word for a device's Vth must fail} -body {
+    set fit [slarin::fit::read [file join $root fit sky130.tcl]]
+    dict set fit devices basic_n vth 0.123456
+    set path [write_file [file join $scratch word_vth.tcl] [string map {0.123456 x} [slarin::fit::text $fit]]]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */word_vth.tcl has no number for devices basic_n vth}
+
+test fit-file-garbled-supply-key {a fit file whose supply is a word must fail} -body {
+    set fit [slarin::fit::read [file join $root fit sky130.tcl]]
+    set path [write_file [file join $scratch word_key.tcl] \
+        [string map [list "supplies \{\n    0.9 \{" "supplies \{\n    low \{"] [slarin::fit::text $fit]]]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */word_key.tcl has a supply 'low' that is not a number}
+
+test fit-file-garbled-value {a fit file with a word for an alpha must fail} -body {
+    set fit [slarin::fit::read [file join $root fit sky130.tcl]]
+    dict set fit supplies 0.95 alpha switch_p 0.123456
+    set path [write_file [file join $scratch word_alpha.tcl] [string map {0.123456 high} [slarin::fit::text $fit]]]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */word_alpha.tcl has no number for alpha switch_p at 0.95 VDD}
+
+test fit-file-garbled-supply {a fit file whose supply is not a table must fail} -body {
+    set fit [slarin::fit::read [file join $root fit sky130.tcl]]
+    set path [write_file [file join $scratch word_supply.tcl] \
+        [string map [list "supplies \{\n    0.9 \{" "supplies \{\n    0.9 \{ word"] [slarin::fit::text $fit]]]
+    error_of {slarin::fit::read $path}
+} -match glob -result {fit file */word_supply.tcl has no table at 0.9 VDD}
+
 test fit-file-absent {a fit file that does not exist must fail} -body {
     error_of {slarin::fit::read [file join $scratch none.tcl]}
 } -match glob -result {no fit at *}
@@ -253,23 +448,62 @@ test fit-kit-size-range {a length past the model's range must fail} -body {
 } -result {m1: length 26.2 um is outside sky130_fd_pr__nfet_01v8's 0.15 to 20 um}
 
 # ALPHA AGAINST BETA
-# The fitted knee lies below the next stage's threshold on both kits, and the model
-# handles it there and above it.
-test fit-alpha-below-beta {every fitted alpha lies below beta on both kits} -body {
-    set above {}
-    foreach kit {sky130 sg13g2} {
-        set fit [slarin::fit::read [file join $root fit $kit.tcl]]
-        dict for {fraction point} [dict get $fit supplies] {
-            set beta [dict get $point threshold basic]
-            dict for {role alpha} [dict get $point alpha] {
-                if {$alpha >= $beta && $alpha >= 1.0 - $beta} {
-                    lappend above "$kit $role at $fraction VDD"
-                }
+# The fitted knee lies below the swing to the next stage's threshold on both kits, and
+# the model handles it there and above it. An NMOS pulls the output from VDD down to
+# beta VDD and a PMOS from 0 up to beta VDD, a swing of 1 - beta.
+proc alphas_past_swing {name fit} {
+    set past {}
+    dict for {fraction point} [dict get $fit supplies] {
+        set beta [dict get $point threshold basic]
+        dict for {role device} [dict get $fit devices] {
+            switch -- [dict get $device kind] {
+                nfet {set bound $beta}
+                pfet {set bound [expr {1.0 - $beta}]}
+                default {error "$name: $role is a [dict get $device kind], neither nfet nor pfet"}
+            }
+            set alpha [dict get $point alpha $role]
+            if {![slarin::ngspice::finite $alpha] || $alpha >= $bound} {
+                lappend past "$name $role at $fraction VDD: alpha $alpha against [format %.3f $bound]"
             }
         }
     }
-    set above
+    return $past
+}
+
+# One supply with beta at BETA and the chosen alphas
+proc alpha_fit {beta alpha_n alpha_p {kind_p pfet}} {
+    dict create devices [dict create basic_n {kind nfet} basic_p [dict create kind $kind_p]] \
+        supplies [dict create 1 [dict create threshold [dict create basic $beta] \
+            alpha [dict create basic_n $alpha_n basic_p $alpha_p]]]
+}
+
+test fit-alpha-below-beta {every fitted NMOS alpha lies below beta and every PMOS alpha below 1 - beta on both kits} -body {
+    set past {}
+    foreach kit {sky130 sg13g2} {
+        lappend past {*}[alphas_past_swing $kit [slarin::fit::read [file join $root fit $kit.tcl]]]
+    }
+    set past
 } -result {}
+
+test fit-alpha-nmos-past {an NMOS alpha just past beta fails, with beta under 0.5} -body {
+    alphas_past_swing hand [alpha_fit 0.4 0.401 0.2]
+} -result {{hand basic_n at 1 VDD: alpha 0.401 against 0.400}}
+
+test fit-alpha-pmos-past {a PMOS alpha just past 1 - beta fails, with beta over 0.5} -body {
+    alphas_past_swing hand [alpha_fit 0.6 0.2 0.401]
+} -result {{hand basic_p at 1 VDD: alpha 0.401 against 0.400}}
+
+test fit-alpha-inside {alphas just inside beta and 1 - beta pass} -body {
+    list [alphas_past_swing hand [alpha_fit 0.4 0.399 0.599]] [alphas_past_swing hand [alpha_fit 0.6 0.599 0.399]]
+} -result {{} {}}
+
+test fit-alpha-garbled {an alpha that is not a number fails} -body {
+    alphas_past_swing hand [alpha_fit 0.4 0.2 0.2V]
+} -result {{hand basic_p at 1 VDD: alpha 0.2V against 0.600}}
+
+test fit-alpha-unknown-kind {a device that is neither nfet nor pfet must fail} -body {
+    error_of {alphas_past_swing hand [alpha_fit 0.4 0.2 0.2 mim]}
+} -result {hand: basic_p is a mim, neither nfet nor pfet}
 
 test fit-alpha-both-orders {the model's closed forms agree with integration at alpha below and above beta} -body {
     set results {}

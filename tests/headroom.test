@@ -30,10 +30,11 @@ test headroom-past {MB5 at 10.5 um puts MB6 just out of saturation} -body {
     expr {$value < 0 && $value > -20}
 } -result 1
 
-test headroom-missing {a ring without MB6 must fail} -body {
+test headroom-missing {a ring without MB6 has no bias, stops and must fail} -body {
     set netlist [spice::ring_variant no-mb6 {XMB6 *XMB6}]
-    dict get [spice::run headroom-missing $deck [spice::sky130_header {ss high high} 1.8 -40 $netlist]] status
-} -result 1
+    set result [spice::run headroom-missing $deck [spice::sky130_header {ss high high} 1.8 -40 $netlist]]
+    list [dict get $result status] [regexp -line {^headroom: CLK does not run 30 cycles$} [dict get $result log]]
+} -result {1 1}
 
 test headroom-corner-garbled {a resistor corner that the kit lacks must fail} -body {
     spice::sky130_header {ss mid high} 1.8 -40

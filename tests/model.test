@@ -6,7 +6,7 @@ package require slarin
 
 # Point A of the model study: Isat = 0.5 * 200e-6 * 1.3^2 = 169 uA, alpha VDD = 1.3 V
 set point [dict create load 100e-15 vdd 1.8 vth 0.5 k 200e-6 alpha [expr {1.0 - 0.5 / 1.8}] \
-    beta 0.5 source_current 20e-6]
+    beta 0.5 source_current 20e-6 shared_charge 0]
 set saturation 169e-6
 
 proc close_to {value expected {relative 1e-4}} {
@@ -217,6 +217,10 @@ test model-missing {a missing parameter is named} -body {
     error_of {slarin::model::basic_closed [dict remove $point k]}
 } -result {parameter k: missing}
 
+test model-missing-shared {a starved edge without its shared charge is refused} -body {
+    error_of {slarin::model::starved_closed [dict remove $point shared_charge]}
+} -result {parameter shared_charge: missing}
+
 test model-garbled {a garbled parameter is named} -body {
     list [error_of {slarin::model::starved_closed [dict replace $point vth 0.5V]}] \
         [error_of {slarin::model::starved_closed [dict replace $point alpha nan]}]
@@ -321,13 +325,13 @@ test command-garbled {a garbled value on the command line fails and names the pa
 } -result {1 {slarin: parameter vdd: 'abc' is not a decimal number}}
 
 test command-past-limit {VDD under Vth on the command line fails and names the parameter} -body {
-    lindex [slarin_command model --output [file join $root build tests low.md] vdd=0.4] 0
-} -result 1
+    slarin_command model --output [file join $root build tests low.md] vdd=0.4
+} -result {1 {slarin: parameter vdd: 0.4 must be at least 0.01 above vth (0.5)}}
 
 test command-unknown {an unknown parameter or command fails} -body {
-    list [lindex [slarin_command model --output [file join $root build tests unknown.md] width=3] 0] \
-        [lindex [slarin_command shape] 0]
-} -result {1 1}
+    list [slarin_command model --output [file join $root build tests unknown.md] width=3] \
+        [slarin_command shape]
+} -result {{1 {slarin: unknown parameter width (the parameters are load, vdd, vth, k, alpha, beta, source_current, shared_charge)}} {1 {slarin: unknown command 'shape', the commands are model, fit, prove, size, write, help (see slarin --help)}}}
 
 # Help goes to stdout, so anything on stderr fails the exec.
 proc help_of {args} {
@@ -392,10 +396,10 @@ test command-past-bounds {load and k just past their greatest values fail} -body
 
 test command-options {a missing path, a second --output and an unknown option fail} -body {
     set path [file join $root build tests options.md]
-    list [lindex [slarin_command model --output] 0] \
-        [lindex [slarin_command model --output $path --output $path] 0] \
-        [lindex [slarin_command model --verbose] 0]
-} -result {1 1 1}
+    list [slarin_command model --output] \
+        [slarin_command model --output $path --output $path] \
+        [slarin_command model --verbose]
+} -result {{1 {slarin: model: --output needs a value}} {1 {slarin: model: --output given twice}} {1 {slarin: model has no option --verbose (its options are --output)}}}
 
 # OUTPUT THAT CANNOT BE WRITTEN
 test command-output-folder {an output path that is a folder fails in one line naming it} -body {

@@ -11,6 +11,10 @@ proc error_of {script} {
     return "no error"
 }
 
+proc close_to {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
 # A RESULT BY HAND
 # Rows and slopes as slarin::prove::compare returns them, with chosen errors
 proc row {label edge vdd error} {
@@ -81,6 +85,39 @@ test prove-worst-none {a stage with no row must fail} -body {
     error_of {slarin::prove::worst [result [list [row basic fall 1.8 0.1]]] starved}
 } -result {the proof has no row for starved}
 
+# LOG SLOPE
+test prove-log-slope-hand {two supplies give the slope of their delays, by hand} -body {
+    # half the delay at twice the supply is a slope of -1
+    close_to [slarin::prove::log_slope {1 2} {1e-9 0.5e-9}] -1.0 1e-12
+} -result 1
+
+test prove-log-slope-one {one supply gives no slope} -body {
+    error_of {slarin::prove::log_slope {1.8} {1e-9}}
+} -result {a slope needs two or more delays, one for each supply}
+
+test prove-log-slope-unequal {more delays than supplies and more supplies than delays must fail} -body {
+    list [error_of {slarin::prove::log_slope {1.7 1.8} {1e-9 1e-9 1e-9}}] \
+        [error_of {slarin::prove::log_slope {1.7 1.8 1.9} {1e-9 1e-9}}]
+} -result {{a slope needs two or more delays, one for each supply} {a slope needs two or more delays, one for each supply}}
+
+test prove-log-slope-zero {a delay of zero must fail and the least positive one is taken} -body {
+    list [error_of {slarin::prove::log_slope {1.7 1.8} {1e-9 0.0}}] \
+        [expr {[slarin::prove::log_slope {1.7 1.8} {1e-9 1e-300}] < 0}]
+} -result {{delay 0.0 at 1.8 V is not positive} 1}
+
+test prove-log-slope-zero-supply {a supply of zero must fail} -body {
+    error_of {slarin::prove::log_slope {0.0 1.8} {1e-9 1e-9}}
+} -result {supply 0.0 is not a positive voltage}
+
+test prove-log-slope-garbled {a word for a delay or a supply must fail} -body {
+    list [error_of {slarin::prove::log_slope {1.7 1.8} {1e-9 1ns}}] \
+        [error_of {slarin::prove::log_slope {1.7 1.8V} {1e-9 1e-9}}]
+} -result {{delay 1ns at 1.8 V is not positive} {supply 1.8V is not a positive voltage}}
+
+test prove-log-slope-same-supply {delays all at one supply must fail} -body {
+    error_of {slarin::prove::log_slope {1.8 1.8 1.8} {1e-9 1.1e-9 1.2e-9}}
+} -result {a slope needs two supplies or more, and every delay is at 1.8 V}
+
 # MEASUREMENTS
 proc measured {fit {drop ""}} {
     set measured [dict create]
@@ -113,6 +150,31 @@ test prove-compare-garbled {a delay that is not a positive number must fail} -bo
     error_of {slarin::prove::compare $fit $delays}
 } -result {the basic stage's fall delay at 0.9 VDD is '-2e-10'}
 
+# The committed SKY130 fit with its supply FROM renamed TO
+proc renamed_supply {from to} {
+    set fit [slarin::fit::read [file join $::root fit sky130.tcl]]
+    set supplies [dict create]
+    dict for {fraction point} [dict get $fit supplies] {
+        dict set supplies [expr {$fraction eq $from ? $to : $fraction}] $point
+    }
+    dict replace $fit supplies $supplies
+}
+
+test prove-compare-no-nominal {a fit whose middle supply lies just past nominal VDD must fail} -body {
+    set fit [renamed_supply 1 1.001]
+    error_of {slarin::prove::compare $fit [measured $fit]}
+} -result {the fit has no point at nominal VDD}
+
+test prove-compare-nominal-written {a nominal supply written as 1.0 is found} -body {
+    set fit [renamed_supply 1 1.0]
+    llength [dict get [slarin::prove::compare $fit [measured $fit]] slopes]
+} -result 6
+
+test prove-compare-garbled-supply {a fit whose supply is a word must fail} -body {
+    set fit [renamed_supply 1 one]
+    error_of {slarin::prove::compare $fit [measured $fit]}
+} -result {the fit's supply 'one' is not a fraction of VDD}
+
 test prove-wrong-kit {a proof of a kit that the tool does not know must fail} -body {
     set status [catch {exec tclsh [file join $root bin slarin] prove nokit 2>@1} output]
     list $status [string match {*unknown kit 'nokit'*} $output]
@@ -132,6 +194,18 @@ test prove-command-no-kit {a command without its kit fails in one line} -body {
 test prove-command-jobs {a job count of 0 or a word fails} -body {
     list [slarin_command fit sky130 -j 0] [slarin_command prove sky130 -j two]
 } -result {{1 {slarin: fit: -j takes a whole number from 1 to 256, not '0'}} {1 {slarin: prove: -j takes a whole number from 1 to 256, not 'two'}}}
+
+test prove-command-jobs-past {a job count of 257 fails} -body {
+    slarin_command prove sky130 -j 257
+} -result {1 {slarin: prove: -j takes a whole number from 1 to 256, not '257'}}
+
+test prove-command-jobs-octal {a job count with a leading zero fails rather than read as octal} -body {
+    list [slarin_command prove sky130 -j 00257] [slarin_command prove sky130 -j 010]
+} -result {{1 {slarin: prove: -j takes a whole number from 1 to 256, not '00257'}} {1 {slarin: prove: -j takes a whole number from 1 to 256, not '010'}}}
+
+test prove-command-jobs-inside {job counts of 1 and 256 are taken} -body {
+    list [slarin::options::jobs prove 1] [slarin::options::jobs prove 256]
+} -result {1 256}
 
 test prove-command-twice {an option given twice fails} -body {
     slarin_command prove sky130 --fit a.tcl --fit b.tcl
@@ -167,25 +241,43 @@ proc slope_rows {kit} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set rows [regexp -all -inline -line {^\| (basic|starved) \| (fall|rise) \| [-+.0-9]+ \| [-+.0-9]+ \| [-+.0-9]+ \| (matches|differs) \| (yes|no) \| (yes|no) \|$} $text]
-    if {[llength $rows] != 24} {
-        error "$path has [expr {[llength $rows] / 6}] slope rows, not 4"
+    set rows [regexp -all -inline -line {^\| (basic|starved) \| (fall|rise) \| ([-+.0-9]+) \| ([-+.0-9]+) \| ([-+.0-9]+) \| (matches|differs) \| (yes|no) \| (yes|no) \|$} $text]
+    if {[llength $rows] != 36} {
+        error "$path has [expr {[llength $rows] / 9}] slope rows, not 4"
     }
     return $rows
 }
 
+# The rows of KIT's slope table whose COLUMN (sign, held or swept) does not pass,
+# each named by kit, stage and edge
+proc slope_failures {kit column} {
+    set failures {}
+    foreach {- stage edge held swept spice sign held_within swept_within} [slope_rows $kit] {
+        switch -- $column {
+            sign {set passes [expr {$sign eq "matches"}]}
+            held {set passes [expr {$held_within eq "yes"}]}
+            swept {set passes [expr {$swept_within eq "yes"}]}
+            default {error "the slope table has no column $column"}
+        }
+        if {!$passes} {
+            lappend failures "$kit $stage $edge: held $held, swept $swept against ngspice $spice"
+        }
+    }
+    return $failures
+}
+
 foreach kit {sky130 sg13g2} {
     test prove-$kit-signs "the committed $kit proof matches every sign" -body {
-        lmap {- stage edge sign held swept} [slope_rows $kit] {set sign}
-    } -result {matches matches matches matches}
+        slope_failures $kit sign
+    } -result {}
 
     test prove-$kit-swept-slopes "the committed $kit proof holds every swept slope within 0.3" -body {
-        lmap {- stage edge sign held swept} [slope_rows $kit] {set swept}
-    } -result {yes yes yes yes}
+        slope_failures $kit swept
+    } -result {}
 
     test prove-$kit-held-slopes "the committed $kit proof holds every held slope within 0.3" -body {
-        lmap {- stage edge sign held swept} [slope_rows $kit] {set held}
-    } -result {yes yes yes yes}
+        slope_failures $kit held
+    } -result {}
 }
 
 cleanupTests

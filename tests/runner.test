@@ -4,13 +4,14 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set samples [file join $root tests cases runner]
 
-# A copy of the runner beside the sample test files, with MISSES as its list of misses
-proc runner_copy {name {misses ""}} {
+# A copy of the runner beside the sample files that PATTERN matches, with MISSES as its
+# list of misses
+proc runner_copy {name {misses ""} {pattern *}} {
     set folder [file join $::root build tests runner-$name]
     file delete -force $folder
     file mkdir $folder
     file copy [file join $::root tests all.tcl] $folder
-    foreach file [glob -directory $::samples *] {
+    foreach file [glob -directory $::samples $pattern] {
         file copy $file $folder
     }
     if {$misses ne ""} {
@@ -83,6 +84,22 @@ test runner-listed-miss {a failing case on the list of misses does not fail the 
     lassign [sample_run listed-miss {passing.test failing.test} "runner-sample-fail  a sample miss"] code lines
     list $code [expr {"listed miss: runner-sample-fail" in $lines}]
 } -result {0 1}
+
+test runner-miss-passed {a listed miss that passes fails the run and is named} -body {
+    lassign [sample_run miss-passed passing.test "runner-sample-pass  a sample miss that is mended"] code lines
+    list $code [expr {"FAILED: listed miss runner-sample-pass passed" in $lines}]
+} -result {1 1}
+
+test runner-miss-not-run {a listed miss that no file holds fails a run of every file} -body {
+    set folder [runner_copy miss-not-run "runner-sample-gone  a sample miss whose case is gone" passing.test]
+    lassign [run_runner [file join $folder all.tcl] {}] code lines
+    list $code [expr {"FAILED: listed miss runner-sample-gone did not run" in $lines}]
+} -result {1 1}
+
+test runner-miss-selection {a listed miss outside a selection is not counted as not run} -body {
+    lassign [sample_run miss-selection passing.test "runner-sample-fail  a sample miss in another file"] code lines
+    list $code [lindex $lines end]
+} -result {0 {1 passed, 0 failed, 0 skipped}}
 
 # THE PROJECT'S OWN RUNNER
 test runner-project-no-match {the project's runner fails on a selection that matches nothing} -body {

@@ -30,6 +30,12 @@ proc write_text {path text} {
 
 set small [slarin::design::read [file join $root tests cases design_small.tcl]]
 
+# The small design file with MAP applied to its text
+proc damaged {map} {
+    set text [string map $map [read_text [file join $::root tests cases design_small.tcl]]]
+    write_text [file join $::scratch damaged.tcl] $text
+}
+
 # STAND-IN SIMULATOR
 # Figures as plain functions of the three levers. The supply balance is zero at
 # RFF = 30 um and VCTRL = 1 V, which also moves it, the temperature slope at RS = 6 um
@@ -47,7 +53,7 @@ proc stand_in {floor design} {
         skew_vdd_error [expr {$floor + 3.0 + abs($balance) / 2.0}] skew_vdd_error_at sf_cold_lo \
         temp_error [expr {0.5 + abs($temperature)}] temp_error_at tt pushing 0.3 \
         f_least [expr {$middle / 1.3}] f_greatest [expr {$middle * 1.3}] f_tt $middle spread 1.69 \
-        idd 100 swing 95 mb6_margin_mv 50 kick_mv 5 \
+        idd 100 swing 95 mb6_margin_mv 50 mb6_margin_at tt kick_mv 5 \
         slope_least [expr {$balance - 2.0}] slope_greatest [expr {$balance + 2.0}] temperature_slope $temperature
 }
 
@@ -99,6 +105,29 @@ test size-lever-whole {a lever written as a whole number is read as a real, so 4
 test size-search-count {a count under 2 is refused} -body {
     error_of {slarin::size::search {stand_in 0} $small 1}
 } -result {the search needs a count of at least 2 evaluations, not '1'}
+
+# The count cases run on sg13g2, which size refuses just after the count, so that a
+# count let through stops there instead of starting a search that rewrites files.
+test size-count-limits {counts of 2 and 400 evaluations pass the count check} -body {
+    list [error_of {slarin::size::command {sg13g2 ring_combined -j 2 --count 2}}] \
+        [error_of {slarin::size::command {sg13g2 ring_combined -j 2 --count 400}}]
+} -result {{size: only sky130 has its corners set up} {size: only sky130 has its corners set up}}
+
+test size-count-one {size refuses a count of 1} -body {
+    error_of {slarin::size::command {sg13g2 ring_combined -j 2 --count 1}}
+} -result {size: --count takes a whole number from 2 to 400, not '1'}
+
+test size-count-past {size refuses a count of 401} -body {
+    error_of {slarin::size::command {sg13g2 ring_combined -j 2 --count 401}}
+} -result {size: --count takes a whole number from 2 to 400, not '401'}
+
+test size-count-garbled {size refuses a count that is not a whole number} -body {
+    error_of {slarin::size::command {sg13g2 ring_combined -j 2 --count 4x}}
+} -result {size: --count takes a whole number from 2 to 400, not '4x'}
+
+test size-count-octal {a count with a leading zero is read as decimal, not octal} -body {
+    slarin::size::evaluation_count 040
+} -result 40
 
 test size-solve-hand {a 3 x 3 system solved by hand} -body {
     # 2x + y = 5, x + 3y + z = 10, y + 4z = 11: y = 5 - 2x and z = 1.5 + x / 2, so
@@ -153,17 +182,117 @@ test size-best-order {the least cost is picked whichever order it comes in} -bod
     list [dict get [slarin::size::best [list $low $high]] name] [dict get [slarin::size::best [list $high $low]] name]
 } -result {low low}
 
+# SUMMARY
+# Every corner runs the same ring: f 99.5, 100 and 100.5 MHz at the three levels,
+# so a supply error of 0.5% and a slope of 1% at each, no temperature error, idd
+# 95 to 105 uA, swing 94 to 96% and 200 mV of headroom. CHANGES sets single figures
+# as corner, figure, value.
+proc corner_runs {changes} {
+    set runs [dict create]
+    foreach {name process res cap temp} [slarin::size::corners] {
+        dict set runs $name {f_0p95 99.5 f_1 100 f_1p05 100.5 idd_0p95 95 idd_1 100 idd_1p05 105
+            swing_0p95 96 swing_1 95 swing_1p05 94 mb6_margin_mv 200}
+    }
+    dict set runs step {pushing_pct 0.5}
+    dict set runs kick {kick_mv 5}
+    foreach {name figure value} $changes {
+        dict set runs $name $figure $value
+    }
+    return $runs
+}
+
+# The figures KEYS of the summary of CHANGES, numbers to four digits
+proc summary {changes keys} {
+    set figures [slarin::size::summarise [corner_runs $changes]]
+    lmap key $keys {
+        set value [dict get $figures $key]
+        expr {[string is double -strict $value] ? [format %.4g $value] : $value}
+    }
+}
+
+test size-summarise-vdd-error {the worst supply error of the locked corners, at the first and at the last} -body {
+    list [summary {tt_cold f_0p95 97} {vdd_error vdd_error_at}] [summary {ff_hot f_1p05 104} {vdd_error vdd_error_at}]
+} -result {{3 tt_cold} {4 ff_hot}}
+
+test size-summarise-skew-vdd-error {the worst supply error of the skewed corners, at the first and at the last, apart from the locked} -body {
+    list [summary {sf_cold_hi f_0p95 97} {skew_vdd_error skew_vdd_error_at vdd_error}] \
+        [summary {fs_cold_lo f_1p05 104} {skew_vdd_error skew_vdd_error_at vdd_error}]
+} -result {{3 sf_cold_hi 0.5} {4 fs_cold_lo 0.5}}
+
+test size-summarise-temp-error {the worst temperature error, at the first and at the last corner} -body {
+    list [summary {tt_cold f_1 104} {temp_error temp_error_at}] [summary {ff_hot f_1 95} {temp_error temp_error_at}]
+} -result {{4 tt_cold} {5 ff_hot}}
+
+test size-summarise-slopes {the least and greatest supply slope, each at the first and at the last corner} -body {
+    list [summary {tt_cold f_1p05 99.5 fs_cold_lo f_1p05 102.5} {slope_least slope_greatest}] \
+        [summary {tt_cold f_1p05 102.5 fs_cold_lo f_1p05 99.5} {slope_least slope_greatest}]
+} -result {{0 3} {0 3}}
+
+test size-summarise-f0 {the least and greatest f0 and their spread, each at the first and at the last locked corner} -body {
+    list [summary {tt f_1 80 ff_hot f_1 150} {f_least f_greatest spread}] \
+        [summary {tt f_1 150 ff_hot f_1 80} {f_least f_greatest spread}]
+} -result {{80 150 1.875} {80 150 1.875}}
+
+test size-summarise-idd {the greatest current, at the first corner and level and at the last} -body {
+    list [summary {tt_cold idd_0p95 150} idd] [summary {fs_cold_lo idd_1p05 160} idd]
+} -result {150 160}
+
+test size-summarise-swing {the least swing, at the first corner and level and at the last} -body {
+    list [summary {tt_cold swing_0p95 80} swing] [summary {fs_cold_lo swing_1p05 85} swing]
+} -result {80 85}
+
+test size-summarise-headroom {the least MB6 headroom over every corner, at the first and at the last} -body {
+    list [summary {tt_cold mb6_margin_mv 40} {mb6_margin_mv mb6_margin_at}] \
+        [summary {fs_cold_lo mb6_margin_mv -30} {mb6_margin_mv mb6_margin_at}]
+} -result {{40 tt_cold} {-30 fs_cold_lo}}
+
+test size-summarise-missing {a run without a figure must fail} -body {
+    set runs [corner_runs {}]
+    error_of {slarin::size::summarise [dict unset runs sf_cold_lo mb6_margin_mv]}
+} -result {run sf_cold_lo gave no mb6_margin_mv}
+
+test size-summarise-garbled {a figure that is not a number must fail} -body {
+    error_of {slarin::size::summarise [corner_runs {ss_room idd_1 nan}]}
+} -result {run ss_room gave idd_1 'nan', not a number}
+
 # WRITER
+# The keys in which two designs differ, parts and figures compared one entry at a time
+proc differences {first second} {
+    set keys [lsort -unique [concat [dict keys $first] [dict keys $second]]]
+    lmap key $keys {
+        if {![dict exists $first $key] || ![dict exists $second $key]} {
+            set key
+        } elseif {$key in {parts figures}} {
+            set inner [differences [dict get $first $key] [dict get $second $key]]
+            if {[llength $inner] == 0} {
+                continue
+            }
+            list $key $inner
+        } elseif {[dict get $first $key] ne [dict get $second $key]} {
+            set key
+        } else {
+            continue
+        }
+    }
+}
+
 test size-writer-hand {the netlist of a small design file against one written by hand} -body {
     set kit [slarin::kit::load sky130]
     set written [slarin::design::netlist $kit $small]
     expr {$written eq [read_text [file join $root tests cases design_small.spice]]}
 } -result 1
 
-test size-writer-round-trip {a design written out reads back the same} -body {
-    set path [write_text [file join $scratch round.tcl] [slarin::design::text $small "tests/size.test"]]
-    expr {[dict get [slarin::design::read $path] parts] eq [dict get $small parts]}
-} -result 1
+test size-writer-round-trip {a design written out reads back the same, parts, vctrl, status and figures} -body {
+    set design [dict merge $small {status met vctrl 1.05 figures {vdd_error 2.596 vdd_error_at ss_hot evaluations 40}}]
+    set path [write_text [file join $scratch round.tcl] [slarin::design::text $design "tests/size.test"]]
+    differences $design [slarin::design::read $path]
+} -result {}
+
+test size-writer-fingers {a design file with MB5 at two fingers writes nf=2 on the whole width} -body {
+    set kit [slarin::kit::load sky130]
+    set design [slarin::design::read [damaged {"MB5  {width 6 length 1 fingers 1}" "MB5  {width 6 length 1 fingers 2}"}]]
+    regexp -line -inline {^XMB5 .*$} [slarin::design::netlist $kit $design]
+} -result {{XMB5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2}}
 
 test size-writer-range {a part outside the kit's range is refused by name} -body {
     set kit [slarin::kit::load sky130]
@@ -171,11 +300,6 @@ test size-writer-range {a part outside the kit's range is refused by name} -body
 } -result {RFF: length 250 um is outside sky130_fd_pr__res_high_po_0p35's 0.5 to 200 um}
 
 # DESIGN FILE
-proc damaged {map} {
-    set text [string map $map [read_text [file join $::root tests cases design_small.tcl]]]
-    write_text [file join $::scratch damaged.tcl] $text
-}
-
 test size-design-missing-part {a design without MFF must fail} -body {
     error_of {slarin::design::read [damaged {"    MFF  {width 1 length 2 fingers 1}\n" ""}]}
 } -match glob -result {design file */damaged.tcl has no part MFF}
@@ -190,7 +314,27 @@ test size-design-garbled {a size that is not a number must fail} -body {
 
 test size-design-fingers {a finger count that is not whole must fail} -body {
     error_of {slarin::design::read [damaged {"MNS  {width 2 length 1 fingers 1}" "MNS  {width 2 length 1 fingers 1.5}"}]}
-} -match glob -result {design file *: MNS fingers is '1.5', not a whole number}
+} -match glob -result {design file *: MNS fingers is '1.5', not a whole number of at least 1}
+
+test size-design-vctrl-zero {a VCTRL of 0 must fail} -body {
+    error_of {slarin::design::read [damaged {"vctrl 0.9 " "vctrl 0 "}]}
+} -match glob -result {design file *: vctrl is '0', not a positive number}
+
+test size-design-vctrl-missing {a design without VCTRL must fail} -body {
+    error_of {slarin::design::read [damaged {"vctrl 0.9 " ""}]}
+} -match glob -result {design file * has no vctrl}
+
+test size-design-width-zero {a width of 0 must fail} -body {
+    error_of {slarin::design::read [damaged [list "MPX  \{width 6 " "MPX  \{width 0 "]]}
+} -match glob -result {design file *: MPX width is '0', not a positive number}
+
+test size-design-hexadecimal {a size in hexadecimal must fail} -body {
+    error_of {slarin::design::read [damaged [list "MPX  \{width 6 " "MPX  \{width 0x6 "]]}
+} -match glob -result {design file *: MPX width is '0x6', not a positive number}
+
+test size-design-octal {a finger count with a leading zero must fail} -body {
+    error_of {slarin::design::read [damaged {"MNS  {width 2 length 1 fingers 1}" "MNS  {width 2 length 1 fingers 010}"}]}
+} -match glob -result {design file *: MNS fingers is '010', not a whole number of at least 1}
 
 test size-design-stranger {a part that the ring lacks must fail} -body {
     error_of {slarin::design::read [damaged {"C3   {width 6 length 6}" "C3   {width 6 length 6}\n    C4   {width 6 length 6}"}]}

@@ -39,9 +39,12 @@ proc slarin::design::fields {kind} {
 }
 
 # Checks a design table: every part of the topology with every size as a positive
-# number, VCTRL, and nothing that the topology lacks
+# number, VCTRL, and nothing that the topology lacks. Numbers must be plain decimals:
+# Tcl reads 0x6 as hexadecimal and 010 as octal, while the netlist carries the text
+# as written, so the two would differ.
 proc slarin::design::check {design {source "the design"}} {
     variable topology
+    set number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach key {kit cell vctrl parts status} {
         if {[catch {dict exists $design $key} present] || !$present} {
             error "$source has no $key" {} {SLARIN DESIGN}
@@ -51,7 +54,7 @@ proc slarin::design::check {design {source "the design"}} {
         error "$source: status is '[dict get $design status]', not met or unmet" {} {SLARIN DESIGN}
     }
     set vctrl [dict get $design vctrl]
-    if {![::slarin::ngspice::finite $vctrl] || $vctrl <= 0} {
+    if {![regexp $number $vctrl] || ![::slarin::ngspice::finite $vctrl] || $vctrl <= 0} {
         error "$source: vctrl is '$vctrl', not a positive number" {} {SLARIN DESIGN}
     }
     set parts [dict get $design parts]
@@ -64,12 +67,13 @@ proc slarin::design::check {design {source "the design"}} {
                 error "$source: $name has no $field" {} {SLARIN DESIGN}
             }
             set value [dict get $parts $name $field]
-            if {![::slarin::ngspice::finite $value] || $value <= 0} {
+            if {$field eq "fingers"} {
+                if {![regexp {^[1-9][0-9]*$} $value]} {
+                    error "$source: $name fingers is '$value', not a whole number of at least 1" {} {SLARIN DESIGN}
+                }
+            } elseif {![regexp $number $value] || ![::slarin::ngspice::finite $value] || $value <= 0} {
                 error "$source: $name $field is '$value', not a positive number" {} {SLARIN DESIGN}
             }
-        }
-        if {"fingers" in [fields $kind] && ![string is integer -strict [dict get $parts $name fingers]]} {
-            error "$source: $name fingers is '[dict get $parts $name fingers]', not a whole number" {} {SLARIN DESIGN}
         }
     }
     set names [lmap {name kind nodes} $topology {set name}]
@@ -85,10 +89,7 @@ proc slarin::design::read {path} {
     if {![file isfile $path]} {
         error "no design file at $path" {} {SLARIN DESIGN}
     }
-    if {[catch {apply {{path} {source $path}} $path} design]} {
-        error "design file $path cannot be read: $design" {} {SLARIN DESIGN}
-    }
-    check $design "design file $path"
+    check [::slarin::options::read_table $path "design file" DESIGN] "design file $path"
 }
 
 # DESIGN FILE
@@ -134,7 +135,7 @@ proc slarin::design::netlist {kit design {title ""}} {
             nfet - pfet {
                 lassign $nodes drain gate source bulk
                 lappend lines [::slarin::kit::mos $kit $kind $name $drain $gate $source $bulk \
-                    [dict get $part width] [dict get $part length]]
+                    [dict get $part width] [dict get $part length] [dict get $part fingers]]
             }
             mim {
                 lappend lines [::slarin::kit::mim $kit $name {*}$nodes [dict get $part width] [dict get $part length]]

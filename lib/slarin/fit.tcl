@@ -158,9 +158,23 @@ proc slarin::fit::deck {kit fraction} {
 }
 
 # FITTING
+# Samples {x y ...} must be pairs of numbers. A word for a number would otherwise be
+# compared as a string, and a sweep point could drop out of a fit unseen.
+proc slarin::fit::samples {name points} {
+    if {[llength $points] % 2 != 0} {
+        error "$name: [llength $points] values do not make pairs" {} {SLARIN FIT}
+    }
+    foreach value $points {
+        if {![::slarin::ngspice::finite $value]} {
+            error "$name: '$value' is not a number" {} {SLARIN FIT}
+        }
+    }
+}
+
 # Least squares of sqrt(Id) against Vgs between LOW and HIGH: Id = k/2 (Vgs - Vth)^2.
 # Fails when the residual shows that the square law does not hold over the range.
 proc slarin::fit::square_law {name points low high} {
+    samples $name $points
     set n 0
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach {x current} $points {
@@ -205,6 +219,7 @@ proc slarin::fit::square_law {name points low high} {
 # alpha: the output conductance at the smallest Vds, drawn as a line, meets the
 # current at Vds = VDD at alpha VDD.
 proc slarin::fit::knee {name points vdd} {
+    samples $name $points
     set sorted [lsort -real -stride 2 -index 0 $points]
     set low_v ""
     foreach {v current} $sorted {
@@ -252,6 +267,8 @@ proc slarin::fit::threshold {name points} {
 # 2 ns + RAMP on, each at VDD / RAMP. STATIC, the node's DC current against its
 # voltage, is taken off first where devices conduct.
 proc slarin::fit::charge_capacitance {name points vdd ramp from to {static {}}} {
+    samples $name $points
+    samples $name $static
     set start 1e-9
     set slope [expr {$vdd / $ramp}]
     if {$from > $to} {
@@ -326,6 +343,24 @@ proc slarin::fit::integrate {name points t0 t1} {
     return $total
 }
 
+# The starved source's current on one edge, which must flow out of the output
+proc slarin::fit::source_current {vdd edge current} {
+    if {![::slarin::ngspice::finite $current] || $current <= 0} {
+        error "starved source at $vdd V: the $edge current is $current A, not positive" {} {SLARIN FIT}
+    }
+    return $current
+}
+
+# The levels of the nodes between switch and source, both strictly between the rails
+proc slarin::fit::internal_levels {vdd level_fall level_rise} {
+    foreach level [list $level_fall $level_rise] {
+        if {![::slarin::ngspice::finite $level] || $level <= 0 || $level >= $vdd} {
+            error "starved stage at $vdd V: internal levels $level_fall and $level_rise V lie outside the rails" {} {SLARIN FIT}
+        }
+    }
+    list $level_fall $level_rise
+}
+
 # RUN
 proc slarin::fit::run {kit folder jobs} {
     variable fractions
@@ -382,11 +417,7 @@ proc slarin::fit::run {kit folder jobs} {
         dict set point bias pbias [dict get $figures pbias]
         dict set point bias vci [dict get $kit vctrl]
         foreach edge {fall rise} {
-            set current [dict get $figures source_$edge]
-            if {$current <= 0} {
-                error "starved source at $vdd V: the $edge current is $current A, not positive" {} {SLARIN FIT}
-            }
-            dict set point source $edge $current
+            dict set point source $edge [source_current $vdd $edge [dict get $figures source_$edge]]
         }
 
         # each stage's output swings to the next stage's threshold, a basic inverter
@@ -399,11 +430,7 @@ proc slarin::fit::run {kit folder jobs} {
         }
 
         # the internal node swings from its rail to its level when the switch closes
-        set level_fall [dict get $figures level_fall]
-        set level_rise [dict get $figures level_rise]
-        if {$level_fall <= 0 || $level_fall >= $vdd || $level_rise <= 0 || $level_rise >= $vdd} {
-            error "starved stage at $vdd V: internal levels $level_fall and $level_rise V lie outside the rails" {} {SLARIN FIT}
-        }
+        lassign [internal_levels $vdd [dict get $figures level_fall] [dict get $figures level_rise]] level_fall level_rise
         foreach side {n p} edge {fall rise} from [list 0.0 $vdd] to [list $level_fall $level_rise] {
             set name "internal $side node at $vdd V"
             set points [::slarin::ngspice::columns $name [file join $place ramp_internal_$side.txt]]
@@ -450,9 +477,7 @@ proc slarin::fit::read {path} {
     if {![file isfile $path]} {
         error "no fit at $path (run slarin fit first)" {} {SLARIN FIT}
     }
-    if {[catch {apply {{path} {source $path}} $path} fit]} {
-        error "fit file $path cannot be read: $fit" {} {SLARIN FIT}
-    }
+    set fit [::slarin::options::read_table $path "fit file" FIT]
     variable switching
     set needed {kit vdd}
     foreach role $switching {
@@ -460,21 +485,31 @@ proc slarin::fit::read {path} {
             lappend needed [list devices $role $key]
         }
     }
-    if {[catch {dict size $fit}]} {
-        error "fit file $path holds no table" {} {SLARIN FIT}
-    }
     foreach path_in_fit $needed {
-        if {![dict exists $fit {*}$path_in_fit]} {
+        if {[catch {dict exists $fit {*}$path_in_fit} found] || !$found} {
             error "fit file $path has no [join $path_in_fit { }]" {} {SLARIN FIT}
         }
+        if {$path_in_fit ne "kit" && ![::slarin::ngspice::finite [dict get $fit {*}$path_in_fit]]} {
+            error "fit file $path has no number for [join $path_in_fit { }]" {} {SLARIN FIT}
+        }
     }
-    if {![dict exists $fit supplies] || [dict size [dict get $fit supplies]] < 5} {
+    if {![dict exists $fit supplies] || [catch {dict size [dict get $fit supplies]} count]} {
+        error "fit file $path has no table of supplies" {} {SLARIN FIT}
+    }
+    if {$count < 5} {
         error "fit file $path has fewer than five supplies" {} {SLARIN FIT}
     }
     dict for {fraction point} [dict get $fit supplies] {
+        if {![::slarin::ngspice::finite $fraction]} {
+            error "fit file $path has a supply '$fraction' that is not a number" {} {SLARIN FIT}
+        }
+        if {[catch {dict size $point}]} {
+            error "fit file $path has no table at $fraction VDD" {} {SLARIN FIT}
+        }
         foreach key [list vdd {*}[lmap role $switching {list alpha $role}] {threshold basic} {threshold starved} \
                 {source fall} {source rise} {shared fall} {shared rise} {bias pbias} {load basic fall} {load basic rise} {load starved fall} {load starved rise}] {
-            if {![dict exists $point {*}$key] || ![::slarin::ngspice::finite [dict get $point {*}$key]]} {
+            if {[catch {dict exists $point {*}$key} found] || !$found
+                    || ![::slarin::ngspice::finite [dict get $point {*}$key]]} {
                 error "fit file $path has no number for [join $key { }] at $fraction VDD" {} {SLARIN FIT}
             }
         }

@@ -43,13 +43,26 @@ proc slarin::kit::check_size {device part args} {
     }
 }
 
-# One of the kit's MOS devices, W and L in um, refused outside the model's range
-proc slarin::kit::mos {kit kind name drain gate source bulk width length} {
+# One of the kit's MOS devices, W (all fingers) and L in um, refused where a finger
+# lies outside the model's range. The finger count goes under the kit's own keyword.
+proc slarin::kit::mos {kit kind name drain gate source bulk width length {fingers 1}} {
     set device [device $kit $kind]
-    check_size $device $name width $width length $length
+    if {![regexp {^[1-9][0-9]*$} $fingers]} {
+        error "$name: fingers is '$fingers', not a whole number of at least 1" {} {SLARIN KIT}
+    }
+    if {$fingers == 1} {
+        check_size $device $name width $width length $length
+    } else {
+        lassign [dict get $device width] low high
+        set finger [expr {double($width) / $fingers}]
+        if {$finger < $low || $finger > $high} {
+            error "$name: a finger of [format %g $finger] um ($width um in $fingers) is outside [dict get $device model]'s $low to $high um" {} {SLARIN KIT}
+        }
+        check_size $device $name length $length
+    }
     set unit [dict get $kit unit]
-    format "X%s %s %s %s %s %s w=%s%s l=%s%s" $name $drain $gate $source $bulk \
-        [dict get $device model] $width $unit $length $unit
+    format "X%s %s %s %s %s %s w=%s%s l=%s%s %s=%d" $name $drain $gate $source $bulk \
+        [dict get $device model] $width $unit $length $unit [dict get $kit fingers] $fingers
 }
 
 proc slarin::kit::mim {kit name top bottom width length} {

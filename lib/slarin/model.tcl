@@ -17,9 +17,6 @@ proc slarin::model::edge_parameters {parameters {kind basic}} {
     set checked [dict create load $load vdd $vdd vth $vth k $k alpha $alpha beta $beta]
     if {$kind eq "starved"} {
         dict set checked source_current [$number $parameters source_current -above 0]
-        if {![dict exists $parameters shared_charge]} {
-            dict set parameters shared_charge 0
-        }
         # charge that alone carries the output past the threshold leaves no edge to model
         dict set checked shared_charge [$number $parameters shared_charge -min 0 \
             -below [expr {$load * $vdd * (1.0 - $beta)}]]

@@ -18,6 +18,11 @@ proc slarin::options::parse {command words allowed} {
                 error "$command: $word needs a value" {} {SLARIN USAGE}
             }
             set words [lassign $words value]
+            # an unset shell variable gives an empty word, which must not fall back
+            # on the default path and overwrite a committed file
+            if {$value eq ""} {
+                error "$command: $word is given an empty value" {} {SLARIN USAGE}
+            }
             dict set given $word $value
         } else {
             lappend rest $word
@@ -28,7 +33,8 @@ proc slarin::options::parse {command words allowed} {
 
 # A job count: a whole number of at least 1
 proc slarin::options::jobs {command value} {
-    if {![regexp {^[0-9]+$} $value] || $value < 1 || $value > 256} {
+    # a leading zero would make expr read the count as octal
+    if {![regexp {^[1-9][0-9]*$} $value] || $value > 256} {
         error "$command: -j takes a whole number from 1 to 256, not '$value'" {} {SLARIN USAGE}
     }
     scan $value %d
@@ -56,6 +62,36 @@ proc slarin::options::write_text {path text} {
         error "cannot write $path: $message" {} {SLARIN OUTPUT}
     }
     return $path
+}
+
+# Design and fit files are data, so they are evaluated in a safe interpreter that
+# keeps only dict and list, with a bound on the commands it may run. Without while,
+# for and proc a file cannot loop, and the bound stops a deep nest of calls. WHAT
+# names the file in errors, CODE is the error's class.
+proc slarin::options::read_table {path what code} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        error "$what $path cannot be read: $message" {} [list SLARIN $code]
+    }
+    set reader [interp create -safe]
+    foreach command [$reader eval {info commands}] {
+        if {$command ni {dict list}} {
+            interp hide $reader $command
+        }
+    }
+    interp limit $reader command -value 10000
+    set status [catch {$reader eval $text} table]
+    interp delete $reader
+    if {$status} {
+        error "$what $path cannot be read: $table" {} [list SLARIN $code]
+    }
+    if {[catch {dict size $table}]} {
+        error "$what $path holds no table" {} [list SLARIN $code]
+    }
+    return $table
 }
 
 # The words of a command on one kit: its options (with -j and --output always

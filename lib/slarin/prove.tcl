@@ -67,7 +67,10 @@ proc slarin::prove::log_slope {supplies delays} {
     }
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach vdd $supplies delay $delays {
-        if {$delay <= 0} {
+        if {![::slarin::ngspice::finite $vdd] || $vdd <= 0} {
+            error "supply $vdd is not a positive voltage" {} {SLARIN PROOF}
+        }
+        if {![::slarin::ngspice::finite $delay] || $delay <= 0} {
             error "delay $delay at $vdd V is not positive" {} {SLARIN PROOF}
         }
         set x [expr {log($vdd)}]
@@ -75,7 +78,21 @@ proc slarin::prove::log_slope {supplies delays} {
         set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
         set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
     }
+    if {[llength [lsort -unique -real $supplies]] < 2} {
+        error "a slope needs two supplies or more, and every delay is at $vdd V" {} {SLARIN PROOF}
+    }
     expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}
+}
+
+# The fit's supplies in fractions of VDD, lowest first
+proc slarin::prove::fractions {fit} {
+    set fractions [dict keys [dict get $fit supplies]]
+    foreach fraction $fractions {
+        if {![::slarin::ngspice::finite $fraction]} {
+            error "the fit's supply '$fraction' is not a fraction of VDD" {} {SLARIN PROOF}
+        }
+    }
+    lsort -real $fractions
 }
 
 proc slarin::prove::sign {value} {
@@ -87,7 +104,7 @@ proc slarin::prove::sign {value} {
 # type and edge).
 proc slarin::prove::run {kit fit folder jobs} {
     variable edges
-    set fractions [lsort -real [dict keys [dict get $fit supplies]]]
+    set fractions [fractions $fit]
     if {[llength $fractions] < 5} {
         error "the fit has [llength $fractions] supplies, and the proof needs five" {} {SLARIN PROOF}
     }
@@ -111,7 +128,7 @@ proc slarin::prove::run {kit fit folder jobs} {
 # not judged.
 proc slarin::prove::compare {fit measured {labels {basic starved starved_live}}} {
     variable edges
-    set fractions [lsort -real [dict keys [dict get $fit supplies]]]
+    set fractions [fractions $fit]
     set rows {}
     set slopes {}
     foreach label $labels {

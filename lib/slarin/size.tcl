@@ -187,8 +187,30 @@ proc slarin::size::evaluate {kit design folder jobs} {
 # Figures of the whole evaluation from each run's figures (name to dict)
 proc slarin::size::summarise {runs} {
     variable levels
-    lassign [lmap level $levels {string map {. p} $level}] low middle high
+    set tags [lmap level $levels {string map {. p} $level}]
+    lassign $tags low middle high
     set figures [dict create]
+
+    # every figure of every run present, taken as a real so that a whole number
+    # divides as one
+    set wanted [dict create step pushing_pct kick kick_mv]
+    foreach {name process res cap temp} [corners] {
+        dict set wanted $name [concat {*}[lmap tag $tags {list f_$tag idd_$tag swing_$tag}] mb6_margin_mv]
+    }
+    dict for {name names} $wanted {
+        if {![dict exists $runs $name]} {
+            error "the evaluation has no run $name" {} {SLARIN SIZE}
+        }
+        foreach figure $names {
+            if {![dict exists $runs $name $figure]} {
+                error "run $name gave no $figure" {} {SLARIN SIZE}
+            }
+            if {![::slarin::ngspice::finite [dict get $runs $name $figure]]} {
+                error "run $name gave $figure '[dict get $runs $name $figure]', not a number" {} {SLARIN SIZE}
+            }
+            dict set runs $name $figure [expr {double([dict get $runs $name $figure])}]
+        }
+    }
 
     # supply error at every corner of the three locked processes, which the cost
     # judges, and apart from it at the skewed crossings, which are reported
@@ -239,26 +261,33 @@ proc slarin::size::summarise {runs} {
     dict set figures temperature_slope [expr {([dict get $runs tt_hot f_$middle] - [dict get $runs tt_cold f_$middle]) \
         / [dict get $runs tt f_$middle] * 100}]
 
-    # f0 over the locked corners, current, swing and headroom over all
+    # f0 over the locked corners
     set locked [lmap name {tt ss_hot ss_cold ff_cold ff_hot} {dict get $runs $name f_$middle}]
     dict set figures f_least [tcl::mathfunc::min {*}$locked]
     dict set figures f_greatest [tcl::mathfunc::max {*}$locked]
     dict set figures f_tt [dict get $tt f_$middle]
     dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
+
+    # current, swing and MB6 headroom over every corner
     set idd {}
     set swing {}
-    dict for {name run} $runs {
-        if {$name in {step kick}} {
-            continue
-        }
-        foreach tag [list $low $middle $high] {
+    set margin ""
+    set margin_at ""
+    foreach {name process res cap temp} [corners] {
+        set run [dict get $runs $name]
+        foreach tag $tags {
             lappend idd [dict get $run idd_$tag]
             lappend swing [dict get $run swing_$tag]
+        }
+        if {$margin eq "" || [dict get $run mb6_margin_mv] < $margin} {
+            set margin [dict get $run mb6_margin_mv]
+            set margin_at $name
         }
     }
     dict set figures idd [tcl::mathfunc::max {*}$idd]
     dict set figures swing [tcl::mathfunc::min {*}$swing]
-    dict set figures mb6_margin_mv [dict get $runs ss_cold mb6_margin_mv]
+    dict set figures mb6_margin_mv $margin
+    dict set figures mb6_margin_at $margin_at
     dict set figures pushing [dict get $runs step pushing_pct]
     dict set figures kick_mv [dict get $runs kick kick_mv]
     return $figures
@@ -553,7 +582,7 @@ proc slarin::size::conclude {points feasible} {
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
     set figures [dict create]
     foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing f_least
-            f_greatest f_tt spread idd swing mb6_margin_mv kick_mv slope_least slope_greatest temperature_slope} {
+            f_greatest f_tt spread idd swing mb6_margin_mv mb6_margin_at kick_mv slope_least slope_greatest temperature_slope} {
         if {![dict exists $best figures $key]} {
             error "the best point has no figure $key" {} {SLARIN SIZE}
         }
@@ -589,6 +618,15 @@ proc slarin::size::feasibility {kit design folder jobs} {
 }
 
 # COMMANDS
+# The evaluations of a search, given as --count. The value is scanned as decimal,
+# since Tcl would read a leading zero as octal.
+proc slarin::size::evaluation_count {value} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 2 || [scan $value %d] > 400} {
+        error "size: --count takes a whole number from 2 to 400, not '$value'" {} {SLARIN USAGE}
+    }
+    scan $value %d
+}
+
 # slarin size KIT CELL [-j JOBS] [--count N] [--output PATH]
 proc slarin::size::command {words} {
     set cell [lindex $words 1]
@@ -596,10 +634,7 @@ proc slarin::size::command {words} {
         error "size sizes ring_combined, not '$cell'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command size [lreplace $words 1 1] [dict create --count 40]] options kit jobs
-    set count [dict get $options --count]
-    if {![regexp {^[0-9]+$} $count] || $count < 2 || $count > 400} {
-        error "size: --count takes a whole number from 2 to 400, not '$count'" {} {SLARIN USAGE}
-    }
+    set count [evaluation_count [dict get $options --count]]
     set name [dict get $kit name]
     if {$name ne "sky130"} {
         error "size: only sky130 has its corners set up" {} {SLARIN USAGE}

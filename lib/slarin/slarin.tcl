@@ -118,28 +118,7 @@ proc slarin::main {arguments} {
 }
 
 proc slarin::run_model {words} {
-    set output ""
-    set assignments {}
-    while {[llength $words] > 0} {
-        set words [lassign $words word]
-        switch -glob -- $word {
-            --output {
-                if {$output ne ""} {
-                    usage_error "--output given twice"
-                }
-                set words [lassign $words output]
-                if {$output eq ""} {
-                    usage_error "--output needs a path"
-                }
-            }
-            -* {
-                usage_error "unknown option $word of model"
-            }
-            default {
-                lappend assignments $word
-            }
-        }
-    }
-    set path [study::write [parameters::from_words $assignments] $output]
+    lassign [options::parse model $words {--output ""}] options assignments
+    set path [study::write [parameters::from_words $assignments] [dict get $options --output]]
     puts "slarin: wrote $path"
 }

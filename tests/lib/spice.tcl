@@ -69,6 +69,12 @@ proc spice::variant {file source map} {
     return $path
 }
 
+# The sign-off's runs load SKY130's ngspice init (ngbehavior=hsa), so these runs do too
+proc spice::spiceinit {} {
+    set init [read_text [dict get [slarin::kit::load sky130] spiceinit]]
+    return "$init\nset num_threads=1\n"
+}
+
 # Runs DECK with HEADER placed after its title line, in a folder of its own.
 # Returns a dict: status (ngspice's exit code), figures (name to last value), log.
 proc spice::run {name deck header} {
@@ -80,7 +86,7 @@ proc spice::run {name deck header} {
     set lines [split [read_text $deck] \n]
     set text [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
     write_text [file join $folder deck.sp] $text
-    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    write_text [file join $folder .spiceinit] [spiceinit]
 
     set ::env(OMP_NUM_THREADS) 1
     set status 0

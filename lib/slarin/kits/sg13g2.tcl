@@ -20,6 +20,7 @@ dict create \
         pfet {model sg13_lv_pmos width {0.15 10} length {0.13 10}}
         mim {model cap_cmim width {1.14 75} length {1.14 75}}
     } \
+    fingers ng \
     unit u \
     stages {
         basic_n {nfet 1 0.5}

@@ -4,6 +4,8 @@
 # ("Pclm is not positive"), so long devices must also be tried at every corner.
 # res_xhigh_po keeps no temperature coefficient in ngspice, so it may only carry
 # no DC current (the VCTRL filter); a resistor that sets a current is res_high_po.
+# The sign-off's runs load the kit's ngspice init (ngbehavior=hsa), and the same deck
+# gives other figures without it, so every run of the tool loads it too.
 
 set folder [file join $::env(PDK_ROOT) sky130A]
 
@@ -15,7 +17,7 @@ dict create \
     sections {tt tt ss ss ff ff sf sf fs fs} \
     capacitors "" \
     capacitor_section "" \
-    spiceinit "" \
+    spiceinit [file join $folder libs.tech ngspice spinit] \
     environment {} \
     devices {
         nfet {model sky130_fd_pr__nfet_01v8 width {0.42 100} length {0.15 20}}
@@ -24,6 +26,7 @@ dict create \
         res_high {model sky130_fd_pr__res_high_po_0p35 width {0.35 0.35} length {0.5 200}}
         res_xhigh {model sky130_fd_pr__res_xhigh_po_0p35 width {0.35 0.35} length {0.5 200}}
     } \
+    fingers nf \
     unit "" \
     stages {
         basic_n {nfet 1 0.5}

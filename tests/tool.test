@@ -1,0 +1,149 @@
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require slarin
+
+set scratch [file join $root build tests tool]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc slarin_command {args} {
+    set status [catch {exec tclsh [file join $::root bin slarin] {*}$args 2>@1} output]
+    list $status [string trim [string map {"child process exited abnormally" ""} $output]]
+}
+
+# A marker file and a data file that tries to delete it
+proc attack {name command} {
+    set marker [write_file [file join $::scratch $name.marker] "keep\n"]
+    set path [write_file [file join $::scratch $name.tcl] "$command $marker\ndict create kit sky130\n"]
+    list $marker $path
+}
+
+# DESIGN AND FIT FILES READ AS DATA
+test tool-design-file-exec {a design file that runs exec fails naming the file, and the marker stays} -body {
+    lassign [attack design-exec "exec rm -f"] marker path
+    list [slarin_command write sky130 ring_combined --design $path --output [file join $scratch exec.spice]] \
+        [file exists $marker]
+} -result [list [list 1 "slarin: design file [file join $scratch design-exec.tcl] cannot be read: invalid command name \"exec\""] 1]
+
+test tool-design-file-delete {a design file that runs file delete fails, and the marker stays} -body {
+    lassign [attack design-delete "file delete"] marker path
+    list [catch {slarin::design::read $path} message] $message [file exists $marker]
+} -result [list 1 "design file [file join $scratch design-delete.tcl] cannot be read: invalid command name \"file\"" 1]
+
+test tool-fit-file-exec {a fit file that runs exec fails naming the file, and the marker stays} -body {
+    lassign [attack fit-exec "exec rm -f"] marker path
+    list [catch {slarin::fit::read $path} message] $message [file exists $marker]
+} -result [list 1 "fit file [file join $scratch fit-exec.tcl] cannot be read: invalid command name \"exec\"" 1]
+
+test tool-fit-file-open {a fit file that opens a file for writing fails, and the marker stays whole} -body {
+    lassign [attack fit-open "open"] marker path
+    write_file $path "close \[open $marker w\]\ndict create kit sky130\n"
+    list [catch {slarin::fit::read $path} message] $message [read_file $marker]
+} -result [list 1 "fit file [file join $scratch fit-open.tcl] cannot be read: invalid command name \"open\"" "keep\n"]
+
+test tool-design-file-loop {a design file cannot define a procedure to loop in} -body {
+    set path [write_file [file join $scratch loop.tcl] "proc spin {} {spin}\nspin\n"]
+    list [catch {slarin::design::read $path} message] $message
+} -result [list 1 "design file [file join $scratch loop.tcl] cannot be read: invalid command name \"proc\""]
+
+test tool-design-file-nest {a design file that nests calls past the bound fails} -body {
+    set text "list 1"
+    for {set depth 0} {$depth < 200} {incr depth} {
+        set text "list \[$text\] \[$text\]"
+        if {[string length $text] > 200000} {
+            break
+        }
+    }
+    set path [write_file [file join $scratch nest.tcl] "$text\n"]
+    list [catch {slarin::design::read $path} message] [string match "design file * cannot be read: *command count*" $message]
+} -result {1 1}
+
+test tool-design-file-not-table {a design file whose value is not a table fails} -body {
+    set path [write_file [file join $scratch odd.tcl] "list a b c\n"]
+    list [catch {slarin::design::read $path} message] $message
+} -result [list 1 "design file [file join $scratch odd.tcl] holds no table"]
+
+test tool-fit-file-not-table {a fit file whose value is not a table fails} -body {
+    set path [write_file [file join $scratch odd-fit.tcl] "list a b c\n"]
+    list [catch {slarin::fit::read $path} message] $message
+} -result [list 1 "fit file [file join $scratch odd-fit.tcl] holds no table"]
+
+test tool-committed-files-read {the committed design and fits read as data} -body {
+    list [dict get [slarin::design::read [file join $root design sky130 ring_combined.tcl]] cell] \
+        [dict get [slarin::fit::read [file join $root fit sky130.tcl]] kit] \
+        [dict get [slarin::fit::read [file join $root fit sg13g2.tcl]] kit]
+} -result {ring_combined sky130 sg13g2}
+
+# EMPTY OPTION VALUES
+# An unset shell variable gives an empty word, which must not fall back on the default
+# path and overwrite a committed file.
+test tool-empty-model {model refuses an empty --output} -body {
+    slarin_command model --output ""
+} -result {1 {slarin: model: --output is given an empty value}}
+
+test tool-empty-fit {fit refuses an empty --output and leaves the committed fit alone} -body {
+    set before [file mtime [file join $root fit sky130.tcl]]
+    list [slarin_command fit sky130 --output ""] [expr {[file mtime [file join $root fit sky130.tcl]] == $before}]
+} -result {{1 {slarin: fit: --output is given an empty value}} 1}
+
+test tool-empty-prove {prove refuses an empty --fit and an empty -j} -body {
+    list [slarin_command prove sky130 --fit ""] [slarin_command prove sky130 -j ""]
+} -result {{1 {slarin: prove: --fit is given an empty value}} {1 {slarin: prove: -j is given an empty value}}}
+
+test tool-empty-size {size refuses an empty --output and an empty --count} -body {
+    list [slarin_command size sky130 ring_combined --output ""] [slarin_command size sky130 ring_combined --count ""]
+} -result {{1 {slarin: size: --output is given an empty value}} {1 {slarin: size: --count is given an empty value}}}
+
+test tool-empty-write {write refuses an empty --output and an empty --design} -body {
+    list [slarin_command write sky130 ring_combined --output ""] [slarin_command write sky130 ring_combined --design ""]
+} -result {{1 {slarin: write: --output is given an empty value}} {1 {slarin: write: --design is given an empty value}}}
+
+# FINGERS
+test tool-kit-fingers {each finger is held to the kit's width range, and the count goes under the kit's keyword} -body {
+    set sky130 [slarin::kit::load sky130]
+    set sg13g2 [slarin::kit::load sg13g2]
+    list [slarin::kit::mos $sky130 nfet MA d g s b 0.84 0.15 2] \
+        [catch {slarin::kit::mos $sky130 nfet MA d g s b 0.83 0.15 2} message] $message \
+        [slarin::kit::mos $sg13g2 pfet MB d g s b 2 0.13 2]
+} -result {{XMA d g s b sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2} 1 {MA: a finger of 0.415 um (0.83 um in 2) is outside sky130_fd_pr__nfet_01v8's 0.42 to 100 um} {XMB d g s b sg13_lv_pmos w=2u l=0.13u ng=2}}
+
+test tool-kit-fingers-garbled {a finger count of 0, with a leading zero or not a number is refused} -body {
+    set kit [slarin::kit::load sky130]
+    lmap fingers {0 010 1.5 two} {
+        catch {slarin::kit::mos $kit nfet MA d g s b 1 0.15 $fingers} message
+        set message
+    }
+} -result {{MA: fingers is '0', not a whole number of at least 1} {MA: fingers is '010', not a whole number of at least 1} {MA: fingers is '1.5', not a whole number of at least 1} {MA: fingers is 'two', not a whole number of at least 1}}
+
+# KIT INIT
+test tool-sky130-kit-init {a SKY130 run folder of the tool holds the kit's ngspice init and one thread} -body {
+    set kit [slarin::kit::load sky130]
+    set deck "kit init\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    slarin::ngspice::run $kit [file join $scratch init] [dict create op $deck] 1
+    set text [read_file [file join $scratch init op .spiceinit]]
+    list [regexp -line {^set ngbehavior=hsa$} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1}
+
+test tool-test-kit-init {a testbench run of the tests holds the same init} -body {
+    source [file join $root tests lib spice.tcl]
+    set text [spice::spiceinit]
+    list [regexp -line {^set ngbehavior=hsa$} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1}
+
+cleanupTests

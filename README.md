@@ -19,7 +19,7 @@ A fresh machine needs the tools below on its PATH, and the SKY130 and SG13G2 PDK
 | signoff | the machine's sign-off command | the sign-off |
 | make, bash | any recent | the build |
 
-- PDK_ROOT must point at the folder that holds sky130A and ihp-sg13g2. The Makefile reads SKY130's Magic startup file (sky130A/libs.tech/magic/sky130A.magicrc), and the fit and proof read each kit's ngspice models. For SG13G2 the tool copies the kit's .spiceinit beside each deck and sets PDK=ihp-sg13g2 for ngspice.
+- PDK_ROOT must point at the folder that holds sky130A and ihp-sg13g2. The Makefile reads SKY130's Magic startup file (sky130A/libs.tech/magic/sky130A.magicrc), and the fit and proof read each kit's ngspice models. The tool copies each kit's ngspice init beside every deck, as signoff does (SKY130's sets ngbehavior=hsa), and sets PDK=ihp-sg13g2 for ngspice on SG13G2. The tests' own bench runs load SKY130's init too.
 - signoff compares the locked limits and pending list with a folder named `shared` beside the checkout (../shared/lock), when one exists. Without it the lock check is not applicable and nothing is compared.
 
 signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the layout and runs our testbenches on the extracted netlist over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
@@ -30,7 +30,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 |---|---|
 | `make` | builds the ring_combined netlist and layout into build/sky130, the model study, both kits' fits into build/fit and both kits' proofs into build/doc, and fails if a proof fails |
 | `make fit`, `make prove` | rewrite the committed fit/KIT.tcl and doc/proof_KIT.md for both kits, after a change to the model, the fit or a kit table |
-| `make check` | runs the tests in tests/ (under a minute) |
+| `make check` | runs the tests in tests/ (a few minutes) |
 | `make test` | runs the tests, builds, then `signoff run signoff/slarin_sky130.toml` |
 | `make clean` | removes build/ |
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
@@ -40,7 +40,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to build/sky130/ring_combined_sized.spice (part of `make`) |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
-Each make stage prints one line with its time, and errors print themselves. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
+Each make stage prints one line with its time, and errors print themselves. Every option of the tool needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
 
 `make test` takes about 12 minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
 
@@ -80,4 +80,4 @@ The sized ring runs on the same benches in place of the first cut with `-D netli
 | tests | tcltest files, our own inputs in tests/cases, planted faults in tests/faults and the list of known misses |
 | doc | the design review, the first cut's figures, the model study and each kit's fit and proof |
 
-`tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run.
+`tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run. A listed miss that passes fails any run, and one that does not run fails a run of every file (a run of some files leaves the other files' misses out).

@@ -10,10 +10,10 @@ k = uCox W/L and Vth come from a least-squares fit of sqrt(Id) against Vgs from 
 
 | device | type | W / L (um) | k (uA/V2) | uCox (uA/V2) | Vth (V) | residual |
 |---|---|---|---|---|---|---|
-| basic_n | nfet | 1 / 0.5 | 192.7 | 96.36 | 0.295 | 2.1% |
-| basic_p | pfet | 2 / 0.5 | 203.1 | 50.79 | 0.865 | 1.9% |
+| basic_n | nfet | 1 / 0.5 | 192.7 | 96.33 | 0.295 | 2.1% |
+| basic_p | pfet | 2 / 0.5 | 203.0 | 50.75 | 0.865 | 2.0% |
 | switch_n | nfet | 1 / 0.15 | 300.5 | 45.07 | 0.026 | 2.2% |
-| switch_p | pfet | 2 / 0.15 | 289.5 | 21.71 | 0.205 | 2.5% |
+| switch_p | pfet | 2 / 0.15 | 289.4 | 21.70 | 0.205 | 2.5% |
 
 ## Supplies
 
@@ -21,7 +21,7 @@ alpha is the knee of Id against Vds at Vgs = VDD, where the line of the output c
 
 | VDD (V) | alpha basic n / p | alpha switch n / p | beta | starved threshold / VDD | Is fall / rise (uA) | Q fall / rise (fC) | C basic fall / rise (fF) | C starved fall / rise (fF) | PBIAS (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.620 | 0.259 / 0.215 | 0.215 / 0.343 | 0.400 | 0.493 | 62.91 / 58.21 | 4.54 / 17.42 | 157.3 / 158.1 | 60.7 / 61.5 | 0.344 |
+| 1.620 | 0.259 / 0.215 | 0.215 / 0.343 | 0.400 | 0.493 | 62.91 / 58.21 | 4.55 / 17.43 | 157.3 / 158.1 | 60.7 / 61.5 | 0.344 |
 | 1.710 | 0.264 / 0.230 | 0.217 / 0.351 | 0.402 | 0.492 | 63.47 / 60.17 | 4.72 / 18.12 | 157.4 / 158.3 | 60.9 / 61.7 | 0.430 |
 | 1.800 | 0.269 / 0.243 | 0.218 / 0.359 | 0.405 | 0.491 | 63.93 / 61.36 | 4.89 / 18.74 | 157.6 / 158.4 | 61.0 / 61.8 | 0.518 |
 | 1.890 | 0.273 / 0.256 | 0.219 / 0.367 | 0.406 | 0.491 | 64.32 / 62.23 | 5.06 / 19.32 | 157.7 / 158.5 | 61.1 / 61.9 | 0.606 |
@@ -33,26 +33,26 @@ The input edge takes 20 ps. The starved stage's PBIAS and VCI are held by source
 
 | stage | edge | VDD (V) | model (ns) | ngspice (ns) | error | within the bar |
 |---|---|---|---|---|---|---|
-| basic | fall | 1.620 | 0.9045 | 0.9729 | -7.0% | yes |
+| basic | fall | 1.620 | 0.9044 | 0.9729 | -7.0% | yes |
 | basic | fall | 1.710 | 0.8342 | 0.8933 | -6.6% | yes |
 | basic | fall | 1.800 | 0.7741 | 0.8299 | -6.7% | yes |
 | basic | fall | 1.890 | 0.7222 | 0.7785 | -7.2% | yes |
 | basic | fall | 1.980 | 0.6770 | 0.7364 | -8.1% | yes |
-| basic | rise | 1.620 | 1.7711 | 1.8987 | -6.7% | yes |
-| basic | rise | 1.710 | 1.5035 | 1.6063 | -6.4% | yes |
-| basic | rise | 1.800 | 1.3003 | 1.3911 | -6.5% | yes |
-| basic | rise | 1.890 | 1.1415 | 1.2271 | -7.0% | yes |
-| basic | rise | 1.980 | 1.0144 | 1.0988 | -7.7% | yes |
-| starved | fall | 1.620 | 0.8660 | 0.9192 | -5.8% | yes |
-| starved | fall | 1.710 | 0.9052 | 0.9603 | -5.7% | yes |
-| starved | fall | 1.800 | 0.9459 | 1.0036 | -5.7% | yes |
-| starved | fall | 1.890 | 0.9877 | 1.0483 | -5.8% | yes |
+| basic | rise | 1.620 | 1.7703 | 1.8987 | -6.8% | yes |
+| basic | rise | 1.710 | 1.5030 | 1.6063 | -6.4% | yes |
+| basic | rise | 1.800 | 1.3000 | 1.3911 | -6.5% | yes |
+| basic | rise | 1.890 | 1.1414 | 1.2271 | -7.0% | yes |
+| basic | rise | 1.980 | 1.0143 | 1.0988 | -7.7% | yes |
+| starved | fall | 1.620 | 0.8659 | 0.9192 | -5.8% | yes |
+| starved | fall | 1.710 | 0.9051 | 0.9603 | -5.7% | yes |
+| starved | fall | 1.800 | 0.9459 | 1.0036 | -5.8% | yes |
+| starved | fall | 1.890 | 0.9876 | 1.0483 | -5.8% | yes |
 | starved | fall | 1.980 | 1.0303 | 1.0942 | -5.8% | yes |
-| starved | rise | 1.620 | 0.3857 | 0.4841 | -20.3% | yes |
+| starved | rise | 1.620 | 0.3856 | 0.4841 | -20.3% | yes |
 | starved | rise | 1.710 | 0.4046 | 0.4995 | -19.0% | yes |
 | starved | rise | 1.800 | 0.4284 | 0.5218 | -17.9% | yes |
-| starved | rise | 1.890 | 0.4537 | 0.5467 | -17.0% | yes |
-| starved | rise | 1.980 | 0.4794 | 0.5728 | -16.3% | yes |
+| starved | rise | 1.890 | 0.4536 | 0.5467 | -17.0% | yes |
+| starved | rise | 1.980 | 0.4793 | 0.5728 | -16.3% | yes |
 
 ## Supply slopes
 
@@ -60,8 +60,8 @@ d ln t / d ln VDD. The held slope is the model's derivative at nominal VDD with 
 
 | stage | edge | held | swept | ngspice | sign | held within 0.3 | swept within 0.3 |
 |---|---|---|---|---|---|---|---|
-| basic | fall | -1.393 | -1.444 | -1.388 | matches | yes | yes |
-| basic | rise | -2.852 | -2.775 | -2.723 | matches | yes | yes |
+| basic | fall | -1.392 | -1.443 | -1.388 | matches | yes | yes |
+| basic | rise | -2.850 | -2.773 | -2.723 | matches | yes | yes |
 | starved | fall | +1.081 | +0.866 | +0.869 | matches | yes | yes |
 | starved | rise | +1.713 | +1.095 | +0.849 | matches | no | yes |
 
@@ -71,16 +71,16 @@ The same starved stage with MB6 and the diode MB5 in place of the held PBIAS. Th
 
 | edge | VDD (V) | model (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
-| fall | 1.620 | 0.8660 | 0.9194 | -5.8% |
-| fall | 1.710 | 0.9052 | 0.9605 | -5.8% |
+| fall | 1.620 | 0.8659 | 0.9194 | -5.8% |
+| fall | 1.710 | 0.9051 | 0.9605 | -5.8% |
 | fall | 1.800 | 0.9459 | 1.0038 | -5.8% |
-| fall | 1.890 | 0.9877 | 1.0486 | -5.8% |
+| fall | 1.890 | 0.9876 | 1.0486 | -5.8% |
 | fall | 1.980 | 1.0303 | 1.0945 | -5.9% |
-| rise | 1.620 | 0.3857 | 0.4052 | -4.8% |
+| rise | 1.620 | 0.3856 | 0.4053 | -4.9% |
 | rise | 1.710 | 0.4046 | 0.4115 | -1.7% |
 | rise | 1.800 | 0.4284 | 0.4255 | +0.7% |
-| rise | 1.890 | 0.4537 | 0.4429 | +2.4% |
-| rise | 1.980 | 0.4794 | 0.4620 | +3.8% |
+| rise | 1.890 | 0.4536 | 0.4429 | +2.4% |
+| rise | 1.980 | 0.4793 | 0.4620 | +3.8% |
 
 Swept slope of the fall edge with the live bias: ngspice +0.870.
 

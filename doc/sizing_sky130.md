@@ -75,5 +75,5 @@ The sized ring has no layout yet, so its area is estimated from the first cut's,
 ## Not met and not done
 
 - The skewed crossings miss the supply row: 8.1% at sf, -40 C with low passives, where the supply slope is +10.7% against -9.8% at fs. The corner is outside the locked list, and the search centres its feedforward between the two.
-- MB6 leaves saturation at sf and -40 C in the first guess (vds - vdsat of -31 mV with high passives). The search reads MB6's margin only at ss, -40 C.
+- MB6 leaves saturation at sf and -40 C. The search read MB6's margin only at ss, -40 C when it sized the committed design, and now takes the least over every corner that it runs. One evaluation of the committed design's point with the search's own decks gives -48.8 mV at sf, -40 C with low passives and -29.6 mV with high passives, so the design file's status of met no longer holds under the search's own bound, and the point waits for a new search.
 - The xschem schematic is not written, only the netlist.
