@@ -37,7 +37,7 @@ build/sky130/ring_combined_sized.spice: design/sky130/ring_combined.tcl $(TOOL)
 	@tclsh bin/slarin write sky130 ring_combined --output $@ >/dev/null
 
 size:
-	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --count 40
+	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --count 60
 
 # the committed fits and proofs, after a change to the model, the fit or a kit table
 fit:

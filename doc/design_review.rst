@@ -127,13 +127,13 @@ These cases were found by running short schematic decks of the grown bias (feedf
    * - T1
      - The grown bias runs at 66.0 MHz on the schematic at ss, -40 C with resistors and capacitors high. The first cut lost 12 to 15% of f0 to extraction, so the extracted ring would sit near 56 to 58 MHz, below the window.
      - high
-     - The search simulates the ring with the first cut's extracted wiring on N1, N2 and N3 (7, 12 and 12 fF) and aims the middle of f0 over the locked corners 8% above the window's geometric middle, for the junctions and wire resistance that the wiring does not hold.
+     - The search first simulated the ring with the first cut's extracted wiring and an 8% margin. It now runs the schematic with the supply bench and keeps a 16% margin for the whole extraction loss on f0's middle, least value and floor at 0.95 VDD (U2).
      - The search's f figures (doc/sizing_sky130.md). The extracted figure comes with the sized layout (slarin_sky130:spec:f0 is met by the first cut today).
    * - T2
      - MB5's current at -40 C runs from 10.9 uA (fs) to 18.1 uA (sf), so the feedforward's cut in it spans 12 to 22%, and sf with low passives gave 4.23% supply error.
      - medium
-     - Every evaluation of the search runs sf and fs at -40 C with both passive corners, and the feedforward lever steers the middle of the supply slopes over all corners to zero, so the skewed corners sit either side of it.
-     - The search's evaluations (lib/slarin/size.tcl, corners) and doc/sizing_sky130.md, where the corner with the worst supply error is named.
+     - The lock holds sf_cold and fs_hot, and the search judges vdd_error at all seven locked corners. The basic stages' supply term follows the PMOS and the starved stage's follows MB6 (Sizing notes for SKY130, Skew), so the search moves the basic pull-up, which steers the split between sf and fs, besides RFF, which steers its middle.
+     - tests/size.test (size-corners-locked, size-summarise-vdd-error with sf_cold and fs_hot judged, size-summarise-skew-vdd-error), the search run and the seven-corner tables of doc/sizing_sky130.md.
    * - T3
      - The degenerated MB6's source rises about 0.19 V at power-up and couples onto VCI, and RF with CF takes hundreds of ns to restore it. A wide MB6 made the supply bench stop with "not settled in plateau 0".
      - medium
@@ -142,6 +142,23 @@ These cases were found by running short schematic decks of the grown bias (feedf
    * - T4
      - The headroom deck runs a fixed 400 ns, so it stops at ss_cold on the new cell, its variants are built from the old MB5 line, and the pending guard-ring row expects four mirror devices traced from VCI.
      - medium
-     - The search reads MB6's vds - vdsat at ss, -40 C and 0.95 VDD while the ring runs, in every evaluation, from runs sized in cycles of a 30 MHz ring. The headroom test and the guard-ring rule move to the sized cell with its layout.
-     - The search's mb6_margin_mv figure. Not built yet for the sized layout (slarin:rules:guard_ring, which must cover all seven bias transistors and find MFF by its drain).
+     - The search reads MB6's vds - vdsat on the 0.95 VDD plateau of the supply bench at every corner that it runs and takes the least. The headroom test builds its variants from the design file through the tool, runs at ss and at sf, -40 C and 0.95 VDD for 32 periods of a 60 MHz ring, and has one case just inside and one just past saturation. The guard-ring rule moves to the sized cell with its layout.
+     - tests/size.test (size-summarise-headroom), tests/headroom.test (headroom-design-ss, headroom-design-sf, headroom-inside, headroom-past). Not built yet for the sized layout (slarin:rules:guard_ring, which must cover all seven bias transistors and find MFF by its drain).
 
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - The search held f0 at nominal VDD at 65.2 MHz with the first cut's wiring at five corners, while the supply bench stops on any plateau under 60 MHz, 0.95 VDD included. The first cut's wiring alone cost the sized ring 15.4% at tt (106.87 against 90.39 MHz), more than the 8% margin assumed.
+     - medium
+     - The search runs the supply bench itself on the schematic and holds f0 and f at 0.95 VDD at every judged corner above 60 MHz over 0.84, a margin of 16% for the wiring and the drain junctions.
+     - tests/size.test (size-cost-floor, size-summarise-floor), tests/agreement.test (the search's tt run against the supply and startup benches), and the f figures of doc/sizing_sky130.md. The extracted figure comes with the sized layout.

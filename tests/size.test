@@ -37,24 +37,32 @@ proc damaged {map} {
 }
 
 # STAND-IN SIMULATOR
-# Figures as plain functions of the three levers. The supply balance is zero at
-# RFF = 30 um and VCTRL = 1 V, which also moves it, the temperature slope at RS = 6 um
-# and the centre of f0 at VCTRL = 1 V.
+# Figures as plain functions of the six levers. The supply balance is zero at
+# RFF = 30 um and VCTRL = 1 V, which also moves it, the split of the slopes at a
+# pull-up of 3 um, the temperature slope at RS = 6 um, the centre of f0 at VCTRL = 1 V,
+# MB6's headroom at its aim with MB5 at 9 um and the swing at its aim with C1 at 2.5 um.
 # At that point vdd_error is 1%, temp_error 0.5% and pushing 0.3%, so the cost is
 # 1 / 4 = 0.25. FLOOR lifts vdd_error everywhere.
 proc stand_in {floor design} {
     set rff [dict get $design parts RFF length]
     set rs [dict get $design parts RS length]
     set vctrl [dict get $design vctrl]
+    set pullup [dict get $design parts MP1 width]
+    set diode [dict get $design parts MB5 width]
+    set load [dict get $design parts C1 width]
     set balance [expr {10.0 * log($rff / 30.0) + 20.0 * ($vctrl - 1.0)}]
+    set split [expr {6.0 * log($pullup / 3.0)}]
     set temperature [expr {8.0 * log($rs / 6.0)}]
     set middle [expr {sqrt(60.0 * 160.0) / (1.0 - $slarin::size::extraction_loss) * ($vctrl / 1.0) ** 2}]
-    dict create vdd_error [expr {$floor + 1.0 + abs($balance) / 2.0}] vdd_error_at tt \
-        skew_vdd_error [expr {$floor + 3.0 + abs($balance) / 2.0}] skew_vdd_error_at sf_cold_lo \
+    dict create vdd_error [expr {$floor + 1.0 + abs($balance) / 2.0 + abs($split) / 4.0}] vdd_error_at tt \
+        skew_vdd_error [expr {$floor + 3.0 + abs($balance) / 2.0}] skew_vdd_error_at sf_cold_hi \
         temp_error [expr {0.5 + abs($temperature)}] temp_error_at tt pushing 0.3 \
-        f_least [expr {$middle / 1.3}] f_greatest [expr {$middle * 1.3}] f_tt $middle spread 1.69 \
-        idd 100 swing 95 mb6_margin_mv 50 mb6_margin_at tt kick_mv 5 \
-        slope_least [expr {$balance - 2.0}] slope_greatest [expr {$balance + 2.0}] temperature_slope $temperature
+        f_least [expr {$middle / 1.3}] f_least_at ss_cold f_greatest [expr {$middle * 1.3}] f_greatest_at ff_cold \
+        f_floor [expr {$middle / 1.32}] f_floor_at ss_cold f_tt $middle spread 1.69 \
+        idd 100 idd_at ff_hot swing [expr {$slarin::size::swing_aim + 20.0 * log(2.5 / $load)}] swing_at fs_hot \
+        mb6_margin_mv [expr {$slarin::size::headroom_aim + 100.0 * log($diode / 9.0)}] mb6_margin_at sf_cold kick_mv 5 \
+        slope_least [expr {$balance - $split / 2.0}] slope_least_at fs_hot \
+        slope_greatest [expr {$balance + $split / 2.0}] slope_greatest_at sf_cold temperature_slope $temperature
 }
 
 proc failing_stand_in {calls design} {
@@ -73,8 +81,13 @@ test size-search-minimum {the search finds the stand-in's minimum within 40 eval
     list [llength $points] [expr {[dict get $best cost] < 0.26}] \
         [expr {abs([dict get $design parts RFF length] / 30.0 - 1) < 0.05}] \
         [expr {abs([dict get $design parts RS length] / 6.0 - 1) < 0.05}] \
-        [expr {abs([dict get $design vctrl] - 1.0) < 0.02}]
-} -result {40 1 1 1 1}
+        [expr {abs([dict get $design vctrl] - 1.0) < 0.02}] \
+        [expr {abs([dict get $design parts MP1 width] / 3.0 - 1) < 0.05}] \
+        [expr {[dict get $design parts MP2 width] == [dict get $design parts MP1 width]}] \
+        [expr {abs([dict get $design parts MB5 width] / 9.0 - 1) < 0.05}] \
+        [expr {abs([dict get $design parts C1 width] / 2.5 - 1) < 0.05}] \
+        [expr {[dict get $design parts C1 length] == [dict get $design parts C1 width]}]
+} -result {40 1 1 1 1 1 1 1 1 1}
 
 test size-search-met {a stand-in point that meets every limit is written as met} -body {
     set design [slarin::size::conclude [slarin::size::search {stand_in 0} $small 40] {weak 5 strong -5 zero 1}]
@@ -97,9 +110,37 @@ test size-search-missing-figure {an evaluation without a figure stops the search
     error_of {slarin::size::search {apply {{design} {dict remove [stand_in 0 $design] temp_error}}} $small 40}
 } -result {the evaluation gave no number for temp_error}
 
+# Refuses every point whose pull-up is past LIMIT as a bench would
+proc refusing_stand_in {limit design} {
+    if {[dict get $design parts MP1 width] > $limit} {
+        error "refused in sf_cold (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+    }
+    stand_in 0 $design
+}
+
+test size-search-refused-probe {a refused probe is tried the other way and the search goes on} -body {
+    set points [slarin::size::search {refusing_stand_in 2.2} $small 40]
+    set refused [lsearch -all -inline -index 1 -exact [lmap point $points {list [dict exists $point refused] [dict get $point what]}] {probe pullup}]
+    list [lindex $refused 0 0] [expr {[lsearch -exact [lmap point $points {dict get $point what}] "probe pullup back"] >= 0}] \
+        [expr {[dict get [slarin::size::best $points] cost] < Inf}] [llength $points]
+} -result {1 1 1 40}
+
+test size-search-refused-start {a refused first point stops the search} -body {
+    error_of {slarin::size::search {refusing_stand_in 1} $small 40}
+} -result {the search's first point is refused: refused in sf_cold (ngspice exit 1): supply: the ring has not settled in plateau 0}
+
+test size-search-refused-both {a lever refused both ways stops the search} -body {
+    error_of {slarin::size::search {apply {{design} {
+        if {[dict get $design parts MB5 width] != 6} {
+            error "refused in tt (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+        }
+        stand_in 0 $design
+    }}} $small 40}
+} -result {both probes of diode are refused: refused in tt (ngspice exit 1): supply: the ring has not settled in plateau 0}
+
 test size-lever-whole {a lever written as a whole number is read as a real, so 4 / 6 is not 0} -body {
     set design [dict create parts {RS {length 4}}]
-    expr {[slarin::size::lever_value $design {parts RS length}] / 6}
+    expr {[slarin::size::lever_value $design {{parts RS length}}] / 6}
 } -result 0.6666666666666666
 
 test size-search-count {a count under 2 is refused} -body {
@@ -139,6 +180,45 @@ test size-solve-singular {levers whose figures move together must fail} -body {
     error_of {slarin::size::solve {{1 2} {2 4}} {1 2}}
 } -result {the levers' figures do not move independently}
 
+test size-least-squares-square {with as many figures as levers the step solves the system} -body {
+    lmap value [slarin::size::least_squares {{2 1 0} {1 3 1} {0 1 4}} {5 10 11}] {format %.4f $value}
+} -result {1.4444 2.1111 2.2222}
+
+test size-least-squares-wide {with more levers than figures the step is the least move} -body {
+    # x + y = 2 is met by every (x, 2 - x), and the least of them is (1, 1)
+    lmap value [slarin::size::least_squares {{1 1}} {2}] {format %.4f $value}
+} -result {1.0000 1.0000}
+
+test size-least-squares-tall {with more figures than levers the step is the least-squares fit} -body {
+    # x = 1, x = 2 and x = 6 are best met at their mean, 3
+    lmap value [slarin::size::least_squares {{1} {1} {1}} {1 2 6}] {format %.4f $value}
+} -result {3.0000}
+
+test size-least-squares-still {levers that move no figure must fail} -body {
+    error_of {slarin::size::least_squares {{0 0} {0 0}} {1 2}}
+} -result {the levers' figures do not move independently}
+
+test size-lever-together {a lever with two places sets both} -body {
+    set design [slarin::size::set_lever [dict create parts {MP1 {width 2} MP2 {width 2}}] \
+        {{parts MP1 width} {parts MP2 width}} 4.5]
+    list [dict get $design parts MP1 width] [dict get $design parts MP2 width]
+} -result {4.5 4.5}
+
+test size-lever-factor {a place with a factor is set to the lever's value times it} -body {
+    set design [slarin::size::set_lever [dict create parts {MPS {width 6} MNS {width 4}}] \
+        {{parts MPS width} {parts MNS width 0.6667}} 9]
+    list [slarin::size::lever_value $design {{parts MPS width} {parts MNS width 0.6667}}] [dict get $design parts MNS width]
+} -result {9.0 6}
+
+test size-search-refused-edge {a refused probe whose other way lies outside the lever's range stops the search} -body {
+    error_of {slarin::size::search {apply {{design} {
+        if {[dict get $design parts C1 width] != 2} {
+            error "refused in fs_cold (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+        }
+        stand_in 0 $design
+    }}} [dict replace $small parts [dict replace [dict get $small parts] C1 {width 2 length 2}]] 40}
+} -result {the probe of starved_load is refused and the other way lies outside 2 to 6: refused in fs_cold (ngspice exit 1): supply: the ring has not settled in plateau 0}
+
 test size-broyden-hand {Broyden's update makes the matrix reproduce the last move} -body {
     # the move (1, 0) changed the residuals by (2, 0.5), so the first column becomes that
     set updated [slarin::size::broyden {{1.0 0.0} {0.0 1.0}} {1.0 0.0} {2.0 0.5}]
@@ -147,7 +227,7 @@ test size-broyden-hand {Broyden's update makes the matrix reproduce the last mov
 
 # COST
 proc figures {vdd temp pushing} {
-    dict create vdd_error $vdd temp_error $temp pushing $pushing f_least 90 f_greatest 150 spread 1.67 \
+    dict create vdd_error $vdd temp_error $temp pushing $pushing f_least 90 f_greatest 150 f_floor 88 spread 1.67 \
         idd 100 swing 95 mb6_margin_mv 50 kick_mv 5
 }
 
@@ -176,6 +256,13 @@ test size-cost-constraints {a spread, current, swing, headroom or kick past its 
         [slarin::size::meets [dict replace $base kick_mv 10.1]] [slarin::size::meets [dict replace $base kick_mv 9.9]]
 } -result {0 1 0 0 0 0 1}
 
+# 60 MHz after a loss of 16% is 71.43 MHz on the schematic
+test size-cost-floor {f at 0.95 VDD just under the floor with the extraction loss breaks the point} -body {
+    set base [figures 1.0 1.0 1.0]
+    list [slarin::size::meets [dict replace $base f_floor 71.4]] [slarin::size::meets [dict replace $base f_floor 71.5]] \
+        [slarin::size::meets [dict replace $base f_least 71.4]] [slarin::size::meets [dict replace $base f_least 71.5]]
+} -result {0 1 0 1}
+
 test size-best-order {the least cost is picked whichever order it comes in} -body {
     set low [dict create cost 0.5 name low]
     set high [dict create cost 0.9 name high]
@@ -183,15 +270,14 @@ test size-best-order {the least cost is picked whichever order it comes in} -bod
 } -result {low low}
 
 # SUMMARY
-# Every corner runs the same ring: f 99.5, 100 and 100.5 MHz at the three levels,
-# so a supply error of 0.5% and a slope of 1% at each, no temperature error, idd
-# 95 to 105 uA, swing 94 to 96% and 200 mV of headroom. CHANGES sets single figures
-# as corner, figure, value.
+# Every corner runs the same ring: f 99.5, 100 and 100.5 MHz at 0.95, 1 and 1.05 VDD,
+# so a slope of 1% and no temperature error, a supply error of 0.5%, 100 uA, a swing
+# of 95% and 200 mV of headroom. CHANGES sets single figures as corner, figure, value.
 proc corner_runs {changes} {
     set runs [dict create]
     foreach {name process res cap temp} [slarin::size::corners] {
-        dict set runs $name {f_0p95 99.5 f_1 100 f_1p05 100.5 idd_0p95 95 idd_1 100 idd_1p05 105
-            swing_0p95 96 swing_1 95 swing_1p05 94 mb6_margin_mv 200}
+        dict set runs $name {f_low_mhz 99.5 f_nominal_mhz 100 f_high_mhz 100.5 vdd_error_pct 0.5
+            idd_ua 100 starved_swing_pct 95 mb6_margin_mv 200}
     }
     dict set runs step {pushing_pct 0.5}
     dict set runs kick {kick_mv 5}
@@ -210,36 +296,42 @@ proc summary {changes keys} {
     }
 }
 
-test size-summarise-vdd-error {the worst supply error of the locked corners, at the first and at the last} -body {
-    list [summary {tt_cold f_0p95 97} {vdd_error vdd_error_at}] [summary {ff_hot f_1p05 104} {vdd_error vdd_error_at}]
-} -result {{3 tt_cold} {4 ff_hot}}
+test size-summarise-vdd-error {the worst supply error of the judged corners, at the first and at the last} -body {
+    list [summary {tt_cold vdd_error_pct 3 sf_cold vdd_error_pct 2} {vdd_error vdd_error_at}] \
+        [summary {sf_cold vdd_error_pct 2 fs_hot vdd_error_pct 4} {vdd_error vdd_error_at}]
+} -result {{3 tt_cold} {4 fs_hot}}
 
-test size-summarise-skew-vdd-error {the worst supply error of the skewed corners, at the first and at the last, apart from the locked} -body {
-    list [summary {sf_cold_hi f_0p95 97} {skew_vdd_error skew_vdd_error_at vdd_error}] \
-        [summary {fs_cold_lo f_1p05 104} {skew_vdd_error skew_vdd_error_at vdd_error}]
-} -result {{3 sf_cold_hi 0.5} {4 fs_cold_lo 0.5}}
+test size-summarise-skew-vdd-error {the worst supply error of the reported corners, at the first and at the last, apart from the judged} -body {
+    list [summary {sf_room vdd_error_pct 3} {skew_vdd_error skew_vdd_error_at vdd_error}] \
+        [summary {fs_cold_lo vdd_error_pct 4} {skew_vdd_error skew_vdd_error_at vdd_error}]
+} -result {{3 sf_room 0.5} {4 fs_cold_lo 0.5}}
 
 test size-summarise-temp-error {the worst temperature error, at the first and at the last corner} -body {
-    list [summary {tt_cold f_1 104} {temp_error temp_error_at}] [summary {ff_hot f_1 95} {temp_error temp_error_at}]
-} -result {{4 tt_cold} {5 ff_hot}}
+    list [summary {tt_cold f_nominal_mhz 104} {temp_error temp_error_at}] [summary {fs_hot f_nominal_mhz 95} {temp_error temp_error_at}]
+} -result {{4 tt_cold} {5 fs_hot}}
 
-test size-summarise-slopes {the least and greatest supply slope, each at the first and at the last corner} -body {
-    list [summary {tt_cold f_1p05 99.5 fs_cold_lo f_1p05 102.5} {slope_least slope_greatest}] \
-        [summary {tt_cold f_1p05 102.5 fs_cold_lo f_1p05 99.5} {slope_least slope_greatest}]
-} -result {{0 3} {0 3}}
+test size-summarise-slopes {the least and greatest supply slope of the judged corners, each at the first and at the last} -body {
+    list [summary {tt_cold f_high_mhz 99.5 fs_hot f_high_mhz 102.5 fs_cold_lo f_high_mhz 110} {slope_least slope_least_at slope_greatest slope_greatest_at}] \
+        [summary {tt_cold f_high_mhz 102.5 fs_hot f_high_mhz 99.5 fs_cold_lo f_high_mhz 90} {slope_least slope_least_at slope_greatest slope_greatest_at}]
+} -result {{0 tt_cold 3 fs_hot} {0 fs_hot 3 tt_cold}}
 
-test size-summarise-f0 {the least and greatest f0 and their spread, each at the first and at the last locked corner} -body {
-    list [summary {tt f_1 80 ff_hot f_1 150} {f_least f_greatest spread}] \
-        [summary {tt f_1 150 ff_hot f_1 80} {f_least f_greatest spread}]
-} -result {{80 150 1.875} {80 150 1.875}}
+test size-summarise-f0 {the least and greatest f0 and their spread, each at the first and at the last judged corner} -body {
+    list [summary {tt_cold f_nominal_mhz 80 fs_hot f_nominal_mhz 150} {f_least f_least_at f_greatest f_greatest_at spread}] \
+        [summary {tt_cold f_nominal_mhz 150 fs_hot f_nominal_mhz 80} {f_least f_least_at f_greatest f_greatest_at spread}]
+} -result {{80 tt_cold 150 fs_hot 1.875} {80 fs_hot 150 tt_cold 1.875}}
 
-test size-summarise-idd {the greatest current, at the first corner and level and at the last} -body {
-    list [summary {tt_cold idd_0p95 150} idd] [summary {fs_cold_lo idd_1p05 160} idd]
-} -result {150 160}
+test size-summarise-floor {the least f at 0.95 VDD over the judged corners, first and last, and not at a reported one} -body {
+    list [summary {tt_cold f_low_mhz 70 sf_cold_hi f_low_mhz 60} {f_floor f_floor_at}] \
+        [summary {fs_hot f_low_mhz 70 fs_cold_lo f_low_mhz 60} {f_floor f_floor_at}]
+} -result {{70 tt_cold} {70 fs_hot}}
 
-test size-summarise-swing {the least swing, at the first corner and level and at the last} -body {
-    list [summary {tt_cold swing_0p95 80} swing] [summary {fs_cold_lo swing_1p05 85} swing]
-} -result {80 85}
+test size-summarise-idd {the greatest current over the judged corners, at the first and at the last} -body {
+    list [summary {tt_cold idd_ua 150 fs_cold idd_ua 300} {idd idd_at}] [summary {fs_hot idd_ua 160 fs_cold_lo idd_ua 300} {idd idd_at}]
+} -result {{150 tt_cold} {160 fs_hot}}
+
+test size-summarise-swing {the least swing over every corner, at the first and at the last} -body {
+    list [summary {tt_cold starved_swing_pct 80} {swing swing_at}] [summary {fs_cold_lo starved_swing_pct 85} {swing swing_at}]
+} -result {{80 tt_cold} {85 fs_cold_lo}}
 
 test size-summarise-headroom {the least MB6 headroom over every corner, at the first and at the last} -body {
     list [summary {tt_cold mb6_margin_mv 40} {mb6_margin_mv mb6_margin_at}] \
@@ -248,12 +340,39 @@ test size-summarise-headroom {the least MB6 headroom over every corner, at the f
 
 test size-summarise-missing {a run without a figure must fail} -body {
     set runs [corner_runs {}]
-    error_of {slarin::size::summarise [dict unset runs sf_cold_lo mb6_margin_mv]}
-} -result {run sf_cold_lo gave no mb6_margin_mv}
+    error_of {slarin::size::summarise [dict unset runs sf_cold mb6_margin_mv]}
+} -result {run sf_cold gave no mb6_margin_mv}
+
+test size-summarise-no-run {an evaluation without one of its corners must fail} -body {
+    set runs [corner_runs {}]
+    error_of {slarin::size::summarise [dict unset runs fs_hot]}
+} -result {the evaluation has no run fs_hot}
 
 test size-summarise-garbled {a figure that is not a number must fail} -body {
-    error_of {slarin::size::summarise [corner_runs {ss_room idd_1 nan}]}
-} -result {run ss_room gave idd_1 'nan', not a number}
+    error_of {slarin::size::summarise [corner_runs {ss_room idd_ua nan}]}
+} -result {run ss_room gave idd_ua 'nan', not a number}
+
+test size-corners-locked {the search's corners hold each locked corner with its process, passives and temperature} -body {
+    set locked {}
+    set channel [open [file join $root signoff slarin_sky130.limits.toml]]
+    set text [read $channel]
+    close $channel
+    foreach block [split [string map {{[[} \x01} $text] \x01] {
+        if {![string match {corner]]*} $block]} {
+            continue
+        }
+        set corner [dict create res nom cap nom]
+        foreach {- key value} [regexp -all -inline -line {^(\w+) = "?([^"\n]*)"?$} $block] {
+            dict set corner $key $value
+        }
+        if {[dict exists $corner name]} {
+            lappend locked [list [dict get $corner name] [dict get $corner process] [dict get $corner res] \
+                [dict get $corner cap] [dict get $corner temp]]
+        }
+    }
+    set search [lmap {name process res cap temp} [slarin::size::corners] {list $name $process $res $cap $temp}]
+    list [llength $locked] [lmap corner $locked {expr {$corner in $search && [lindex $corner 0] ni [slarin::size::reported_corners]}}]
+} -result {7 {1 1 1 1 1 1 1}}
 
 # WRITER
 # The keys in which two designs differ, parts and figures compared one entry at a time

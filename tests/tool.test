@@ -131,6 +131,23 @@ test tool-kit-fingers-garbled {a finger count of 0, with a leading zero or not a
     }
 } -result {{MA: fingers is '0', not a whole number of at least 1} {MA: fingers is '010', not a whole number of at least 1} {MA: fingers is '1.5', not a whole number of at least 1} {MA: fingers is 'two', not a whole number of at least 1}}
 
+# REFUSALS
+test tool-refusal-read {a deck's own refusal is read, and an error of the simulation is not taken for one} -body {
+    list [slarin::ngspice::refusal "Error: measure tenth when(WHEN) : out of interval\nsupply: the ring has not settled in plateau 0\nngspice-45 done"] \
+        [slarin::ngspice::refusal "Error on line 33:\n Error: .ic syntax error.\nsupply: CLK does not run 10 cycles in plateau 0"] \
+        [slarin::ngspice::refusal "Error: no such vector margin"]
+} -result {{supply: the ring has not settled in plateau 0} {} {}}
+
+test tool-refusal-class {a run that its deck refuses fails as refused, and a broken deck as failed} -body {
+    set kit [slarin::kit::load sky130]
+    set refusing "refusing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"size: the ring runs fewer than 15 cycles at 0.95 VDD\"\nquit 1\n.endc\n.end\n"
+    set broken "broken\nV1 a 0 1\nR1 a 0 1k\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    catch {slarin::ngspice::run $kit [file join $scratch refusal] [dict create deck $refusing] 1} message options
+    set first [list [lrange [dict get $options -errorcode] 0 1] $message]
+    catch {slarin::ngspice::run $kit [file join $scratch broken] [dict create deck $broken] 1} message options
+    list {*}$first [lrange [dict get $options -errorcode] 0 1]
+} -result {{SLARIN REFUSED} {refused in deck (ngspice exit 1): size: the ring runs fewer than 15 cycles at 0.95 VDD} {SLARIN NGSPICE}}
+
 # KIT INIT
 test tool-sky130-kit-init {a SKY130 run folder of the tool holds the kit's ngspice init and one thread} -body {
     set kit [slarin::kit::load sky130]

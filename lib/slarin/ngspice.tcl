@@ -50,15 +50,24 @@ set num_threads=1"
     }
 
     set logs {}
+    set refusals 0
     dict for {name result} $results {
         lassign $result status place
         set log [read_file [file join $place run.log]]
         if {$status != 0} {
             lappend failures "$name (ngspice exit $status): [last_error $log]"
+            if {[refusal $log] ne ""} {
+                incr refusals
+            }
         } elseif {[regexp -line {^\s*(Error|ERROR)\M.*$} $log line]} {
             lappend failures "$name: [string trim $line]"
         }
         dict set logs $name $log
+    }
+    # a run that its own deck stopped with a refusal judged the point, while any other
+    # failure is the simulation's
+    if {[llength $failures] > 0 && $refusals == [llength $failures]} {
+        error "refused in [join $failures {; }]" {} {SLARIN REFUSED}
     }
     if {[llength $failures] > 0} {
         error "ngspice failed in [join $failures {; }]" {} {SLARIN NGSPICE}
@@ -108,11 +117,27 @@ proc slarin::ngspice::read_file {path} {
 }
 
 proc slarin::ngspice::last_error {log} {
+    set refused [refusal $log]
+    if {$refused ne ""} {
+        return $refused
+    }
     set lines [regexp -all -inline -line {^.*(?:[Ee]rror|not found|fatal).*$} $log]
     if {[llength $lines] == 0} {
         return "no error line in its log"
     }
     string trim [lindex $lines 0]
+}
+
+# The line with which a bench or one of the tool's own decks refused its run, after a
+# clean simulation, or nothing
+proc slarin::ngspice::refusal {log} {
+    if {[regexp -line {^\s*(Error|ERROR)\M.*(syntax|not found|fatal|incomplete|singular|too small|aborted).*$} $log]} {
+        return ""
+    }
+    if {![regexp -line {^(?:startup|supply|temperature|step|ripple|size|headroom): .*$} $log line]} {
+        return ""
+    }
+    return $line
 }
 
 # FIGURES

@@ -5,24 +5,26 @@ namespace eval slarin::size {
     variable spread_limit 2.4
     variable swing_limit 90.0
     variable kick_limit 10.0
-    # the first cut lost 15% of f0 to RC extraction at tt (92.0 against 108.6 MHz).
-    # The wiring below is simulated with the ring, so the aim sits only the rest of that
-    # loss (junctions and wire resistance) above the window's geometric middle.
-    variable extraction_loss 0.08
-    # wiring that the first cut's extraction found on each ring node (F)
-    variable wiring {N1 7e-15 N2 12e-15 N3 12e-15}
-    variable levels {0.95 1 1.05}
-    # run length: settling and measured cycles of the slowest ring that is judged
-    variable settle_cycles 5
-    variable measured_cycles 10
+    # The search simulates the schematic, so its f0 bounds carry the whole extraction
+    # loss. The first cut's wiring alone slowed the sized ring by 15.4% at tt (106.87
+    # against 90.39 MHz), and a point more is kept for the drain junctions.
+    variable extraction_loss 0.16
+    # aim of MB6's vds - vdsat at 0.95 VDD, the least over the corners (mV)
+    variable headroom_aim 60.0
+    # aim of the least starved swing, above the bound of 90%
+    variable swing_aim 93.0
+    # what the search reads from each corner's supply bench
+    variable supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua starved_swing_pct mb6_margin_mv}
+    # the step deck's run length, from the slowest ring that it judges
     variable slowest 30e6
 }
 
 # CORNERS OF AN EVALUATION
 # name, process, resistor and capacitor corner, temperature. Each process runs at
-# three temperatures with its own passives, and the skewed processes run at -40 C
-# with both passive corners, where the feedforward's share moves most (third
-# review, T2).
+# three temperatures with the passives of its locked corner, so the seven locked
+# corners are among them and the temperature error of each can be read. The skewed
+# processes also run at -40 C with the other passives, where the feedforward's share
+# moves most (third review, T2).
 proc slarin::size::corners {} {
     return {
         tt_cold     tt nom  nom  -40
@@ -34,72 +36,60 @@ proc slarin::size::corners {} {
         ff_cold     ff low  low  -40
         ff_room     ff low  low  27
         ff_hot      ff low  low  125
+        sf_cold     sf low  low  -40
+        sf_room     sf low  low  27
+        sf_hot      sf low  low  125
+        fs_cold     fs high high -40
+        fs_room     fs high high 27
+        fs_hot      fs high high 125
         sf_cold_hi  sf high high -40
-        sf_cold_lo  sf low  low  -40
-        fs_cold_hi  fs high high -40
         fs_cold_lo  fs low  low  -40
     }
 }
 
-# The ring as the search simulates it: the written netlist with the wiring of the
-# first cut's extraction added on each ring node
-proc slarin::size::evaluated_netlist {kit design} {
-    variable wiring
-    set text [::slarin::design::netlist $kit $design]
-    set cell [dict get $design cell]
-    set extra {}
-    dict for {node capacitance} $wiring {
-        lappend extra "Cwire_$node $node VSS $capacitance"
-    }
-    string map [list ".ends $cell" "[join $extra \n]\n.ends $cell"] $text
+# Corners whose supply error is reported apart and not judged: the skewed processes
+# away from their locked corners sf_cold and fs_hot
+proc slarin::size::reported_corners {} {
+    return {sf_room sf_hot fs_cold fs_room sf_cold_hi fs_cold_lo}
 }
 
-# RING DECK
-# One corner, the ring started from an initial condition at each supply level. Prints
-# for each level its frequency, current and the starved node's swing, and at 0.95 VDD
-# the least vds - vdsat of MB6 while the ring runs.
-proc slarin::size::ring_deck {kit design corner} {
-    variable levels
-    variable settle_cycles
-    variable measured_cycles
-    variable slowest
-    lassign $corner name process res cap temp
-    set vdd [dict get $kit vdd]
-    set stop [format %g [expr {($settle_cycles + $measured_cycles + 1) / $slowest}]]
-    set lines [list "ring_combined at $name" {*}[::slarin::kit::corner_header $kit $process $res $cap]]
-    lappend lines ".temp $temp" ".param level = 1" [evaluated_netlist $kit $design]
-    lappend lines "xdut vdd 0 vctrl clk [dict get $design cell]" "Vdd vdd 0 {level * $vdd}" \
-        "Vref vref 0 [dict get $design vctrl]" "Rvctrl vref vctrl 20k" "Cload clk 0 20f" \
-        ".ic v(xdut.n1) = 0 v(xdut.n2) = $vdd v(xdut.n3) = 0" \
-        ".save all @m.xdut.xmb6.msky130_fd_pr__nfet_01v8\[vds\] @m.xdut.xmb6.msky130_fd_pr__nfet_01v8\[vdsat\]" \
-        ".control"
-    set index 0
-    foreach level $levels {
-        set tag [string map {. p} $level]
-        set level_vdd [expr {$level * $vdd}]
-        lappend lines "alterparam level = $level" "reset" "tran 50p $stop 0 50p" \
-            "let first = -1" "let last = -1" \
-            "meas tran first when v(xdut.n2)=[expr {$level_vdd / 2}] rise=[expr {$settle_cycles + 1}] > /dev/null" \
-            "meas tran last when v(xdut.n2)=[expr {$level_vdd / 2}] rise=[expr {$settle_cycles + 1 + $measured_cycles}] > /dev/null" \
-            "if first lt 0 or last lt 0" \
-            "  echo \"size: the ring runs fewer than [expr {$settle_cycles + $measured_cycles}] cycles at $level VDD\"" \
-            "  quit 1" "end" \
-            "meas tran supply avg i(Vdd) from=\$&first to=\$&last > /dev/null" \
-            "meas tran high max v(xdut.n1) from=\$&first to=\$&last > /dev/null" \
-            "meas tran low min v(xdut.n1) from=\$&first to=\$&last > /dev/null" \
-            "let f_$tag = $measured_cycles / (last - first) / 1e6" \
-            "let idd_$tag = -supply * 1e6" \
-            "let swing_$tag = (high - low) / $level_vdd * 100" \
-            "echo \"f_$tag = \$&f_$tag\"" "echo \"idd_$tag = \$&idd_$tag\"" "echo \"swing_$tag = \$&swing_$tag\""
-        if {$index == 0} {
-            lappend lines "let margin = @m.xdut.xmb6.msky130_fd_pr__nfet_01v8\[vds\] - @m.xdut.xmb6.msky130_fd_pr__nfet_01v8\[vdsat\]" \
-                "meas tran least min margin from=\$&first to=\$&last > /dev/null" \
-                "let mb6_margin_mv = least * 1e3" "echo \"mb6_margin_mv = \$&mb6_margin_mv\""
-        }
-        incr index
+# Processes with their cold, room and hot corners, for the temperature error
+proc slarin::size::temperature_sets {} {
+    return {
+        tt tt_cold tt tt_hot
+        ss ss_cold ss_room ss_hot
+        ff ff_cold ff_room ff_hot
+        sf sf_cold sf_room sf_hot
+        fs fs_cold fs_room fs_hot
     }
-    lappend lines ".endc" ".end" ""
-    join $lines \n
+}
+
+# SUPPLY DECK
+# The project's own supply bench at one corner, with the header that signoff puts
+# after its title line and the design's VCTRL in place of the bench's. The bench
+# ramps VDD from 0 and steps it over five plateaus from 0.95 to 1.05 VDD. The search
+# adds the least vds - vdsat of MB6 on the 0.95 VDD plateau.
+proc slarin::size::supply_deck {kit design corner} {
+    lassign $corner name process res cap temp
+    set path [file join $::slarin::root benches [dict get $kit name] supply.sp]
+    set lines [split [::slarin::ngspice::read_file $path] \n]
+    set setting [lsearch -all -regexp $lines {^\.param vctrl = }]
+    set close [lsearch -all -exact $lines .endc]
+    if {[llength $setting] != 1 || [llength $close] != 1} {
+        error "the supply bench $path has no single .param vctrl line and .endc" {} {SLARIN SIZE}
+    }
+    lset lines [lindex $setting 0] ".param vctrl = [dict get $design vctrl]"
+    set device "@m.xdut.xmb6.m[dict get $kit devices nfet model]"
+    set margin [list "let margin = $device\[vds\] - $device\[vdsat\]" "let least = 1e9" \
+        "let margin_from = ramp + settle" "let margin_to = ramp + plateau" \
+        "meas tran least min margin from=\$&margin_from to=\$&margin_to > /dev/null" \
+        "if least gt 1e8" "  echo \"size: vds and vdsat of MB6 not read\"" "  quit 1" "end" \
+        "let mb6_margin_mv = least * 1e3" "echo \"mb6_margin_mv = \$&mb6_margin_mv\""]
+    set lines [linsert $lines [lindex $close 0] {*}$margin]
+    set header [list {*}[::slarin::kit::corner_header $kit $process $res $cap] ".temp $temp" \
+        ".param vdd = [dict get $kit vdd]" [::slarin::design::netlist $kit $design] \
+        ".save all $device\[vds\] $device\[vdsat\]"]
+    join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n
 }
 
 # STEP DECK
@@ -112,7 +102,7 @@ proc slarin::size::step_deck {kit design} {
     set step [format %g [expr {12.0 / $slowest}]]
     set stop [format %g [expr {18.0 / $slowest}]]
     set lines [list "ring_combined step at tt" {*}[::slarin::kit::header $kit tt]]
-    lappend lines ".temp 27" [evaluated_netlist $kit $design]
+    lappend lines ".temp 27" [::slarin::design::netlist $kit $design]
     lappend lines "xdut vdd 0 vctrl clk [dict get $design cell]" \
         "Vdd vdd 0 pwl(0 $vdd $step $vdd [format %g [expr {$step + 1e-9}]] [expr {$vdd - 0.05}])" \
         "Vref vref 0 [dict get $design vctrl]" "Rvctrl vref vctrl 20k" "Cload clk 0 20f" \
@@ -146,7 +136,7 @@ proc slarin::size::kick_deck {kit design} {
     set vdd [dict get $kit vdd]
     set vctrl [dict get $design vctrl]
     set lines [list "ring_combined power-up at tt" {*}[::slarin::kit::header $kit tt]]
-    lappend lines ".temp 27" [evaluated_netlist $kit $design]
+    lappend lines ".temp 27" [::slarin::design::netlist $kit $design]
     lappend lines "xdut vdd 0 vctrl clk [dict get $design cell]" "Vdd vdd 0 pwl(0 0 100n $vdd)" \
         "Vref vref 0 $vctrl" "Rvctrl vref vctrl 20k" "Cload clk 0 20f" ".control" "tran 100p 400n 0 100p" \
         "let high = -1" "let low = -1" \
@@ -161,23 +151,18 @@ proc slarin::size::kick_deck {kit design} {
 # EVALUATION
 # Runs every corner and the step, and returns the figures that the search judges
 proc slarin::size::evaluate {kit design folder jobs} {
-    variable levels
+    variable supply_figures
     set decks [dict create]
     foreach {name process res cap temp} [corners] {
-        dict set decks $name [ring_deck $kit $design [list $name $process $res $cap $temp]]
+        dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
     }
     dict set decks step [step_deck $kit $design]
     dict set decks kick [kick_deck $kit $design]
     set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
 
-    set names {}
-    foreach level $levels {
-        set tag [string map {. p} $level]
-        lappend names f_$tag idd_$tag swing_$tag
-    }
     set runs [dict create]
     foreach {name process res cap temp} [corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] [list {*}$names mb6_margin_mv]]
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $supply_figures]
     }
     dict set runs step [::slarin::ngspice::figures step [dict get $logs step] pushing_pct]
     dict set runs kick [::slarin::ngspice::figures kick [dict get $logs kick] kick_mv]
@@ -186,16 +171,14 @@ proc slarin::size::evaluate {kit design folder jobs} {
 
 # Figures of the whole evaluation from each run's figures (name to dict)
 proc slarin::size::summarise {runs} {
-    variable levels
-    set tags [lmap level $levels {string map {. p} $level}]
-    lassign $tags low middle high
+    variable supply_figures
     set figures [dict create]
 
     # every figure of every run present, taken as a real so that a whole number
     # divides as one
     set wanted [dict create step pushing_pct kick kick_mv]
     foreach {name process res cap temp} [corners] {
-        dict set wanted $name [concat {*}[lmap tag $tags {list f_$tag idd_$tag swing_$tag}] mb6_margin_mv]
+        dict set wanted $name $supply_figures
     }
     dict for {name names} $wanted {
         if {![dict exists $runs $name]} {
@@ -211,46 +194,38 @@ proc slarin::size::summarise {runs} {
             dict set runs $name $figure [expr {double([dict get $runs $name $figure])}]
         }
     }
+    set every [lmap {name process res cap temp} [corners] {set name}]
+    set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
 
-    # supply error at every corner of the three locked processes, which the cost
-    # judges, and apart from it at the skewed crossings, which are reported
-    foreach {key skewed} {vdd_error 0 skew_vdd_error 1} {
-        set worst 0.0
-        set worst_at ""
-        foreach {name process res cap temp} [corners] {
-            if {($process in {sf fs}) != $skewed} {
-                continue
-            }
-            set run [dict get $runs $name]
-            set nominal [dict get $run f_$middle]
-            foreach tag [list $low $high] {
-                set error [expr {abs([dict get $run f_$tag] / $nominal - 1.0) * 100}]
-                if {$error > $worst} {
-                    set worst $error
-                    set worst_at $name
-                }
-            }
-        }
+    # supply error at the judged corners, and apart from it at the reported ones
+    foreach {key names} [list vdd_error $judged skew_vdd_error [reported_corners]] {
+        lassign [extreme max $runs $names vdd_error_pct] worst worst_at
         dict set figures $key $worst
         dict set figures ${key}_at $worst_at
     }
-    set slopes [lmap {name process res cap temp} [corners] {
+
+    # supply slopes from 0.95 to 1.05 VDD at the judged corners
+    set slopes [dict create]
+    foreach name $judged {
         set run [dict get $runs $name]
-        expr {([dict get $run f_$high] - [dict get $run f_$low]) / [dict get $run f_$middle] * 100}
-    }]
-    dict set figures slope_least [tcl::mathfunc::min {*}$slopes]
-    dict set figures slope_greatest [tcl::mathfunc::max {*}$slopes]
-    set tt [dict get $runs tt]
-    dict set figures supply_slope [expr {([dict get $tt f_$high] - [dict get $tt f_$low]) / [dict get $tt f_$middle] * 100}]
+        dict set slopes $name slope [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) \
+            / [dict get $run f_nominal_mhz] * 100}]
+    }
+    foreach {key which} {slope_least min slope_greatest max} {
+        lassign [extreme $which $slopes $judged slope] value at
+        dict set figures $key $value
+        dict set figures ${key}_at $at
+    }
+    dict set figures supply_slope [dict get $slopes tt slope]
 
     # temperature error of each process against its own 27 C point
     set worst 0.0
     set worst_at ""
-    foreach {process cold room hot} {tt tt_cold tt tt_hot ss ss_cold ss_room ss_hot ff ff_cold ff_room ff_hot} {
-        set reference [dict get $runs $room f_$middle]
+    foreach {process cold room hot} [temperature_sets] {
+        set reference [dict get $runs $room f_nominal_mhz]
         foreach name [list $cold $hot] {
-            set error [expr {abs([dict get $runs $name f_$middle] / $reference - 1.0) * 100}]
-            if {$error > $worst} {
+            set error [expr {abs([dict get $runs $name f_nominal_mhz] / $reference - 1.0) * 100}]
+            if {$worst_at eq "" || $error > $worst} {
                 set worst $error
                 set worst_at $name
             }
@@ -258,39 +233,38 @@ proc slarin::size::summarise {runs} {
     }
     dict set figures temp_error $worst
     dict set figures temp_error_at $worst_at
-    dict set figures temperature_slope [expr {([dict get $runs tt_hot f_$middle] - [dict get $runs tt_cold f_$middle]) \
-        / [dict get $runs tt f_$middle] * 100}]
+    dict set figures temperature_slope [expr {([dict get $runs tt_hot f_nominal_mhz] - [dict get $runs tt_cold f_nominal_mhz]) \
+        / [dict get $runs tt f_nominal_mhz] * 100}]
 
-    # f0 over the locked corners
-    set locked [lmap name {tt ss_hot ss_cold ff_cold ff_hot} {dict get $runs $name f_$middle}]
-    dict set figures f_least [tcl::mathfunc::min {*}$locked]
-    dict set figures f_greatest [tcl::mathfunc::max {*}$locked]
-    dict set figures f_tt [dict get $tt f_$middle]
-    dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
-
-    # current, swing and MB6 headroom over every corner
-    set idd {}
-    set swing {}
-    set margin ""
-    set margin_at ""
-    foreach {name process res cap temp} [corners] {
-        set run [dict get $runs $name]
-        foreach tag $tags {
-            lappend idd [dict get $run idd_$tag]
-            lappend swing [dict get $run swing_$tag]
-        }
-        if {$margin eq "" || [dict get $run mb6_margin_mv] < $margin} {
-            set margin [dict get $run mb6_margin_mv]
-            set margin_at $name
-        }
+    # f0 and its floor at 0.95 VDD over the judged corners, the current over the
+    # judged corners, and the swing and MB6 headroom over every corner
+    foreach {key which names figure} [list \
+            f_least min $judged f_nominal_mhz f_greatest max $judged f_nominal_mhz \
+            f_floor min $judged f_low_mhz idd max $judged idd_ua \
+            swing min $every starved_swing_pct mb6_margin_mv min $every mb6_margin_mv] {
+        lassign [extreme $which $runs $names $figure] value at
+        dict set figures $key $value
+        dict set figures [string map {_mv ""} $key]_at $at
     }
-    dict set figures idd [tcl::mathfunc::max {*}$idd]
-    dict set figures swing [tcl::mathfunc::min {*}$swing]
-    dict set figures mb6_margin_mv $margin
-    dict set figures mb6_margin_at $margin_at
+    dict set figures f_tt [dict get $runs tt f_nominal_mhz]
+    dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
     dict set figures pushing [dict get $runs step pushing_pct]
     dict set figures kick_mv [dict get $runs kick kick_mv]
     return $figures
+}
+
+# The least (min) or greatest (max) FIGURE over the runs NAMES, and the run that has it
+proc slarin::size::extreme {which runs names figure} {
+    set value ""
+    set at ""
+    foreach name $names {
+        set candidate [dict get $runs $name $figure]
+        if {$at eq "" || ($which eq "max" ? $candidate > $value : $candidate < $value)} {
+            set value $candidate
+            set at $name
+        }
+    }
+    list $value $at
 }
 
 # COST
@@ -303,7 +277,7 @@ proc slarin::size::cost {figures} {
     variable swing_limit
     variable kick_limit
     variable extraction_loss
-    foreach name {vdd_error temp_error pushing f_least f_greatest spread idd swing mb6_margin_mv kick_mv} {
+    foreach name {vdd_error temp_error pushing f_least f_greatest f_floor spread idd swing mb6_margin_mv kick_mv} {
         if {![dict exists $figures $name] || ![::slarin::ngspice::finite [dict get $figures $name]]} {
             error "the evaluation gave no number for $name" {} {SLARIN SIZE}
         }
@@ -316,6 +290,7 @@ proc slarin::size::cost {figures} {
     set low [expr {[dict get $limits f_min] / (1.0 - $extraction_loss)}]
     set high [expr {[dict get $limits f_max] / (1.0 - $extraction_loss)}]
     set shortfall [expr {$shortfall + max(0.0, 1.0 - [dict get $figures f_least] / $low)}]
+    set shortfall [expr {$shortfall + max(0.0, 1.0 - [dict get $figures f_floor] / $low)}]
     set shortfall [expr {$shortfall + max(0.0, [dict get $figures f_greatest] / $high - 1.0)}]
     set shortfall [expr {$shortfall + max(0.0, [dict get $figures spread] / $spread_limit - 1.0)}]
     set shortfall [expr {$shortfall + max(0.0, [dict get $figures idd] / [dict get $limits idd] - 1.0)}]
@@ -332,17 +307,16 @@ proc slarin::size::meets {figures} {
 }
 
 # FIRST GUESS
-# The first cut's ring with the feedforward, the NMOS branch and the degeneration
-# added. The diode and its mirrors, the degeneration, the feedforward, the starved load
-# and VCTRL were set from a few ring runs at the corners (doc/sizing_sky130.md).
+# The five-corner search's point, with RFF, RS, VCTRL, the basic pull-up, MB5 and C1
+# where the second seven-corner search left them (Sizing notes for SKY130, Attempts).
 proc slarin::size::first_guess {kit} {
-    dict create kit [dict get $kit name] cell ring_combined status unmet vctrl 1.0 parts {
+    dict create kit [dict get $kit name] cell ring_combined status unmet vctrl 0.9644 parts {
         RF   {length 17}
         CF   {width 16 length 16}
         MB6  {width 4 length 1 fingers 1}
-        RS   {length 6}
-        MB5  {width 6 length 1 fingers 1}
-        RFF  {length 30}
+        RS   {length 8.577}
+        MB5  {width 6.867 length 1 fingers 1}
+        RFF  {length 57.31}
         MFF  {width 1 length 1 fingers 1}
         MPX  {width 6 length 1 fingers 1}
         MNX  {width 4 length 1 fingers 1}
@@ -350,11 +324,11 @@ proc slarin::size::first_guess {kit} {
         MPW  {width 2 length 0.15 fingers 1}
         MNW  {width 1 length 0.15 fingers 1}
         MNS  {width 4 length 1 fingers 1}
-        MP1  {width 2 length 0.5 fingers 1}
+        MP1  {width 2.715 length 0.5 fingers 1}
         MN1  {width 1 length 0.5 fingers 1}
-        MP2  {width 2 length 0.5 fingers 1}
+        MP2  {width 2.715 length 0.5 fingers 1}
         MN2  {width 1 length 0.5 fingers 1}
-        C1   {width 3 length 3}
+        C1   {width 2 length 2}
         C2   {width 7 length 7}
         C3   {width 7 length 7}
         MPB  {width 0.84 length 0.15 fingers 1}
@@ -363,37 +337,59 @@ proc slarin::size::first_guess {kit} {
 }
 
 # LEVERS
-# name, where it sits in the design, least, greatest, the figure it mainly steers,
-# that figure's aim, and the factor of its probe
+# name, the places in the design that it sets together, least, greatest, the figure
+# it mainly steers, that figure's aim, and the factor of its probe. The basic stages'
+# pull-up sets their supply slope at the skewed corners, where |Vtp| lies above VDD / 2
+# at -40 C, so its width steers the split between sf and fs. The diode MB5 sets PBIAS
+# and with it MB6's headroom. The wider pull-up loads N1, and at fs the weak MB6 leaves
+# the starved sources little current, so the starved load C1 and the sources' width
+# (MNS kept at two thirds of MPS) steer the starved swing back.
 proc slarin::size::levers {} {
     return {
-        feedforward  {parts RFF length} 5   120 balance           0.0 1.15
-        degeneration {parts RS length}  0.5 40  temperature_slope 0.0 1.15
-        bias         {vctrl}            0.9 1.3 centre            0.0 1.03
+        feedforward  {{parts RFF length}}                     5   120 balance           0.0 1.15
+        degeneration {{parts RS length}}                      0.5 40  temperature_slope 0.0 1.15
+        bias         {{vctrl}}                                0.9 1.3 centre            0.0 1.03
+        pullup       {{parts MP1 width} {parts MP2 width}}    1   8   split             0.0 1.25
+        diode        {{parts MB5 width}}                      3   24  headroom          0.0 1.25
+        starved_load {{parts C1 width} {parts C1 length}}     2   6   swing             0.0 1.15
+        sources      {{parts MPS width} {parts MNS width 0.6667}} 3 18 swing            0.0 1.2
     }
 }
 
-proc slarin::size::lever_value {design path} {
-    expr {double([dict get $design {*}$path])}
+proc slarin::size::lever_value {design paths} {
+    expr {double([dict get $design {*}[lindex $paths 0]])}
 }
 
-proc slarin::size::set_lever {design path value} {
-    dict set design {*}$path [format %.4g $value]
+# A place that ends in a number is set to the lever's value times that number
+proc slarin::size::set_lever {design paths value} {
+    foreach path $paths {
+        set factor 1.0
+        if {[string is double -strict [lindex $path end]]} {
+            set factor [lindex $path end]
+            set path [lrange $path 0 end-1]
+        }
+        dict set design {*}$path [format %.4g [expr {$value * $factor}]]
+    }
     return $design
 }
 
-# Figures that the levers steer, in percent: the middle of the supply slopes over the
-# corners (so the skewed corners sit either side of zero), the temperature slope at
-# tt, and how far the middle of f0 over the corners lies from the aim for the
-# extracted ring
+# Figures that the levers steer, in percent or near it: the middle of the supply
+# slopes over the judged corners, their split, the temperature slope at tt, how far
+# the middle of f0 over the corners lies from the aim for the extracted ring, and
+# MB6's least headroom from its aim in tens of mV, and the least starved swing
 proc slarin::size::steered {figures} {
     variable extraction_loss
     variable limits
+    variable headroom_aim
+    variable swing_aim
     set aim [expr {sqrt([dict get $limits f_min] * [dict get $limits f_max]) / (1.0 - $extraction_loss)}]
     dict create \
         balance [expr {0.5 * ([dict get $figures slope_greatest] + [dict get $figures slope_least])}] \
+        split [expr {[dict get $figures slope_greatest] - [dict get $figures slope_least]}] \
         temperature_slope [dict get $figures temperature_slope] \
-        centre [expr {(sqrt([dict get $figures f_least] * [dict get $figures f_greatest]) / $aim - 1.0) * 100}]
+        centre [expr {(sqrt([dict get $figures f_least] * [dict get $figures f_greatest]) / $aim - 1.0) * 100}] \
+        headroom [expr {([dict get $figures mb6_margin_mv] - $headroom_aim) / 10.0}] \
+        swing [expr {[dict get $figures swing] - $swing_aim}]
 }
 
 # SEARCH
@@ -414,9 +410,18 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
     set names [lmap {name path least greatest figure aim probe} $levers {set name}]
     set points {}
     set run [list apply {{evaluate report index design what} {
-        set figures [{*}$evaluate $design]
-        lassign [::slarin::size::cost $figures] cost shortfall
-        set point [dict create design $design figures $figures cost $cost what $what]
+        # a point that a bench refuses is kept with an endless cost and its reason, and
+        # any other failure stops the search
+        try {
+            set figures [{*}$evaluate $design]
+            lassign [::slarin::size::cost $figures] cost shortfall
+            set point [dict create design $design figures $figures cost $cost what $what]
+        } trap {SLARIN REFUSED} {message} {
+            if {$index == 0} {
+                error "the search's first point is refused: $message" {} {SLARIN SIZE}
+            }
+            set point [dict create design $design figures {} cost Inf what $what refused $message]
+        }
         if {$report ne ""} {
             {*}$report $index $point
         }
@@ -441,10 +446,25 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
                 if {[llength $points] >= $count} {
                     break
                 }
+                # a refused probe is tried once the other way
                 set value [lever_value [dict get $current design] $path]
                 set trial [expr {$value * $probe <= $greatest ? $value * $probe : $value / $probe}]
                 set point [{*}$run [llength $points] [set_lever [dict get $current design] $path $trial] "probe $name"]
                 lappend points $point
+                if {[dict exists $point refused]} {
+                    if {[llength $points] >= $count} {
+                        break
+                    }
+                    set trial [expr {$trial > $value ? $value / $probe : $value * $probe}]
+                    if {$trial < $least || $trial > $greatest} {
+                        error "the probe of $name is refused and the other way lies outside $least to $greatest: [dict get $point refused]" {} {SLARIN SIZE}
+                    }
+                    set point [{*}$run [llength $points] [set_lever [dict get $current design] $path $trial] "probe $name back"]
+                    lappend points $point
+                    if {[dict exists $point refused]} {
+                        error "both probes of $name are refused: [dict get $point refused]" {} {SLARIN SIZE}
+                    }
+                }
                 set change [lmap a [residuals $levers [dict get $point figures]] b $here {expr {$a - $b}}]
                 lappend columns [lmap c $change {expr {$c / log($trial / $value)}}]
             }
@@ -459,8 +479,9 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
         }
 
         # NEWTON STEP
-        # scaled as a whole, so that no lever moves by more than half its value
-        set step [solve $matrix [lmap r $here {expr {-$r}}]]
+        # by least squares, scaled as a whole so that no lever moves by more than half
+        # its value
+        set step [least_squares $matrix [lmap r $here {expr {-$r}}]]
         set largest [tcl::mathfunc::max {*}[lmap delta $step {expr {abs($delta)}}]]
         set scale [expr {$damping * min(1.0, log(1.5) / max($largest, 1e-12))}]
         set next [dict get $current design]
@@ -546,6 +567,32 @@ proc slarin::size::solve {matrix right} {
     return $solution
 }
 
+# The step X that brings MATRIX X nearest RIGHT, by damped least squares: the normal
+# equations with a small multiple of the identity added, so that the step is defined
+# with more levers than figures (then it is close to the least move) and with fewer
+# (then it is the least-squares fit)
+proc slarin::size::least_squares {matrix right} {
+    set columns [transpose $matrix]
+    set normal {}
+    set projected {}
+    foreach first $columns {
+        lappend normal [lmap second $columns {tcl::mathop::+ 0.0 {*}[lmap a $first b $second {expr {$a * $b}}]}]
+        lappend projected [tcl::mathop::+ 0.0 {*}[lmap a $first b $right {expr {$a * $b}}]]
+    }
+    set trace 0.0
+    for {set index 0} {$index < [llength $normal]} {incr index} {
+        set trace [expr {$trace + [lindex $normal $index $index]}]
+    }
+    if {$trace <= 0} {
+        error "the levers' figures do not move independently" {} {SLARIN SIZE}
+    }
+    set damping [expr {1e-6 * $trace / [llength $normal]}]
+    for {set index 0} {$index < [llength $normal]} {incr index} {
+        lset normal $index $index [expr {[lindex $normal $index $index] + $damping}]
+    }
+    solve $normal $projected
+}
+
 # Broyden's update of MATRIX after a move (in log lever) that changed the residuals
 proc slarin::size::broyden {matrix move change} {
     set norm [expr {[tcl::mathop::+ {*}[lmap m $move {expr {$m * $m}}]]}]
@@ -581,8 +628,10 @@ proc slarin::size::conclude {points feasible} {
     set design [dict get $best design]
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
     set figures [dict create]
-    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing f_least
-            f_greatest f_tt spread idd swing mb6_margin_mv mb6_margin_at kick_mv slope_least slope_greatest temperature_slope} {
+    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing
+            f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at f_tt spread idd idd_at swing swing_at
+            mb6_margin_mv mb6_margin_at kick_mv slope_least slope_least_at slope_greatest slope_greatest_at
+            temperature_slope} {
         if {![dict exists $best figures $key]} {
             error "the best point has no figure $key" {} {SLARIN SIZE}
         }
@@ -591,8 +640,10 @@ proc slarin::size::conclude {points feasible} {
     }
     dict set figures cost [format %.4g [dict get $best cost]]
     dict set figures evaluations [llength $points]
-    dict set figures feasibility_weak [format %.4g [dict get $feasible weak]]
-    dict set figures feasibility_strong [format %.4g [dict get $feasible strong]]
+    foreach name {weak strong} {
+        set value [dict get $feasible $name]
+        dict set figures feasibility_$name [expr {$value eq "refused" ? $value : [format %.4g $value]}]
+    }
     dict set design figures $figures
     return $design
 }
@@ -600,20 +651,25 @@ proc slarin::size::conclude {points feasible} {
 # FEASIBILITY
 # Two ring runs at tt with the feedforward at its weakest and its strongest. A zero of
 # the supply slope lies between them only where their slopes differ in sign.
+# An end that the bench refuses is reported as refused, and the zero is then unknown.
 proc slarin::size::feasibility {kit design folder jobs} {
-    variable levels
-    lassign [lmap level $levels {string map {. p} $level}] low middle high
-    set weak [set_lever $design {parts RFF length} 120]
-    set strong [set_lever $design {parts RFF length} 5]
     set corner {tt tt nom nom 27}
-    set logs [::slarin::ngspice::run $kit $folder [dict create weak [ring_deck $kit $weak $corner] \
-        strong [ring_deck $kit $strong $corner]] $jobs]
     set result [dict create]
-    foreach name {weak strong} {
-        set run [::slarin::ngspice::figures $name [dict get $logs $name] [list f_$low f_$middle f_$high]]
-        dict set result $name [expr {([dict get $run f_$high] - [dict get $run f_$low]) / [dict get $run f_$middle] * 100}]
+    foreach {name length} {weak 120 strong 5} {
+        set deck [supply_deck $kit [set_lever $design {{parts RFF length}} $length] $corner]
+        try {
+            set logs [::slarin::ngspice::run $kit [file join $folder $name] [dict create $name $deck] $jobs]
+            set run [::slarin::ngspice::figures $name [dict get $logs $name] {f_low_mhz f_nominal_mhz f_high_mhz}]
+            dict set result $name [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) / [dict get $run f_nominal_mhz] * 100}]
+        } trap {SLARIN REFUSED} {} {
+            dict set result $name refused
+        }
     }
-    dict set result zero [expr {[dict get $result weak] * [dict get $result strong] < 0}]
+    if {"refused" in [list [dict get $result weak] [dict get $result strong]]} {
+        dict set result zero unknown
+    } else {
+        dict set result zero [expr {[dict get $result weak] * [dict get $result strong] < 0}]
+    }
     return $result
 }
 
@@ -651,8 +707,13 @@ proc slarin::size::command {words} {
 
     set design [first_guess $kit]
     set feasible [feasibility $kit $design [file join $folder feasibility] $jobs]
-    set line [format "feasibility: supply slope at tt %+.2f%% with the feedforward weakest, %+.2f%% strongest; a zero %s" \
-        [dict get $feasible weak] [dict get $feasible strong] [expr {[dict get $feasible zero] ? "lies between" : "cannot exist"}]]
+    set ends [lmap end {weak strong} {
+        set value [dict get $feasible $end]
+        expr {$value eq "refused" ? "refused by the bench" : [format %+.2f%% $value]}
+    }]
+    set zero [dict get $feasible zero]
+    set line [format "feasibility: supply slope at tt %s with the feedforward weakest, %s strongest; a zero %s" {*}$ends \
+        [expr {$zero eq "unknown" ? "is not known" : ($zero ? "lies between" : "cannot exist")}]]
     puts $log $line
     puts "slarin: $line"
 
@@ -660,14 +721,21 @@ proc slarin::size::command {words} {
         ::slarin::size::evaluate $kit $design $folder $jobs
     }} $kit [file join $folder evaluation] $jobs]
     set report [list apply {{log index point} {
+        set levers [lmap {name path least greatest figure aim probe} [::slarin::size::levers] {
+            list $name [::slarin::size::lever_value [dict get $point design] $path]}]
+        if {[dict exists $point refused]} {
+            set line [format "%2d %-20s refused: %s | %s" $index [dict get $point what] [dict get $point refused] $levers]
+            puts $log $line
+            flush $log
+            puts "slarin: $line"
+            return
+        }
         set figures [dict get $point figures]
-        set line [format "%2d %-20s cost %.3f vdd_error %.2f (skewed %.2f) temp_error %.2f pushing %.2f f %.1f-%.1f idd %.0f swing %.0f margin %.0f kick %.1f | %s" \
-            $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] \
+        set line [format "%2d %-20s cost %.3f vdd_error %.2f at %s (skewed %.2f) temp_error %.2f pushing %.2f f %.1f-%.1f floor %.1f idd %.0f swing %.0f margin %.0f kick %.1f | %s" \
+            $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] [dict get $figures vdd_error_at] \
             [dict get $figures skew_vdd_error] [dict get $figures temp_error] \
-            [dict get $figures pushing] [dict get $figures f_least] [dict get $figures f_greatest] [dict get $figures idd] \
-            [dict get $figures swing] [dict get $figures mb6_margin_mv] [dict get $figures kick_mv] \
-            [lmap {name path least greatest figure aim probe} [::slarin::size::levers] {
-                list $name [::slarin::size::lever_value [dict get $point design] $path]}]]
+            [dict get $figures pushing] [dict get $figures f_least] [dict get $figures f_greatest] [dict get $figures f_floor] [dict get $figures idd] \
+            [dict get $figures swing] [dict get $figures mb6_margin_mv] [dict get $figures kick_mv] $levers]
         puts $log $line
         flush $log
         puts "slarin: $line"

@@ -1,8 +1,13 @@
 ring_combined bias mirror headroom at 0.95 VDD
-* MB6 must stay saturated while the ring runs, so the least of vds - vdsat over
-* 20 cycles is printed. Run at ss and -40 C, where the PMOS diode needs the most.
-
 .param vctrl = 0.95
+* The run fits 30 rising edges of the slowest ring that the specification allows
+* (f0 of 60 MHz) and two periods to start.
+.param f_least = 60e6
+.param tstop = {32 / f_least}
+* MB6 must stay saturated while the ring runs, so the least of vds - vdsat over
+* 20 cycles is printed. Run cold at ss and at sf, where the PMOS diode needs the most.
+* A .param vctrl placed ahead of this deck is overridden by the deck's own line.
+
 .save all @m.xdut.xmb6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmb6.msky130_fd_pr__nfet_01v8[vdsat]
 
 xdut vdd vss vctrl clk ring_combined
@@ -12,9 +17,10 @@ vref vref 0 {vctrl}
 rvctrl vref vctrl 20k
 cload clk 0 20f
 .ic v(xdut.n1) = 0 v(xdut.n2) = {vdd} v(xdut.n3) = 0
+.tran 50p {tstop} 0 50p
 
 .control
-tran 50p 400n 0 50p
+run
 let vmid = v(vdd)[0] / 2
 let start = -1
 let stop = -1
@@ -33,7 +39,13 @@ if least gt 1e8
 end
 let mb6_margin_mv = least * 1e3
 let pbias_v = v(xdut.pbias)[length(v(xdut.pbias)) - 1]
+let vctrl_v = v(vref)[0]
+let f_mhz = 20 / (stop - start) / 1e6
+let stop_ns = time[length(time) - 1] * 1e9
 echo "mb6_margin_mv = $&mb6_margin_mv"
 echo "pbias_v = $&pbias_v"
+echo "vctrl_v = $&vctrl_v"
+echo "f_mhz = $&f_mhz"
+echo "stop_ns = $&stop_ns"
 .endc
 .end

@@ -1,0 +1,43 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] lib spice.tcl]
+
+# The search's own tt run against the supply and startup benches on the sized netlist,
+# driven at the design's VCTRL as signoff sim drives them with --at vctrl
+
+set kit [slarin::kit::load sky130]
+set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
+set vctrl [dict get $design vctrl]
+set netlist [file join $spice::scratch agreement.spice]
+spice::write_text $netlist [slarin::design::netlist $kit $design]
+set header [spice::sky130_header tt 1.8 27 $netlist]
+
+set search [slarin::ngspice::figures tt [dict get [slarin::ngspice::run $kit [file join $spice::scratch agreement-search] \
+    [dict create tt [slarin::size::supply_deck $kit $design {tt tt nom nom 27}]] 1] tt] $slarin::size::supply_figures]
+
+proc bench {name} {
+    set deck [spice::deck_variant agreement-$name [file join $spice::root benches sky130 $name.sp] \
+        [list ".param vctrl = 0.95\n" ".param vctrl = $::vctrl\n"]]
+    spice::run agreement-$name $deck $::header
+}
+set supply [bench supply]
+set startup [bench startup]
+
+test agreement-vdd-error {the search's vdd_error at tt within 0.2% of the supply bench's} -body {
+    lassign [spice::figures $supply vdd_error_pct] bench
+    set searched [dict get $search vdd_error_pct]
+    list [expr {abs($searched / $bench - 1) <= 0.002}] [format %.3f $searched] [format %.3f $bench]
+} -match glob -result {1 *}
+
+test agreement-f0 {the search's f at tt and VDD within 0.5% of the startup bench's f0} -body {
+    lassign [spice::figures $startup f0_mhz] bench
+    set searched [dict get $search f_nominal_mhz]
+    list [expr {abs($searched / $bench - 1) <= 0.005}] [format %.2f $searched] [format %.2f $bench]
+} -match glob -result {1 *}
+
+test agreement-vctrl {the search's deck drives VCTRL at the design's value and the bench's line is gone} -body {
+    set text [slarin::size::supply_deck $kit $design {tt tt nom nom 27}]
+    list [regexp -all -line "^\\.param vctrl = $vctrl\$" $text] [regexp -all -line {^\.param vctrl = 0\.95$} $text]
+} -result {1 0}
+
+cleanupTests

@@ -1,6 +1,6 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, and the proof of the fitted model against ngspice transients of single stages on both kits. Its sizing search (`slarin size`) has sized the ring with a supply feedforward on its bias, and `slarin write` writes that design's netlist, but the sized ring has no layout yet, so the signed-off cell is still the first cut. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, and the proof of the fitted model against ngspice transients of single stages on both kits. Its sizing search (`slarin size`) has sized the ring with a supply feedforward on its bias over the seven locked corners, and `slarin write` writes that design's netlist. The sized design still misses the supply row at sf_cold (4.85% on its schematic) and has no layout yet, so the signed-off cell is still the first cut. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
@@ -36,7 +36,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
 | `bin/slarin fit KIT` | fits the model to KIT (sky130 or sg13g2) from ngspice sweeps and writes fit/KIT.tcl |
 | `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
-| `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, about 15 minutes on four cores, not run in CI) and writes design/sky130/ring_combined.tcl |
+| `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, 60 evaluations in about 20 minutes on seven cores, not run in CI) and writes design/sky130/ring_combined.tcl |
 | `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to build/sky130/ring_combined_sized.spice (part of `make`) |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
@@ -64,7 +64,7 @@ At tt it also runs the mismatch samples, which `--samples 0` leaves out. The run
 
 run.log.cmd in the same folder holds the command line that signoff used.
 
-The sized ring runs on the same benches in place of the first cut with `-D netlist=build/sky130/ring_combined_sized.spice`, and the benches' VCTRL must then be set to the design's value, for example `--at vctrl=0.9798` (doc/sizing_sky130.md).
+The sized ring runs on the same benches in place of the first cut with `-D netlist=build/sky130/ring_combined_sized.spice`, and the benches' VCTRL must then be set to the design's value, for example `--at vctrl=0.9644` (doc/sizing_sky130.md).
 
 ## Files
 
@@ -73,6 +73,7 @@ The sized ring runs on the same benches in place of the first cut with `-D netli
 | bin, lib/slarin | the tool, with one table for each kit in lib/slarin/kits |
 | fit | the fitted model of each kit, written by `slarin fit` |
 | design/sky130 | the sized ring's design file, written by `slarin size` |
+| studies/sky130 | decks and runners behind the sizing notes, run by hand |
 | cells/sky130 | the ring's schematic netlist |
 | layout/sky130 | the Magic Tcl layout script |
 | benches/sky130 | ngspice testbenches that signoff runs |

@@ -17,7 +17,7 @@ The first cut of ring_combined was sized by hand to put f0 inside the specificat
 | C2, C3 | basic loads, MIM | 8.5 x 8.5 | |
 | MPB, MNB | output inverter | 0.84 / 0.15, 0.42 / 0.15 | |
 
-VCTRL is 0.95 V, driven through 20 kOhm in every testbench. MB5 is wide so that MB6 stays saturated at ss, -40 C and 0.95 VDD, with resistors and capacitors high as in the ss_cold corner. The headroom test (tests/headroom.test, run of 2026-12-25) finds 103 mV of vds - vdsat there on the schematic, and MB6 would leave saturation with MB5 under about 11.2 um. With VCTRL at 0.9 V, f0 sat low in the window (69.1 to 114.1 MHz after extraction of capacitance alone), so VCTRL was raised to centre it. That cost about 20 uA of supply current and about 1.5 points of supply error.
+VCTRL is 0.95 V, driven through 20 kOhm in every testbench. MB5 is wide so that MB6 stays saturated at ss, -40 C and 0.95 VDD, with resistors and capacitors high as in the ss_cold corner. A run of the earlier headroom test on this netlist found 103 mV of vds - vdsat there on the schematic, and MB6 would leave saturation with MB5 under about 11.2 um. The headroom test now runs on the sized design (Sizing notes for SKY130). With VCTRL at 0.9 V, f0 sat low in the window (69.1 to 114.1 MHz after extraction of capacitance alone), so VCTRL was raised to centre it. That cost about 20 uA of supply current and about 1.5 points of supply error.
 
 ## Layout
 
