@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] lib spice.tcl]
 set kit [slarin::kit::load sky130]
 set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
 set vctrl [dict get $design vctrl]
+file mkdir $spice::scratch
 set netlist [file join $spice::scratch agreement.spice]
 spice::write_text $netlist [slarin::design::netlist $kit $design]
 set header [spice::sky130_header tt 1.8 27 $netlist]
