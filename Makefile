@@ -15,8 +15,8 @@ TOOL = bin/slarin $(wildcard lib/slarin/*.tcl lib/slarin/kits/*.tcl)
 FITTED = sky130 sg13g2
 
 # Recipes are not echoed. Each stage prints its own time, and errors print themselves.
-all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/doc/model_study.md \
-	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md) build/sky130/ring_combined_sized.spice
+all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice build/doc/model_study.md \
+	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
 
 build/doc/model_study.md: $(TOOL)
 	@TIMEFORMAT='model study: %1R s'; time tclsh bin/slarin model --output $@ >/dev/null
@@ -31,11 +31,7 @@ build/doc/proof_%.md: fit/%.tcl $(TOOL)
 	@TIMEFORMAT='proof $*: %1R s'; time tclsh bin/slarin prove $* --output $@ >/dev/null
 
 # SIZING
-# The search runs outside CI. The sized netlist is written from the committed design
-# file, beside the first cut that the sign-off still uses.
-build/sky130/ring_combined_sized.spice: design/sky130/ring_combined.tcl $(TOOL)
-	@tclsh bin/slarin write sky130 ring_combined --output $@ >/dev/null
-
+# The search runs outside CI.
 size:
 	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --count 60
 
@@ -46,12 +42,13 @@ fit:
 prove:
 	@for kit in $(FITTED); do tclsh bin/slarin prove $$kit || exit 1; done
 
-build/sky130/ring_combined.spice: cells/sky130/ring_combined.spice
-	@mkdir -p $(@D)
-	@cp $< $@
+# The netlist and its VCTRL include are written from the design file. signoff compares
+# them with the committed cells/sky130 files.
+build/sky130/ring_combined.spice build/sky130/ring_combined_vctrl.spice &: design/sky130/ring_combined.tcl $(TOOL)
+	@tclsh bin/slarin write sky130 ring_combined --output build/sky130/ring_combined.spice >/dev/null
 
 # Magic exits 0 even where the script stops half way, so the GDS itself is checked.
-build/sky130/ring_combined.gds: layout/sky130/ring_combined.tcl
+build/sky130/ring_combined.gds: layout/sky130/ring_combined.tcl design/sky130/ring_combined.tcl $(TOOL)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: the kit has no Magic startup file $(MAGICRC)"; exit 1; }
 	@mkdir -p $(@D)

@@ -128,7 +128,7 @@ These cases were found by running short schematic decks of the grown bias (feedf
      - The grown bias runs at 66.0 MHz on the schematic at ss, -40 C with resistors and capacitors high. The first cut lost 12 to 15% of f0 to extraction, so the extracted ring would sit near 56 to 58 MHz, below the window.
      - high
      - The search first simulated the ring with the first cut's extracted wiring and an 8% margin. It now runs the schematic with the supply bench and keeps a 16% margin for the whole extraction loss on f0's middle, least value and floor at 0.95 VDD (U2).
-     - The search's f figures (doc/sizing_sky130.md). The extracted figure comes with the sized layout (slarin_sky130:spec:f0 is met by the first cut today).
+     - The search's f figures (doc/sizing_sky130.md), and f0 in every signoff run on the extracted sized ring: 70.6 MHz at ss_cold, after extraction slowed tt by 19% (doc/ring_combined_sky130.md).
    * - T2
      - MB5's current at -40 C runs from 10.9 uA (fs) to 18.1 uA (sf), so the feedforward's cut in it spans 12 to 22%, and sf with low passives gave 4.23% supply error.
      - medium
@@ -157,6 +157,11 @@ Fourth review
      - Severity
      - Fix
      - Covered by
+   * - U1
+     - The supply bench reads the starved swing from v(xdut.n1), but under a layout fault signoff can probe only nets labelled in the top cell, and the first cut labelled PBIAS and VCI alone. The schematic names MB6's source SRS.
+     - high
+     - The layout drawn from the design file labels PBIAS, NBIAS, VCI, SRS, N1, N2 and N3 on metal in the top cell.
+     - layout/sky130/ring_combined.tcl and lvs in every signoff run. The mirror_widened fault that needs the labels is not written yet (slarin:faults:mirror_widened).
    * - U2
      - The search held f0 at nominal VDD at 65.2 MHz with the first cut's wiring at five corners, while the supply bench stops on any plateau under 60 MHz, 0.95 VDD included. The first cut's wiring alone cost the sized ring 15.4% at tt (106.87 against 90.39 MHz), more than the 8% margin assumed.
      - medium

@@ -2,8 +2,8 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] lib spice.tcl]
 
-# The search's own tt run against the supply and startup benches on the sized netlist,
-# driven at the design's VCTRL as signoff sim drives them with --at vctrl
+# The search's own tt run against the supply and startup benches on the same netlist,
+# which take VCTRL from the design's include as signoff's runs do
 
 set kit [slarin::kit::load sky130]
 set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
@@ -17,9 +17,7 @@ set search [slarin::ngspice::figures tt [dict get [slarin::ngspice::run $kit [fi
     [dict create tt [slarin::size::supply_deck $kit $design {tt tt nom nom 27}]] 1] tt] $slarin::size::supply_figures]
 
 proc bench {name} {
-    set deck [spice::deck_variant agreement-$name [file join $spice::root benches sky130 $name.sp] \
-        [list ".param vctrl = 0.95\n" ".param vctrl = $::vctrl\n"]]
-    spice::run agreement-$name $deck $::header
+    spice::run agreement-$name [file join $spice::root benches sky130 $name.sp] $::header
 }
 set supply [bench supply]
 set startup [bench startup]
@@ -36,9 +34,9 @@ test agreement-f0 {the search's f at tt and VDD within 0.5% of the startup bench
     list [expr {abs($searched / $bench - 1) <= 0.005}] [format %.2f $searched] [format %.2f $bench]
 } -match glob -result {1 *}
 
-test agreement-vctrl {the search's deck drives VCTRL at the design's value and the bench's line is gone} -body {
+test agreement-vctrl {the search's deck sets VCTRL once, at the design's value} -body {
     set text [slarin::size::supply_deck $kit $design {tt tt nom nom 27}]
-    list [regexp -all -line "^\\.param vctrl = $vctrl\$" $text] [regexp -all -line {^\.param vctrl = 0\.95$} $text]
-} -result {1 0}
+    list [regexp -all -line "^\\.param vctrl = $vctrl\$" $text] [regexp -all -line {^\.param vctrl\M} $text]
+} -result {1 1}
 
 cleanupTests

@@ -9,7 +9,7 @@ set step [file join $spice::root benches sky130 step.sp]
 set ripple [file join $spice::root benches sky130 ripple.sp]
 
 proc stub {parameters {file stub_ring.sp}} {
-    set header [list ".param vdd = 1.8" ".include [file join $spice::root tests cases $file]"]
+    set header [list ".param vdd = 1.8" ".param vctrl = 0.95" ".include [file join $spice::root tests cases $file]"]
     foreach {name value} $parameters {
         lappend header ".param $name = $value"
     }
@@ -455,17 +455,17 @@ test ripple-chain-inside {a chain clock of 0.95 V counts as toggling} -body {
 
 # ONE BIAS POINT
 # VCTRL is a design value, repeated in each deck that runs the ring.
-test vctrl-same {every deck that runs the ring drives VCTRL at the same value} -body {
-    set values {}
+test vctrl-same {no bench or plain deck sets VCTRL, and the include holds the design's value} -body {
+    set setting {}
     foreach deck [list {*}[glob [file join $spice::root benches sky130 *.sp]] \
-            {*}[glob [file join $spice::root tests cases ring_*.sp]] \
-            [file join $spice::root tests cases mirror_headroom.sp]] {
-        if {![regexp -line {^\.param vctrl = ([0-9.]+)$} [spice::read_text $deck] -> value]} {
-            error "$deck sets no VCTRL"
+            {*}[glob [file join $spice::root tests cases ring_*.sp]]] {
+        if {[regexp -line {^\.param vctrl\M} [spice::read_text $deck]]} {
+            lappend setting [file tail $deck]
         }
-        lappend values $value
     }
-    llength [lsort -unique $values]
-} -result 1
+    set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
+    set include [spice::read_text [file join $spice::root cells sky130 ring_combined_vctrl.spice]]
+    list $setting [regexp -all -line "^\\.param vctrl = [dict get $design vctrl]\$" $include]
+} -result {{} 1}
 
 cleanupTests

@@ -7,7 +7,6 @@ ring_combined frequency while a chain of the kit's inverters toggles on the same
 * the initial condition, 6 for the reference and 20 with the chain toggling.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vctrl = 0.95
 .param fslow = 60e6
 .param fchain = 47e6
 .param chain_edge = 100p

@@ -3,7 +3,6 @@ ring_combined start-up from a supply ramp
 * mean of the last 10. At least 10 cycles must follow it, and f0_mhz is taken over the
 * last 10 cycles of the run.
 
-.param vctrl = 0.95
 .param ramp = 100n
 .param fslow = 60e6
 .param cycles = 40

@@ -10,7 +10,6 @@ ring_combined frequency after 50 mV steps on VDD and on VSS
 * the initial condition, 6 for the reference, 15 for each VDD level and 36 after the
 * VSS step, which the VCTRL filter settles slowly.
 
-.param vctrl = 0.95
 .param fslow = 60e6
 .param step = 0.05
 .param edge = 1n

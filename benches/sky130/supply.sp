@@ -4,7 +4,6 @@ ring_combined frequency and current against VDD, one transient in five plateaus
 * stops the run, and so does one whose first and last 5 measured cycles differ by more
 * than 0.5%, which has not settled. The reference is the plateau at {vdd}.
 
-.param vctrl = 0.95
 .param fslow = 60e6
 .param ramp = 100n
 .param edge = 10n

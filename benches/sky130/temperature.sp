@@ -5,7 +5,6 @@ ring_combined frequency at -40, 0, 27, 85 and 125 C, one transient at each
 * Each point starts from the initial condition, settles for 8 cycles of the slowest
 * allowed ring (60 MHz) and is measured over the next 10. The reference is 27 C.
 
-.param vctrl = 0.95
 .param fslow = 60e6
 .param settle = {8 / fslow}
 .param point = {settle + 11 / fslow}

@@ -1,7 +1,56 @@
 drc off
 units microns
 snap internal
+
+# DESIGN
+
+lappend auto_path [file normalize lib]
+package require slarin
+set design [slarin::design::read design/sky130/ring_combined.tcl]
+set parts [dict get $design parts]
+
 load ring_combined
+
+# RULES
+
+# The kit's own rule values, and the spacings this cell adds to them.
+# capacitor_spacing is capm.2a, island_clearance is capm.11 (a MIM to
+# unrelated m3) and resistor_to_tap is poly.9.
+set rules [dict merge $sky130::ruleset {
+    tap_width           0.41
+    li_width            0.17
+    m1_width            0.23
+    m2_width            0.26
+    m4_width            0.4
+    mcon_pad            0.29
+    via1_cut            0.26
+    via1_pad            0.32
+    via2_cut            0.28
+    via2_pad            0.37
+    via3_cut            0.32
+    via3_pad            0.38
+    ring_contact_inset  0.34
+    strip_contact_inset 0.2
+    device_gap          0.34
+    ring_gap            0.3
+    well_gap            0.34
+    stage_gap           1.0
+    section_gap         1.2
+    track_pitch         0.6
+    jog                 0.45
+    resistor_gap        0.8
+    resistor_to_tap     0.48
+    m3_spacing          0.3
+    capacitor_gap       0.3
+    capacitor_spacing   0.84
+    island_clearance    1.34
+    island_half         0.19
+    island_step         0.5
+}]
+
+proc rule {name} {
+    dict get $::rules $name
+}
 
 # DRAWING HELPERS
 
@@ -21,302 +70,684 @@ proc pad {layer x y width height} {
         [expr {$x + $halfwidth}] [expr {$y + $halfheight}]
 }
 
-proc hwire {layer y x0 x1 {width 0.2}} {
+proc hwire {layer y x0 x1 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] \
         [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }
 
-proc vwire {layer x y0 y1 {width 0.2}} {
+proc vwire {layer x y0 y1 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
         [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
-proc mcon {x y {width 0.29} {height 0.29}} {
-    pad m1 $x $y $width $height
-    pad mcon $x $y 0.17 0.17
+proc mcon {x y} {
+    pad m1 $x $y [rule mcon_pad] [rule mcon_pad]
+    pad mcon $x $y [rule via_size] [rule via_size]
 }
 
-proc via1 {x y {width 0.32} {height 0.32}} {
-    pad m1 $x $y $width $height
-    pad m2 $x $y $width $height
-    pad via1 $x $y 0.26 0.26
+# A via1 on a source or drain stripe is narrowed to the stripe
+proc via1 {x y {width ""}} {
+    set pad [rule via1_pad]
+    if {$width eq ""} {
+        set width $pad
+    }
+    pad m1 $x $y $width $pad
+    pad m2 $x $y $width $pad
+    pad via1 $x $y [rule via1_cut] [rule via1_cut]
 }
 
 proc via2 {x y} {
-    pad m2 $x $y 0.37 0.37
-    pad m3 $x $y 0.37 0.37
-    pad via2 $x $y 0.28 0.28
+    pad m2 $x $y [rule via2_pad] [rule via2_pad]
+    pad m3 $x $y [rule via2_pad] [rule via2_pad]
+    pad via2 $x $y [rule via2_cut] [rule via2_cut]
 }
 
 proc via3 {x y} {
-    pad m3 $x $y 0.38 0.38
-    pad m4 $x $y 0.38 0.38
-    pad via3 $x $y 0.32 0.32
+    pad m3 $x $y [rule via3_pad] [rule via3_pad]
+    pad m4 $x $y [rule via3_pad] [rule via3_pad]
+    pad via3 $x $y [rule via3_cut] [rule via3_cut]
 }
 
-# Cap top plates come down through an m3 island that keeps 1.34 um from
-# every MIM.  The via2 sits 0.5 um to the side given by step.
-proc island {x y {step 0.5}} {
-    set other [expr {$x + $step}]
-    rect m3 [expr {min($x, $other) - 0.19}] [expr {$y - 0.19}] \
-        [expr {max($x, $other) + 0.19}] [expr {$y + 0.19}]
-    via3 $x $y
-    via2 $other $y
+# A top plate comes down through an m3 island from its via3 to a via2
+proc island {top_x bottom_x y} {
+    set half [rule island_half]
+    rect m3 [expr {min($top_x, $bottom_x) - $half}] [expr {$y - $half}] \
+        [expr {max($top_x, $bottom_x) + $half}] [expr {$y + $half}]
+    via3 $top_x $y
+    via2 $bottom_x $y
 }
 
-# Tap ring of 0.41 um diffusion outside the given inner edge
+# Tap ring of diffusion outside the given inner edge
 proc tap_ring {diffusion contact x0 y0 x1 y1} {
-    set outer 0.41
+    set outer [rule tap_width]
     rect $diffusion [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] $y0
     rect $diffusion [expr {$x0 - $outer}] $y1 [expr {$x1 + $outer}] [expr {$y1 + $outer}]
     rect $diffusion [expr {$x0 - $outer}] $y0 $x0 $y1
     rect $diffusion $x1 $y0 [expr {$x1 + $outer}] $y1
 
-    set left [expr {$x0 - 0.205}]
-    set right [expr {$x1 + 0.205}]
-    set bottom [expr {$y0 - 0.205}]
-    set top [expr {$y1 + 0.205}]
-    foreach {layer width} {li 0.17 m1 0.23} {
+    set middle [expr {$outer / 2.0}]
+    set left [expr {$x0 - $middle}]
+    set right [expr {$x1 + $middle}]
+    set bottom [expr {$y0 - $middle}]
+    set top [expr {$y1 + $middle}]
+    foreach {layer width} [list li [rule li_width] m1 [rule m1_width]] {
         hwire $layer $bottom $left $right $width
         hwire $layer $top $left $right $width
         vwire $layer $left $bottom $top $width
         vwire $layer $right $bottom $top $width
     }
+    set inset [rule ring_contact_inset]
+    set size [rule contact_size]
     foreach cut [list $contact mcon] {
-        hwire $cut $bottom [expr {$left + 0.34}] [expr {$right - 0.34}] 0.17
-        hwire $cut $top [expr {$left + 0.34}] [expr {$right - 0.34}] 0.17
-        vwire $cut $left [expr {$bottom + 0.34}] [expr {$top - 0.34}] 0.17
-        vwire $cut $right [expr {$bottom + 0.34}] [expr {$top - 0.34}] 0.17
+        hwire $cut $bottom [expr {$left + $inset}] [expr {$right - $inset}] $size
+        hwire $cut $top [expr {$left + $inset}] [expr {$right - $inset}] $size
+        vwire $cut $left [expr {$bottom + $inset}] [expr {$top - $inset}] $size
+        vwire $cut $right [expr {$bottom + $inset}] [expr {$top - $inset}] $size
     }
 }
 
-# Straight tap strip with its li and m1
+# Straight tap strip from x0 to x1 with its li and m1, centred on y.  Its
+# contacts stay clear of a ring it meets at either end.
 proc tap_strip {diffusion contact y x0 x1} {
-    hwire $diffusion $y $x0 $x1 0.41
-    hwire li $y $x0 $x1 0.17
-    hwire m1 $y $x0 $x1 0.23
-    hwire $contact $y [expr {$x0 + 0.1}] [expr {$x1 - 0.1}] 0.17
-    hwire mcon $y [expr {$x0 + 0.1}] [expr {$x1 - 0.1}] 0.17
+    foreach {layer width} [list $diffusion [rule tap_width] li [rule li_width] m1 [rule m1_width]] {
+        rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+    }
+    set inset [rule strip_contact_inset]
+    foreach cut [list $contact mcon] {
+        rect $cut [expr {$x0 + $inset}] [expr {$y - [rule contact_size] / 2.0}] \
+            [expr {$x1 - $inset}] [expr {$y + [rule contact_size] / 2.0}]
+    }
 }
 
 # DEVICE PLACEMENT
 
-# The generated cell is moved so that its origin, the center of the
-# device, lands on (x, y).
-proc device {name generator x y parameters} {
+# The generated cell is moved so that the lower left corner of its bounding
+# box lands on (x, y).
+proc device {name generator parameters x y} {
     box values 0 0 0 0
     magic::gencell $generator $name {*}$parameters
-    set definition [instance list celldef $name]
-    load $definition
-    select top cell
-    lassign [box values] own_x0 own_y0
-    load ring_combined
+    place $name $x $y
+}
+
+# Magic moves a selection by the lower left corner of the box, so the box
+# is first set to the cell.
+proc place {name x y} {
     select cell $name
-    move to [coordinate [expr {$x + $own_x0}]] [coordinate [expr {$y + $own_y0}]]
+    box values {*}[select bbox]
+    move to [coordinate $x] [coordinate $y]
     select clear
 }
 
-# Caps are placed by the lower left corner of their m3 plate.
-proc capacitor {name x y size {mirrored 0}} {
-    box values [coordinate $x] [coordinate $y] [coordinate $x] [coordinate $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
-    if {$mirrored} {
-        select cell $name
-        sideways
-        select cell $name
-        move to [coordinate $x] [coordinate $y]
-        select clear
+proc bounds {name} {
+    select cell $name
+    set values [select bbox]
+    select clear
+    return $values
+}
+
+proc width {name} {
+    lassign [bounds $name] x0 y0 x1 y1
+    expr {$x1 - $x0}
+}
+
+proc height {name} {
+    lassign [bounds $name] x0 y0 x1 y1
+    expr {$y1 - $y0}
+}
+
+# Extent of one layer of a placed device inside a window, both in the
+# coordinates of this cell.  The device is read in its own cell.
+proc extent {name layer x0 y0 x1 y1} {
+    lassign [bounds $name] placed_x0 placed_y0
+    set definition [instance list celldef $name]
+    load $definition
+    select top cell
+    lassign [select bbox] own_x0 own_y0
+    set dx [expr {$placed_x0 - $own_x0}]
+    set dy [expr {$placed_y0 - $own_y0}]
+    box values [coordinate [expr {$x0 - $dx}]] [coordinate [expr {$y0 - $dy}]] \
+        [coordinate [expr {$x1 - $dx}]] [coordinate [expr {$y1 - $dy}]]
+    select clear
+    select area $layer
+    lassign [select bbox] found_x0 found_y0 found_x1 found_y1
+    select clear
+    load ring_combined
+    list [expr {$found_x0 + $dx}] [expr {$found_y0 + $dy}] \
+        [expr {$found_x1 + $dx}] [expr {$found_y1 + $dy}]
+}
+
+# MOS GEOMETRY
+
+# Source and drain columns are found from the m1 stripes, and the gate
+# contacts from the poly contacts above and below the device centre.  The
+# design gives the width over all fingers, the generator that of one.
+proc transistor {name generator part x y} {
+    dict with part {}
+    set finger [expr {double($width) / $fingers}]
+    device $name $generator [list w $finger l $length nf $fingers guard 0 topc 1 botc 1 viagate 0] $x $y
+    measure $name $fingers
+}
+
+# A device is measured again where it is placed.  The generator contacts
+# the gate of each finger on its own, so the contacts are joined in li.
+proc relocate {name x y} {
+    place $name $x $y
+    measure $name [mos $name fingers]
+    set gates [mos $name gates]
+    if {[llength $gates] > 1} {
+        foreach y [list [mos $name gate_top] [mos $name gate_bottom]] {
+            hwire li $y [lindex $gates 0] [lindex $gates end] [rule li_width]
+        }
     }
 }
 
-set mos_options {guard 0 topc 1 botc 1 viagate 0}
+proc measure {name fingers} {
+    global mos
+    lassign [bounds $name] x0 y0 x1 y1
+    set middle [expr {($y0 + $y1) / 2.0}]
+
+    lassign [extent $name m1 $x0 $y0 $x1 $y1] m1_x0 stripe_y0 m1_x1 stripe_y1
+    set window [expr {$m1_x0 + ($m1_x1 - $m1_x0) / ($fingers + 1.0)}]
+    lassign [extent $name m1 $x0 $y0 $window $y1] first_x0 - first_x1
+    set stripe [expr {$first_x1 - $first_x0}]
+    set pitch [expr {($m1_x1 - $m1_x0 - $stripe) / double($fingers)}]
+    set columns {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend columns [expr {$m1_x0 + $stripe / 2.0 + $k * $pitch}]
+    }
+    set gates {}
+    foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+        lappend gates [expr {($left + $right) / 2.0}]
+    }
+
+    lassign [extent $name pc $x0 $middle $x1 $y1] - top_y0 - top_y1
+    lassign [extent $name pc $x0 $y0 $x1 $middle] - bottom_y0 - bottom_y1
+    dict set mos $name [dict create fingers $fingers \
+        x [expr {($x0 + $x1) / 2.0}] gates $gates \
+        gate [lindex $gates [expr {$fingers / 2}]] \
+        columns $columns stripe [list $stripe_y0 $stripe_y1] \
+        gate_top [expr {($top_y0 + $top_y1) / 2.0}] \
+        gate_bottom [expr {($bottom_y0 + $bottom_y1) / 2.0}]]
+}
+
+proc mos {name key} {
+    dict get $::mos $name $key
+}
+
+# Even columns are sources, odd columns drains
+proc sources {name} {
+    lmap {source drain} [mos $name columns] {set source}
+}
+
+proc drains {name} {
+    set result {}
+    foreach {source drain} [mos $name columns] {
+        if {$drain ne ""} {
+            lappend result $drain
+        }
+    }
+    return $result
+}
+
+# Height of a via1 at the low end, the middle or the high end of a stripe
+proc stripe_at {name where} {
+    lassign [mos $name stripe] y0 y1
+    set half [expr {[rule via1_pad] / 2.0}]
+    switch -- $where {
+        low { expr {$y0 + $half} }
+        middle { expr {($y0 + $y1) / 2.0} }
+        high { expr {$y1 - $half} }
+    }
+}
+
+# Columns joined on m2 at height y, with a via1 on each
+proc join_columns {columns y} {
+    foreach column $columns {
+        via1 $column $y [rule via1_cut]
+    }
+    if {[llength $columns] > 1} {
+        hwire m2 $y [lindex $columns 0] [lindex $columns end] [rule m2_width]
+    }
+}
+
+# Columns run in m1 to a rail at height y
+proc columns_to {columns from y} {
+    foreach column $columns {
+        vwire m1 $column $from $y [rule m1_width]
+    }
+}
+
+# RESISTOR CHAINS
+
+# A resistor taller than the poly row is drawn as equal segments in series,
+# joined at alternate ends.  A chain of more than one segment has an even
+# count, so that both its ends lie on the side it starts from.  Returns the
+# centres of the two end pads and the right edge of the chain.
+proc chain {name generator length x y row_height start} {
+    set count 1
+    while 1 {
+        set segment [expr {double($length) / $count}]
+        device ${name}_1 $generator [list l $segment guard 0] $x $y
+        if {[height ${name}_1] <= $row_height} {
+            break
+        }
+        select cell ${name}_1
+        delete
+        incr count
+        incr count [expr {$count % 2}]
+    }
+    set pitch [expr {[width ${name}_1] + [rule resistor_gap]}]
+    for {set k 2} {$k <= $count} {incr k} {
+        device ${name}_$k $generator [list l $segment guard 0] \
+            [expr {$x + ($k - 1) * $pitch}] $y
+    }
+
+    set ends {}
+    set side $start
+    for {set k 1} {$k <= $count} {incr k} {
+        lassign [bounds ${name}_$k] x0 y0 x1 y1
+        set middle [expr {($y0 + $y1) / 2.0}]
+        lassign [extent ${name}_$k m1 $x0 $middle $x1 $y1] - top_y0 - top_y1
+        lassign [extent ${name}_$k m1 $x0 $y0 $x1 $middle] - bottom_y0 - bottom_y1
+        set heads [dict create \
+            top [expr {($top_y0 + $top_y1) / 2.0}] \
+            bottom [expr {($bottom_y0 + $bottom_y1) / 2.0}]]
+        set column [expr {($x0 + $x1) / 2.0}]
+        set other [expr {$side eq "bottom" ? "top" : "bottom"}]
+        if {$k == 1} {
+            lappend ends [list $column [dict get $heads $side]]
+        }
+        if {$k < $count} {
+            hwire m1 [dict get $heads $other] $column \
+                [expr {$column + $pitch}] [rule m1_width]
+        } else {
+            lappend ends [list $column [dict get $heads $other]]
+        }
+        set side $other
+    }
+    list $ends $x1
+}
+
+# Devices are generated apart from each other before they are placed, since
+# Magic drops a new cell laid exactly on an identical one.
+set staging_x 200
+proc staging {} {
+    global staging_x
+    incr staging_x 20
+}
+
 set nfet sky130::sky130_fd_pr__nfet_01v8
 set pfet sky130::sky130_fd_pr__pfet_01v8
 
-# Column k of a device with nf fingers, counted from the left
-proc column {x length fingers k} {
-    return [expr {$x + ($k - $fingers / 2.0) * ($length + 0.29)}]
+# ROWS
+
+# The NMOS row stands a ring gap above the VSS strip, which is also the
+# bottom side of the p+ ring.  The PMOS row hangs from the VDD strip, the
+# top side of the n+ ring; its height is that of the tallest bias PMOS.
+set tap [rule tap_width]
+set vss_y [expr {$tap / 2.0}]
+set n_ring_y0 $tap
+set n_row_y [expr {$n_ring_y0 + [rule ring_gap]}]
+
+# The bias transistors are generated first, so that their heights set
+# the rows.
+set bias_nmos {MB6 MNX MNS}
+set bias_pmos {MFF MB5 MPX MPS}
+foreach name $bias_nmos {
+    transistor $name $nfet [dict get $parts $name] [staging] $n_row_y
 }
+set n_height [tcl::mathfunc::max {*}[lmap name $bias_nmos {height $name}]]
+set n_ring_y1 [expr {$n_row_y + $n_height + [rule ring_gap]}]
+set well_y0 [expr {$n_ring_y1 + $tap + [rule well_gap]}]
+set p_ring_y0 [expr {$well_y0 + [rule sub_surround] + $tap}]
+set p_row_y [expr {$p_ring_y0 + [rule ring_gap]}]
 
-# MIM CAPS
+set p_height 0
+foreach name $bias_pmos {
+    transistor $name $pfet [dict get $parts $name] [staging] $p_row_y
+    set p_height [expr {max($p_height, [height $name])}]
+}
+set p_top [expr {$p_row_y + $p_height}]
+set p_ring_y1 [expr {$p_top + [rule ring_gap]}]
+set vdd_y [expr {$p_ring_y1 + $tap / 2.0}]
+set well_y1 [expr {$p_ring_y1 + $tap + [rule sub_surround]}]
 
-# CF sits at the lower left and C1 above it, mirrored so its top plate faces
-# the free strip to its right.  C2 and C3 stack along the right edge.
-capacitor XCF 0 0 16
-capacitor XC1 0 16.84 5 1
-capacitor XC2 17.86 13.34 8.5
-capacitor XC3 17.86 4.0 8.5
+# POLY ROW
 
-# Bottom plates closer than 1.2 um must be joined in m3
-rect m3 0 16.4 8.0 17.1
-rect m3 17.86 12.9 28.22 13.34
+# Resistor bodies keep clear of the VSS strip below and of the VDD rail above
+set poly_y [expr {$tap + [rule resistor_to_tap]}]
+set poly_top [expr {$vdd_y - [rule m1_width] / 2.0 - [rule mmetal_spacing]}]
+set poly_height [expr {$poly_top - $poly_y}]
 
-# Top plate escapes
-vwire m4 8.3 15.8 17.9 0.4
-island 8.3 17.9
-hwire m4 19.6 6.2 9.6 0.4
-island 9.6 19.6
-hwire m4 20.9 16.3 18.6 0.4
-island 16.3 20.9 -0.5
-vwire m4 26.0 2.35 4.6 0.4
-island 26.0 2.35
+set gap [rule resistor_gap]
+lassign [chain RF sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+    [dict get $parts RF length] $gap $poly_y $poly_height bottom] rf_ends rf_x1
+lassign [chain RS sky130::sky130_fd_pr__res_high_po_0p35 \
+    [dict get $parts RS length] [expr {$rf_x1 + $gap}] $poly_y $poly_height bottom] rs_ends rs_x1
+lassign [chain RFF sky130::sky130_fd_pr__res_high_po_0p35 \
+    [dict get $parts RFF length] [expr {$rs_x1 + $gap}] $poly_y $poly_height top] rff_ends poly_x1
 
-# VCTRL FILTER
+# BIAS SECTION
 
-device XRF sky130::sky130_fd_pr__res_xhigh_po_0p35 0.9 11.12 {l 17 guard 0}
+# The PMOS stand in a row inside the n+ ring, one device gap apart; each
+# NMOS sits under the PMOS that shares its column.
+set bias_x0 [expr {$poly_x1 + [rule section_gap] + $tap + [rule ring_gap]}]
+set x $bias_x0
+set bias_columns {MFF {} MB5 MB6 MPX MNX MPS MNS}
+foreach {pmos nmos} $bias_columns {
+    set column_width [tcl::mathfunc::max {*}[lmap name [list $pmos {*}$nmos] {width $name}]]
+    set middle [expr {$x + $column_width / 2.0}]
+    relocate $pmos [expr {$middle - [width $pmos] / 2.0}] [expr {$p_top - [height $pmos]}]
+    if {$nmos ne ""} {
+        relocate $nmos [expr {$middle - [width $nmos] / 2.0}] $n_row_y
+    }
+    set x [expr {$x + $column_width + [rule device_gap]}]
+}
+set bias_x1 [expr {$x - [rule device_gap]}]
 
-# BIAS MIRROR AND CURRENT SOURCES
-
-set vss_rail_y 0.605
-set vdd_strip_y 8.9
-set n_center 2.62
-set mb6_x 4.745
-set mns_x 8.415
-device XMB6 $nfet $mb6_x $n_center [concat {w 2 l 1 nf 2} $mos_options]
-device XMNS $nfet $mns_x $n_center [concat {w 2 l 1 nf 2} $mos_options]
-tap_ring psd psc 2.81 0.81 10.35 4.43
-
-set p_center 9.665
-set mb5_x 6.035
-set mps_x 12.285
-device XMB5 $pfet $mb5_x $p_center [concat {w 6 l 1 nf 4} $mos_options]
-device XMPS $pfet $mps_x $p_center [concat {w 6 l 1 nf 4} $mos_options]
-rect nwell 2.22 5.22 16.1 14.11
-tap_ring nsd nsc 2.81 5.81 15.51 13.52
-set p_ring_top 13.725
+set ring_x0 [expr {$bias_x0 - [rule ring_gap]}]
+set ring_x1 [expr {$bias_x1 + [rule ring_gap]}]
+tap_ring psd psc $ring_x0 $n_ring_y0 $ring_x1 $n_ring_y1
+tap_ring nsd nsc $ring_x0 $p_ring_y0 $ring_x1 $p_ring_y1
+set n_ring_top [expr {$n_ring_y1 + $tap / 2.0}]
+set p_ring_bottom [expr {$p_ring_y0 - $tap / 2.0}]
 
 # Sources to their rings
-foreach x [list $mb6_x $mns_x] {
-    vwire m1 $x $vss_rail_y [expr {$n_center - 1.0}] 0.23
+foreach name {MNX MNS} {
+    columns_to [sources $name] [lindex [mos $name stripe] 0] $vss_y
 }
-foreach k {1 3} {
-    foreach x [list $mb5_x $mps_x] {
-        vwire m1 [column $x 1 4 $k] [expr {$p_center + 3.0}] $p_ring_top 0.23
-    }
+foreach name {MB5 MPX MPS} {
+    columns_to [sources $name] [lindex [mos $name stripe] 1] $vdd_y
 }
 
-# VCI gate bar over both NMOS, PBIAS gate bar under both PMOS
-set vci_bar [expr {$n_center + 1.275}]
-hwire li $vci_bar [expr {$mb6_x - 1.145}] [expr {$mns_x + 1.145}] 0.17
-set vci_tap [expr {$mb6_x - 0.645}]
-mcon $vci_tap $vci_bar 0.32 0.26
-via1 $vci_tap $vci_bar 0.32 0.26
+# NBIAS gate bar over MNX and MNS, tied to the MNX drain
+set nbias_y [tcl::mathfunc::max [mos MNX gate_top] [mos MNS gate_top]]
+foreach name {MNX MNS} {
+    vwire li [mos $name x] [mos $name gate_top] $nbias_y [rule li_width]
+}
+hwire li $nbias_y [mos MNX x] [mos MNS x] [rule li_width]
+foreach column [drains MNX] {
+    vwire m1 $column [lindex [mos MNX stripe] 1] $nbias_y [rule m1_width]
+    mcon $column $nbias_y
+}
 
-set pbias_bar [expr {$p_center - 3.32}]
-hwire li $pbias_bar [expr {$mb5_x - 2.435}] [expr {$mps_x + 2.435}] 0.17
-mcon $mb5_x $pbias_bar 0.32 0.26
-via1 $mb5_x $pbias_bar 0.32 0.26
+# PBIAS gate bar under MB5, MPX and MPS, tied to the MB5 drain
+set pbias_y [tcl::mathfunc::min [mos MB5 gate_bottom] [mos MPX gate_bottom] [mos MPS gate_bottom]]
+foreach name {MB5 MPX MPS} {
+    vwire li [mos $name x] [mos $name gate_bottom] $pbias_y [rule li_width]
+}
+hwire li $pbias_y [mos MB5 x] [mos MPS x] [rule li_width]
+foreach column [drains MB5] {
+    vwire m1 $column [lindex [mos MB5 stripe] 0] $pbias_y [rule m1_width]
+    mcon $column $pbias_y
+}
 
-# PBIAS: MB6 drains, MB5 drains and both PMOS gates
-set mb5_drain_y 8.165
-foreach k {0 2} {
-    via1 [column $mb6_x 1 2 $k] $n_center 0.26 0.32
-}
-hwire m2 $n_center [column $mb6_x 1 2 0] [column $mb6_x 1 2 2] 0.26
-foreach k {0 2 4} {
-    via1 [column $mb5_x 1 4 $k] $mb5_drain_y 0.26 0.32
-}
-hwire m2 $mb5_drain_y [column $mb5_x 1 4 0] [column $mb5_x 1 4 4] 0.26
-vwire m2 $mb5_x $n_center $mb5_drain_y 0.26
+# PBIAS from MB6 and MFF drains to the MB5 drains.  It rises from the last
+# MB6 drain, clear of VCI, which leaves the first MB6 gate to the left.  On
+# MB6 and MFF it keeps to the high end of the stripes, since SRS and FF take
+# the low end.
+set mb6_drain [lindex [drains MB6] end]
+set pbias_join_y [stripe_at MFF high]
+join_columns [drains MB6] [stripe_at MB6 high]
+join_columns [drains MB5] $pbias_join_y
+join_columns [drains MFF] $pbias_join_y
+hwire m2 $pbias_join_y [lindex [drains MFF] 0] \
+    [expr {max([lindex [drains MB5] end], $mb6_drain)}] [rule m2_width]
+vwire m2 $mb6_drain [stripe_at MB6 high] $pbias_join_y [rule m2_width]
 
-# SN and SP leave towards the starved stage
-set sp_y 7.0
-foreach k {0 2} {
-    via1 [column $mns_x 1 2 $k] $n_center 0.26 0.32
-}
-foreach k {0 2 4} {
-    via1 [column $mps_x 1 4 $k] $sp_y 0.26 0.32
-}
+# NBIAS from the MPX drain down to the MNX drain
+set mpx_drain [lindex [drains MPX] 0]
+join_columns [drains MNX] [stripe_at MNX middle]
+hwire m2 [stripe_at MNX middle] [lindex [drains MNX] 0] $mpx_drain [rule m2_width]
+join_columns [drains MPX] [stripe_at MPX middle]
+vwire m2 $mpx_drain [stripe_at MNX middle] [stripe_at MPX middle] [rule m2_width]
+
+# MFF gate to VSS on the top side of the p+ ring
+set mff_x [mos MFF gate]
+mcon $mff_x [mos MFF gate_bottom]
+via1 $mff_x [mos MFF gate_bottom]
+vwire m2 $mff_x [mos MFF gate_bottom] $n_ring_top [rule m2_width]
+via1 $mff_x $n_ring_top
+
+# VCI gate of MB6
+set mb6_x [lindex [mos MB6 gates] 0]
+set vci_y [mos MB6 gate_top]
+mcon $mb6_x $vci_y
+via1 $mb6_x $vci_y
 
 # RING STAGES
 
 # Columns A to D hold the starved stage, the two basic stages and the
-# buffer.  Each NMOS sits under its PMOS, gates joined in li, drains in m1.
-set n_row_y 2.45
-set p_row_bottom 5.9
+# buffer.  Each NMOS sits under its PMOS on the rows' outer edges.
 set stages {
-    A XMNW XMPW 19.0 0.15 1    2
-    B XMN1 XMP1 21.0 0.5  1    2
-    C XMN2 XMP2 23.0 0.5  1    2
-    D XMNB XMPB 25.0 0.15 0.42 0.84
+    A MNW MPW
+    B MN1 MP1
+    C MN2 MP2
+    D MNB MPB
 }
-foreach {stage nmos pmos x length n_width p_width} $stages {
-    set p_y [expr {$p_row_bottom + $p_width / 2.0}]
-    device $nmos $nfet $x $n_row_y [concat [list w $n_width l $length nf 1] $mos_options]
-    device $pmos $pfet $x $p_y [concat [list w $p_width l $length nf 1] $mos_options]
+set x [expr {$ring_x1 + $tap + [rule section_gap]}]
+foreach {stage nmos pmos} $stages {
+    transistor $nmos $nfet [dict get $parts $nmos] [staging] $n_row_y
+    transistor $pmos $pfet [dict get $parts $pmos] [staging] $p_row_y
+    set column_width [expr {max([width $nmos], [width $pmos])}]
+    set middle [expr {$x + $column_width / 2.0}]
+    relocate $nmos [expr {$middle - [width $nmos] / 2.0}] $n_row_y
+    relocate $pmos [expr {$middle - [width $pmos] / 2.0}] [expr {$p_top - [height $pmos]}]
+    set x [expr {$x + $column_width + [rule stage_gap]}]
+    dict set gate_x $stage $middle
+    dict set output_x $stage [lindex [drains $nmos] 0]
+}
+set stages_x1 [expr {$x - [rule stage_gap]}]
 
-    set n_bottom [expr {$n_row_y - $n_width / 2.0}]
-    set n_top [expr {$n_row_y + $n_width / 2.0}]
-    set p_top [expr {$p_row_bottom + $p_width}]
-    vwire li $x [expr {$n_top + 0.275}] [expr {$p_row_bottom - 0.32}] 0.17
+# Tracks of the channel between the rows
+set n_gate_top [tcl::mathfunc::max {*}[lmap {stage nmos pmos} $stages {mos $nmos gate_top}]]
+set forward_y [expr {$n_gate_top + [rule track_pitch]}]
+set return_y [expr {$forward_y + [rule track_pitch]}]
+set output_y [expr {$return_y + [rule track_pitch]}]
+set riser_y [expr {$output_y + [rule track_pitch]}]
 
-    set output [expr {$x + ($length + 0.29) / 2.0}]
-    set source [expr {$x - ($length + 0.29) / 2.0}]
-    vwire m1 $output $n_bottom $p_top 0.23
-    dict set output_x $stage $output
-    dict set gate_x $stage $x
-    dict set source_x $stage $source
+# Gates joined in li, drains in m1, which steps across at output_y where
+# the first drains of NMOS and PMOS differ.  The cap risers leave from the
+# first PMOS drain.  Further drains of a device join the first in m2, at the
+# end of the stripes away from the starved sources.
+foreach {stage nmos pmos} $stages {
+    vwire li [dict get $gate_x $stage] [mos $nmos gate_top] [mos $pmos gate_bottom] [rule li_width]
+    set output [dict get $output_x $stage]
+    set p_output [lindex [drains $pmos] 0]
+    dict set riser_x $stage $p_output
+    vwire m1 $output [lindex [mos $nmos stripe] 0] $output_y [rule m1_width]
+    hwire m1 $output_y $output $p_output [rule m1_width]
+    vwire m1 $p_output $output_y [lindex [mos $pmos stripe] 1] [rule m1_width]
+    if {[llength [drains $nmos]] > 1} {
+        join_columns [drains $nmos] [stripe_at $nmos high]
+    }
+    if {[llength [drains $pmos]] > 1} {
+        join_columns [drains $pmos] [stripe_at $pmos low]
+    }
     if {$stage ne "A"} {
-        vwire m1 $source $vss_rail_y $n_bottom 0.23
-        vwire m1 $source $p_top $vdd_strip_y 0.23
+        columns_to [sources $nmos] [lindex [mos $nmos stripe] 0] $vss_y
+        columns_to [sources $pmos] [lindex [mos $pmos stripe] 1] $vdd_y
     }
 }
 
-tap_strip psd psc $vss_rail_y 18.0 26.0
-rect nwell 17.55 5.3 26.45 9.29
-tap_strip nsd nsc $vdd_strip_y 18.0 26.0
+# Rails of the stages
+tap_strip psd psc $vss_y [expr {$ring_x1 + $tap}] $stages_x1
+rect nwell [expr {$ring_x0 - $tap - [rule sub_surround]}] $well_y0 \
+    [expr {$stages_x1 + [rule sub_surround]}] $well_y1
+tap_strip nsd nsc $vdd_y [expr {$ring_x1 + $tap}] $stages_x1
+
+# Strips meet the rings in li and m1
+foreach y [list $vss_y $vdd_y] {
+    foreach {layer width} [list li [rule li_width] m1 [rule m1_width]] {
+        hwire $layer $y [expr {$ring_x1 + $tap / 2.0}] [expr {$ring_x1 + $tap}] $width
+        hwire $layer $y [expr {$ring_x0 - $tap}] [expr {$ring_x0 - $tap / 2.0}] $width
+    }
+}
 
 # Stage to stage in m1, each gate reached through an li jog to its left
-set forward_y 3.8
-set return_y 4.4
-set riser_y 5.0
 foreach {from to} {A B B C C D} {
-    set tap [expr {[dict get $gate_x $to] - 0.45}]
-    hwire li $forward_y $tap [dict get $gate_x $to] 0.17
-    mcon $tap $forward_y
-    hwire m1 $forward_y [dict get $output_x $from] $tap 0.23
+    set tap_x [expr {[dict get $gate_x $to] - [rule jog]}]
+    hwire li $forward_y $tap_x [dict get $gate_x $to] [rule li_width]
+    mcon $tap_x $forward_y
+    hwire m1 $forward_y [dict get $output_x $from] $tap_x [rule m1_width]
 }
 
 # N3 returns to the starved stage in m2
-set tap_a [expr {[dict get $gate_x A] - 0.45}]
-hwire li $return_y $tap_a [dict get $gate_x A] 0.17
+set tap_a [expr {[dict get $gate_x A] - [rule jog]}]
+hwire li $return_y $tap_a [dict get $gate_x A] [rule li_width]
 mcon $tap_a $return_y
 via1 $tap_a $return_y
 via1 [dict get $output_x C] $return_y
-hwire m2 $return_y $tap_a 26.5 0.26
-vwire m2 26.5 2.35 $return_y 0.26
+hwire m2 $return_y $tap_a [dict get $output_x C] [rule m2_width]
 
 # Starved stage sources
-via1 [dict get $source_x A] $n_center 0.26 0.32
-hwire m2 $n_center [column $mns_x 1 2 0] [dict get $source_x A] 0.26
-via1 [dict get $source_x A] $sp_y 0.26 0.32
-hwire m2 $sp_y [column $mps_x 1 4 0] [dict get $source_x A] 0.26
+set sn_y [stripe_at MNW low]
+join_columns [drains MNS] $sn_y
+join_columns [sources MNW] $sn_y
+hwire m2 $sn_y [lindex [drains MNS] 0] [lindex [sources MNW] end] [rule m2_width]
+set sp_y [stripe_at MPW high]
+join_columns [drains MPS] $sp_y
+join_columns [sources MPW] $sp_y
+hwire m2 $sp_y [lindex [drains MPS] 0] [lindex [sources MPW] end] [rule m2_width]
 
-# N1 and N2 rise to their caps
-via1 [dict get $output_x A] $riser_y
-vwire m2 [dict get $output_x A] $riser_y 19.6 0.26
-hwire m2 19.6 10.1 [dict get $output_x A] 0.26
-via1 [dict get $output_x B] $riser_y
-vwire m2 [dict get $output_x B] $riser_y 20.9 0.26
-hwire m2 20.9 15.8 [dict get $output_x B] 0.26
+# VSS AND VDD RAILS
 
-# VCI
-set vci_x 1.95
-via1 0.9 19.9 0.32 0.32
-vwire m2 0.9 17.9 19.9 0.26
-hwire m2 17.9 0.9 8.8 0.26
-vwire m2 $vci_x $vci_bar 17.9 0.26
-hwire m2 $vci_bar $vci_x $vci_tap 0.26
+tap_strip psd psc $vss_y 0 [expr {$ring_x0 - $tap}]
+rect m1 0 [expr {$vdd_y - [rule m1_width] / 2.0}] $ring_x0 [expr {$vdd_y + [rule m1_width] / 2.0}]
 
-# SUPPLIES
+# POLY ROW WIRING
 
-hwire m1 $vss_rail_y 10.6 18.2 0.23
-via1 16.6 $vss_rail_y
-vwire m2 16.6 $vss_rail_y 1.1 0.26
-via2 16.6 1.1
-hwire m1 $vdd_strip_y 15.7 18.2 0.23
+# VCTRL at the first end of RF, VCI at its second
+lassign $rf_ends vctrl_end vci_end
+lassign $vci_end vci_x vci_end_y
+via1 $vci_x $vci_end_y [rule via1_cut]
+hwire m2 $vci_y $vci_x $mb6_x [rule m2_width]
+vwire m2 $vci_x $vci_end_y $vci_y [rule m2_width]
+
+# SRS from the MB6 source to the first end of RS
+lassign $rs_ends srs_end vss_end
+lassign $srs_end srs_x srs_end_y
+set srs_y [stripe_at MB6 low]
+via1 $srs_x $srs_end_y [rule via1_cut]
+vwire m2 $srs_x $srs_end_y $srs_y [rule m2_width]
+join_columns [sources MB6] $srs_y
+hwire m2 $srs_y $srs_x [lindex [sources MB6] end] [rule m2_width]
+
+# The far end of RS runs down to VSS beside the resistor
+lassign $vss_end vss_x vss_end_y
+set vss_lane [expr {$rs_x1 + [rule resistor_gap] / 2.0}]
+hwire m1 $vss_end_y $vss_x $vss_lane [rule m1_width]
+vwire m1 $vss_lane $vss_end_y $vss_y [rule m1_width]
+
+# RFF from VDD to FF, the MFF source
+lassign $rff_ends vdd_end ff_end
+lassign $vdd_end vdd_x vdd_end_y
+vwire m1 $vdd_x $vdd_end_y $vdd_y [rule m1_width]
+lassign $ff_end ff_x ff_end_y
+set ff_y [stripe_at MFF low]
+via1 $ff_x $ff_end_y [rule via1_cut]
+vwire m2 $ff_x $ff_end_y $ff_y [rule m2_width]
+join_columns [sources MFF] $ff_y
+hwire m2 $ff_y $ff_x [lindex [sources MFF] end] [rule m2_width]
+
+# MIM CAPS
+
+# CF, C2 and C3 stand in one row with their tops level, CF over the poly row
+# and the bias section, C2 and C3 over the stages.  C1 hangs under C3 beside
+# the N1 riser.  All bottom plates are joined in m3, so that no plate is
+# unrelated metal to another cap.
+set row_capacitors {CF C2 C3}
+foreach name [concat $row_capacitors C1] {
+    set part [dict get $parts $name]
+    device $name sky130::sky130_fd_pr__cap_mim_m3_1 \
+        [list w [dict get $part width] l [dict get $part length]] [staging] 0
+}
+set plate_top [tcl::mathfunc::max {*}[lmap name $row_capacitors {height $name}]]
+set x 0
+foreach name $row_capacitors {
+    place $name $x [expr {$plate_top - [height $name]}]
+    set x [expr {$x + [width $name] + [rule capacitor_gap]}]
+}
+foreach left [lrange $row_capacitors 0 end-1] right [lrange $row_capacitors 1 end] {
+    lassign [bounds $left] - left_y0 left_x1
+    lassign [bounds $right] right_x0 right_y0
+    rect m3 $left_x1 [expr {max($left_y0, $right_y0)}] $right_x0 $plate_top
+}
+
+proc mim {name} {
+    extent $name mimcap {*}[bounds $name]
+}
+
+# C1 keeps the island clearance from the N1 island on its left and the cap
+# spacing from C3 above it, and stays within the width of C3.
+set n1_x [dict get $riser_x A]
+lassign [mim C1] c1_mim_x0 c1_mim_y0 c1_mim_x1 c1_mim_y1
+lassign [bounds C1] c1_x0 c1_y0 c1_x1 c1_y1
+lassign [mim C3] - c3_mim_y0
+set c1_mim_left [expr {$n1_x + [rule island_half] + [rule island_clearance]}]
+set c1_mim_top [expr {$c3_mim_y0 - [rule capacitor_spacing]}]
+set c1_left [expr {max($c1_mim_left - ($c1_mim_x0 - $c1_x0), [lindex [bounds C3] 0])}]
+place C1 $c1_left [expr {$c1_mim_top - ($c1_mim_y1 - $c1_y0)}]
+lassign [bounds C3] c3_x0 c3_y0 c3_x1
+rect m3 $c3_x0 $c1_mim_top $c3_x1 $c3_y0
+
+# Bottom plates to VSS from the contact strip of CF, beside its MIM
+lassign [mim CF] - - cf_mim_x1
+set cf_strip_x [expr {($cf_mim_x1 + [lindex [bounds CF] 2]) / 2.0}]
+via2 $cf_strip_x $vss_y
+via1 $cf_strip_x $vss_y
+
+# TOP PLATES
+
+# Each top plate reaches in m4 to an island outside every MIM, and the
+# island's via2 lands on the riser of its net.
+proc top_plate {name x y riser} {
+    set margin [rule island_step]
+    lassign [mim $name] x0 y0 x1 y1
+    set inside_x [expr {min(max($x, $x0 + $margin), $x1 - $margin)}]
+    set inside_y [expr {min(max($y, $y0 + $margin), $y1 - $margin)}]
+    island $x $riser $y
+    vwire m4 $inside_x $inside_y $y [rule m4_width]
+    hwire m4 $y $inside_x $x [rule m4_width]
+}
+
+# Row caps rise to islands above the row, each reaching along the row to
+# its riser.  The caps are taken from left to right, and each island starts
+# clear of the one before.
+set mim_top [tcl::mathfunc::max {*}[lmap name $row_capacitors {lindex [mim $name] 3}]]
+set island_y [expr {$mim_top + [rule island_clearance] + [rule island_half]}]
+set island_end -inf
+proc row_plate {name riser} {
+    global island_y island_end
+    set step [rule island_step]
+    set half [rule island_half]
+    lassign [mim $name] x0 y0 x1 y1
+    set x [expr {min(max($riser - $step, $x0 + $step), $x1 - $step)}]
+    set x [expr {max($x, $island_end + [rule m3_spacing] + 2 * $half)}]
+    top_plate $name $x $island_y $riser
+    set island_end [expr {max($x, $riser) + $half}]
+}
+
+vwire m2 $vci_x $vci_y $island_y [rule m2_width]
+row_plate CF $vci_x
+
+set n2_x [dict get $riser_x B]
+via1 $n2_x $riser_y
+vwire m2 $n2_x $riser_y $island_y [rule m2_width]
+row_plate C2 $n2_x
+
+set n3_x [dict get $output_x C]
+vwire m2 $n3_x $return_y $island_y [rule m2_width]
+row_plate C3 $n3_x
+
+# C1 reaches left to its island on the N1 riser
+lassign [mim C1] - c1_mim_y0 - c1_mim_y1
+set n1_island_y [expr {($c1_mim_y0 + $c1_mim_y1) / 2.0}]
+via1 $n1_x $riser_y
+vwire m2 $n1_x $riser_y $n1_island_y [rule m2_width]
+top_plate C1 [expr {$n1_x - [rule island_step]}] $n1_island_y $n1_x
 
 # LABELS
 
@@ -332,15 +763,19 @@ proc port_label {name layer x y index use class} {
     port class $class
 }
 
-# VCTRL needs metal of its own over the RF head
-vwire m1 0.9 0.8 2.4 0.25
-
-port_label VDD m1 17.0 $vdd_strip_y 1 power inout
-port_label VSS m1 14.0 $vss_rail_y 2 ground inout
-port_label VCTRL m1 0.9 1.6 3 signal input
-port_label CLK m1 [dict get $output_x D] 3.0 4 signal output
-net_label PBIAS m2 $mb5_x 4.9
-net_label VCI m2 $vci_x 10.0
+lassign $vctrl_end vctrl_x vctrl_y
+pad m1 $vctrl_x $vctrl_y [rule m1_width] [rule track_pitch]
+port_label VDD m1 [expr {$ring_x1 + $tap}] $vdd_y 1 power inout
+port_label VSS m1 [expr {$ring_x1 + $tap}] $vss_y 2 ground inout
+port_label VCTRL m1 $vctrl_x $vctrl_y 3 signal input
+port_label CLK m1 [dict get $output_x D] $forward_y 4 signal output
+net_label PBIAS m2 $mb6_drain [expr {($n_ring_top + $p_ring_bottom) / 2.0}]
+net_label NBIAS m2 $mpx_drain [expr {($n_ring_top + $p_ring_bottom) / 2.0}]
+net_label VCI m2 $vci_x [expr {($vci_end_y + $vci_y) / 2.0}]
+net_label SRS m2 [expr {($srs_x + [lindex [sources MB6] end]) / 2.0}] $srs_y
+net_label N1 m1 [dict get $output_x A] $forward_y
+net_label N2 m1 [dict get $output_x B] $forward_y
+net_label N3 m2 [dict get $output_x C] $return_y
 
 # OUTPUT
 
@@ -369,7 +804,6 @@ proc fix_gds_dates {path} {
 select top cell
 file mkdir build/sky130
 cd build/sky130
-writeall force ring_combined {*}[cellname list children ring_combined]
 gds write ring_combined.gds
 fix_gds_dates ring_combined.gds
 quit -noprompt

@@ -20,7 +20,7 @@ namespace eval slarin {
             "searches the ring's sizes and VCTRL on ngspice runs at the corners, for N evaluations (40 unless given), and writes the best point to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit"
             {}
         write {KIT ring_combined [--design PATH] [--output PATH]}
-            "writes the ring's netlist from its design file, to build/KIT/ring_combined_sized.spice unless --output is given"
+            "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice)"
             {}
         help {[COMMAND]}
             "prints this help, or the help of one command"

@@ -2,7 +2,6 @@ ring_combined at three fixed supplies, a plain transient for checking the benche
 * Started from an initial condition at each supply, with no ramp. The period is read
 * off the falling edges of N2, not the rising edges of CLK that the benches use.
 
-.param vctrl = 0.95
 .param level = 1
 
 xdut vdd vss vctrl clk ring_combined

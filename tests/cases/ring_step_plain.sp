@@ -4,7 +4,6 @@ ring_combined at fixed rails, a plain transient for checking the step bench
 * point puts VCI where the step bench's filter ends up. The period is read off the
 * falling edges of N2.
 
-.param vctrl = 0.95
 .param supply = 0
 .param ground = 0
 

@@ -2,7 +2,6 @@ ring_combined at the header's temperature, a plain transient for checking the te
 * Started from the bench's initial condition and read over the bench's window, 10
 * cycles from 133 ns on, but from falling edges of N2 rather than rising edges of CLK.
 
-.param vctrl = 0.95
 
 xdut vdd vss vctrl clk ring_combined
 vdd vdd 0 {vdd}

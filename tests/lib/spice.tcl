@@ -19,8 +19,8 @@ proc spice::write_text {path text} {
     close $channel
 }
 
-# Lines that put the SKY130 models and a ring netlist (the committed one by default)
-# ahead of a bench. CORNER is a process section of the kit's combined library (tt,
+# Lines that put the SKY130 models, a ring netlist (the committed one by default) and
+# the design's VCTRL include ahead of a bench, as signoff does. CORNER is a process section of the kit's combined library (tt,
 # ss, ff), or a list of process, resistor and capacitor corner (ss high high), which
 # is built from the same files as the library's sections, with the resistor and
 # capacitor parameters of that corner.
@@ -40,7 +40,8 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
     } else {
         error "sky130 corner: '$corner' is neither a section nor process, res and cap"
     }
-    return [concat $lines [list ".temp $temp" ".param vdd = $vdd" ".include $netlist"]]
+    set vctrl [file join $root cells sky130 ring_combined_vctrl.spice]
+    return [concat $lines [list ".temp $temp" ".param vdd = $vdd" ".include $netlist" ".include $vctrl"]]
 }
 
 # A copy of the committed ring netlist with each pair of MAP applied, written under NAME

@@ -1,6 +1,6 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined), which is sized by hand, laid out in Magic and run through sign-off but does not pass it yet. The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, and the proof of the fitted model against ngspice transients of single stages on both kits. Its sizing search (`slarin size`) has sized the ring with a supply feedforward on its bias over the seven locked corners, and `slarin write` writes that design's netlist. The sized design still misses the supply row at sf_cold (4.85% on its schematic) and has no layout yet, so the signed-off cell is still the first cut. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners. `slarin write` writes the ring's netlist and VCTRL include from the design file, and the Magic script in layout/sky130 draws its layout from the same file. The extracted ring meets every row of the specification but the supply row at sf_cold (5.27% against 4%), so sign-off ends open. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
@@ -37,7 +37,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin fit KIT` | fits the model to KIT (sky130 or sg13g2) from ngspice sweeps and writes fit/KIT.tcl |
 | `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
 | `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, 60 evaluations in about 20 minutes on seven cores, not run in CI) and writes design/sky130/ring_combined.tcl |
-| `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to build/sky130/ring_combined_sized.spice (part of `make`) |
+| `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to cells/sky130/ring_combined.spice and its VCTRL include beside it (`make` writes both into build/sky130, and signoff compares them with the committed files) |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
 Each make stage prints one line with its time, and errors print themselves. Every option of the tool needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
@@ -64,7 +64,7 @@ At tt it also runs the mismatch samples, which `--samples 0` leaves out. The run
 
 run.log.cmd in the same folder holds the command line that signoff used.
 
-The sized ring runs on the same benches in place of the first cut with `-D netlist=build/sky130/ring_combined_sized.spice`, and the benches' VCTRL must then be set to the design's value, for example `--at vctrl=0.9644` (doc/sizing_sky130.md).
+The benches take VCTRL from cells/sky130/ring_combined_vctrl.spice, which `slarin write` writes beside the netlist, so no bench sets it and no `--at vctrl=` is needed.
 
 ## Files
 
@@ -74,11 +74,11 @@ The sized ring runs on the same benches in place of the first cut with `-D netli
 | fit | the fitted model of each kit, written by `slarin fit` |
 | design/sky130 | the sized ring's design file, written by `slarin size` |
 | studies/sky130 | decks and runners behind the sizing notes, run by hand |
-| cells/sky130 | the ring's schematic netlist |
-| layout/sky130 | the Magic Tcl layout script |
+| cells/sky130 | the ring's netlist and VCTRL include, written from the design file |
+| layout/sky130 | the Magic Tcl layout script, which draws the design file with the kit's generators |
 | benches/sky130 | ngspice testbenches that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest files, our own inputs in tests/cases, planted faults in tests/faults and the list of known misses |
-| doc | the design review, the first cut's figures, the model study and each kit's fit and proof |
+| doc | the design review, the ring's figures after extraction (ring_combined_sky130.md), the sizing notes, the model study and each kit's fit and proof |
 
 `tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run. A listed miss that passes fails any run, and one that does not run fails a run of every file (a run of some files leaves the other files' misses out).
