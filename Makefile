@@ -2,7 +2,10 @@ SHELL = /bin/bash
 KIT ?= sky130
 KITS = sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGICLOG = build/sky130/ring_combined.magic.log
+# DESIGN and LAYOUT build another design file's netlist and layout into another folder
+DESIGN ?= design/sky130/ring_combined.tcl
+LAYOUT ?= build/sky130
+MAGICLOG = $(LAYOUT)/ring_combined.magic.log
 
 ifeq ($(filter $(KIT),$(KITS)),)
 $(error KIT=$(KIT) is not built, the kits built today are $(KITS))
@@ -44,16 +47,16 @@ prove:
 
 # The netlist and its VCTRL include are written from the design file. signoff compares
 # them with the committed cells/sky130 files.
-build/sky130/ring_combined.spice build/sky130/ring_combined_vctrl.spice &: design/sky130/ring_combined.tcl $(TOOL)
-	@tclsh bin/slarin write sky130 ring_combined --output build/sky130/ring_combined.spice >/dev/null
+$(LAYOUT)/ring_combined.spice $(LAYOUT)/ring_combined_vctrl.spice &: $(DESIGN) $(TOOL)
+	@tclsh bin/slarin write sky130 ring_combined --design $(DESIGN) --output $(LAYOUT)/ring_combined.spice >/dev/null
 
 # Magic exits 0 even where the script stops half way, so the GDS itself is checked.
-build/sky130/ring_combined.gds: layout/sky130/ring_combined.tcl design/sky130/ring_combined.tcl $(TOOL)
+$(LAYOUT)/ring_combined.gds: layout/sky130/ring_combined.tcl $(DESIGN) $(TOOL)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: the kit has no Magic startup file $(MAGICRC)"; exit 1; }
 	@mkdir -p $(@D)
 	@rm -f $@
-	@TIMEFORMAT='layout: %1R s'; time magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(MAGICLOG) 2>&1 \
+	@TIMEFORMAT='layout: %1R s'; time env SLARIN_DESIGN=$(DESIGN) SLARIN_LAYOUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(MAGICLOG) 2>&1 \
 		|| { echo "make: Magic failed, the end of $(MAGICLOG) follows"; tail -n 20 $(MAGICLOG); exit 1; }
 	@test -s $@ || { echo "make: Magic wrote no $@, the end of $(MAGICLOG) follows"; tail -n 20 $(MAGICLOG); exit 1; }
 

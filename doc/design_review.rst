@@ -128,7 +128,7 @@ These cases were found by running short schematic decks of the grown bias (feedf
      - The grown bias runs at 66.0 MHz on the schematic at ss, -40 C with resistors and capacitors high. The first cut lost 12 to 15% of f0 to extraction, so the extracted ring would sit near 56 to 58 MHz, below the window.
      - high
      - The search first simulated the ring with the first cut's extracted wiring and an 8% margin. It now runs the schematic with the supply bench and keeps a 16% margin for the whole extraction loss on f0's middle, least value and floor at 0.95 VDD (U2).
-     - The search's f figures (doc/sizing_sky130.md), and f0 in every signoff run on the extracted sized ring: 70.6 MHz at ss_cold, after extraction slowed tt by 19% (doc/ring_combined_sky130.md).
+     - The search's f figures (doc/sizing_sky130.md), and f0 in every signoff run on the extracted sized ring: 66.0 MHz at ss_cold, after extraction slowed tt by 25% (doc/ring_combined_sky130.md). The margin of 16% did not cover the loss, and the next search must take it from the sized layout.
    * - T2
      - MB5's current at -40 C runs from 10.9 uA (fs) to 18.1 uA (sf), so the feedforward's cut in it spans 12 to 22%, and sf with low passives gave 4.23% supply error.
      - medium

@@ -50,7 +50,7 @@ test make-no-gds {a run of Magic that writes no GDS fails and prints the end of 
     set folder [make_copy no-gds]
     lassign [run_make $folder PDK_ROOT=[file join $root tests cases make pdk] $gds] code lines
     list $code [matching "make: Magic wrote no $gds*" $lines] \
-        [matching "*can't read \"sky130::ruleset\": no such variable*" $lines]
+        [matching "*kit sky130 is not installed: no *" $lines]
 } -result {2 1 1}
 
 test make-stale-gds {a GDS left from an earlier build does not hide a failed run} -body {

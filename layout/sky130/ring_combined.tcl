@@ -4,10 +4,22 @@ snap internal
 
 # DESIGN
 
+# SLARIN_DESIGN and SLARIN_LAYOUT name another design file and output folder
 lappend auto_path [file normalize lib]
 package require slarin
-set design [slarin::design::read design/sky130/ring_combined.tcl]
+set design_path design/sky130/ring_combined.tcl
+set output_folder build/sky130
+if {[info exists ::env(SLARIN_DESIGN)]} {
+    set design_path $::env(SLARIN_DESIGN)
+}
+if {[info exists ::env(SLARIN_LAYOUT)]} {
+    set output_folder $::env(SLARIN_LAYOUT)
+}
+set design [slarin::design::read $design_path]
 set parts [dict get $design parts]
+
+# a part outside the kit's ranges stops the script with its name
+slarin::design::netlist [slarin::kit::load sky130] $design
 
 load ring_combined
 
@@ -17,6 +29,7 @@ load ring_combined
 # capacitor_spacing is capm.2a, island_clearance is capm.11 (a MIM to
 # unrelated m3) and resistor_to_tap is poly.9.
 set rules [dict merge $sky130::ruleset {
+    grid                0.005
     tap_width           0.41
     li_width            0.17
     m1_width            0.23
@@ -63,7 +76,12 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Centres are snapped to the manufacturing grid, so that a via and the
+# pads around it round alike.
 proc pad {layer x y width height} {
+    set grid [rule grid]
+    set x [expr {round($x / $grid) * $grid}]
+    set y [expr {round($y / $grid) * $grid}]
     set halfwidth [expr {$width / 2.0}]
     set halfheight [expr {$height / 2.0}]
     rect $layer [expr {$x - $halfwidth}] [expr {$y - $halfheight}] \
@@ -654,44 +672,38 @@ hwire m2 $ff_y $ff_x [lindex [sources MFF] end] [rule m2_width]
 
 # MIM CAPS
 
-# CF, C2 and C3 stand in one row with their tops level, CF over the poly row
-# and the bias section, C2 and C3 over the stages.  C1 hangs under C3 beside
-# the N1 riser.  All bottom plates are joined in m3, so that no plate is
-# unrelated metal to another cap.
-set row_capacitors {CF C2 C3}
-foreach name [concat $row_capacitors C1] {
+# The caps stand in one row on the VSS strip, in the order of the risers
+# of their nets: CF over the poly row and the bias section, then C1, C2
+# and C3 over the stages.  Each cap keeps the gap between the bounding
+# boxes and the cap spacing between the MIMs.  All bottom plates are joined
+# in m3, so that no plate is unrelated metal to another cap.
+set capacitors {CF C1 C2 C3}
+foreach name $capacitors {
     set part [dict get $parts $name]
     device $name sky130::sky130_fd_pr__cap_mim_m3_1 \
         [list w [dict get $part width] l [dict get $part length]] [staging] 0
-}
-set plate_top [tcl::mathfunc::max {*}[lmap name $row_capacitors {height $name}]]
-set x 0
-foreach name $row_capacitors {
-    place $name $x [expr {$plate_top - [height $name]}]
-    set x [expr {$x + [width $name] + [rule capacitor_gap]}]
-}
-foreach left [lrange $row_capacitors 0 end-1] right [lrange $row_capacitors 1 end] {
-    lassign [bounds $left] - left_y0 left_x1
-    lassign [bounds $right] right_x0 right_y0
-    rect m3 $left_x1 [expr {max($left_y0, $right_y0)}] $right_x0 $plate_top
 }
 
 proc mim {name} {
     extent $name mimcap {*}[bounds $name]
 }
 
-# C1 keeps the island clearance from the N1 island on its left and the cap
-# spacing from C3 above it, and stays within the width of C3.
-set n1_x [dict get $riser_x A]
-lassign [mim C1] c1_mim_x0 c1_mim_y0 c1_mim_x1 c1_mim_y1
-lassign [bounds C1] c1_x0 c1_y0 c1_x1 c1_y1
-lassign [mim C3] - c3_mim_y0
-set c1_mim_left [expr {$n1_x + [rule island_half] + [rule island_clearance]}]
-set c1_mim_top [expr {$c3_mim_y0 - [rule capacitor_spacing]}]
-set c1_left [expr {max($c1_mim_left - ($c1_mim_x0 - $c1_x0), [lindex [bounds C3] 0])}]
-place C1 $c1_left [expr {$c1_mim_top - ($c1_mim_y1 - $c1_y0)}]
-lassign [bounds C3] c3_x0 c3_y0 c3_x1
-rect m3 $c3_x0 $c1_mim_top $c3_x1 $c3_y0
+set x 0
+set mim_end -inf
+foreach name $capacitors {
+    lassign [bounds $name] x0
+    lassign [mim $name] mim_x0
+    set left [expr {max($x, $mim_end + [rule capacitor_spacing] - ($mim_x0 - $x0))}]
+    place $name $left 0
+    lassign [bounds $name] - - x1
+    lassign [mim $name] - - mim_end
+    set x [expr {$x1 + [rule capacitor_gap]}]
+}
+foreach left [lrange $capacitors 0 end-1] right [lrange $capacitors 1 end] {
+    lassign [bounds $left] - - left_x1 left_y1
+    lassign [bounds $right] right_x0 - - right_y1
+    rect m3 $left_x1 0 $right_x0 [expr {min($left_y1, $right_y1)}]
+}
 
 # Bottom plates to VSS from the contact strip of CF, beside its MIM
 lassign [mim CF] - - cf_mim_x1
@@ -701,53 +713,56 @@ via1 $cf_strip_x $vss_y
 
 # TOP PLATES
 
-# Each top plate reaches in m4 to an island outside every MIM, and the
-# island's via2 lands on the riser of its net.
-proc top_plate {name x y riser} {
-    set margin [rule island_step]
-    lassign [mim $name] x0 y0 x1 y1
-    set inside_x [expr {min(max($x, $x0 + $margin), $x1 - $margin)}]
-    set inside_y [expr {min(max($y, $y0 + $margin), $y1 - $margin)}]
-    island $x $riser $y
-    vwire m4 $inside_x $inside_y $y [rule m4_width]
-    hwire m4 $y $inside_x $x [rule m4_width]
+# Islands run on tracks above the row and the VDD strip, so that no riser
+# meets the m2 of the rows.  An island takes the track above the highest
+# island drawn before it that it would come within the m3 spacing of.  A
+# top plate rises in m4 from its MIM to a via3 on its track, crossing lower
+# tracks only over its own MIM, where no other via3 stands.
+set mim_top [tcl::mathfunc::max {*}[lmap name $capacitors {lindex [mim $name] 3}]]
+set track_y [expr {max($mim_top + [rule island_clearance], $vdd_y + $tap / 2.0) + [rule island_half]}]
+set island_pitch [expr {2 * [rule island_half] + [rule m3_spacing]}]
+set islands {}
+
+proc track {x0 x1} {
+    global islands track_y island_pitch
+    set reach [expr {[rule island_half] + [rule m3_spacing]}]
+    set track 0
+    foreach {taken left right} $islands {
+        if {$x0 - $reach < $right && $left < $x1 + $reach} {
+            set track [expr {max($track, $taken + 1)}]
+        }
+    }
+    lappend islands $track [expr {$x0 - [rule island_half]}] [expr {$x1 + [rule island_half]}]
+    expr {$track_y + $track * $island_pitch}
 }
 
-# Row caps rise to islands above the row, each reaching along the row to
-# its riser.  The caps are taken from left to right, and each island starts
-# clear of the one before.
-set mim_top [tcl::mathfunc::max {*}[lmap name $row_capacitors {lindex [mim $name] 3}]]
-set island_y [expr {$mim_top + [rule island_clearance] + [rule island_half]}]
-set island_end -inf
-proc row_plate {name riser} {
-    global island_y island_end
+# The via3 stands a step to the side of the via2, which leaves the island
+# the least m3 area.
+proc top_plate {name riser riser_y} {
     set step [rule island_step]
-    set half [rule island_half]
     lassign [mim $name] x0 y0 x1 y1
     set x [expr {min(max($riser - $step, $x0 + $step), $x1 - $step)}]
-    set x [expr {max($x, $island_end + [rule m3_spacing] + 2 * $half)}]
-    top_plate $name $x $island_y $riser
-    set island_end [expr {max($x, $riser) + $half}]
+    if {abs($x - $riser) < $step} {
+        set x [expr {min($riser + $step, $x1 - $step)}]
+    }
+    set y [track [expr {min($x, $riser)}] [expr {max($x, $riser)}]]
+    vwire m2 $riser $riser_y $y [rule m2_width]
+    island $x $riser $y
+    vwire m4 $x [expr {$y1 - $step}] $y [rule m4_width]
 }
 
-vwire m2 $vci_x $vci_y $island_y [rule m2_width]
-row_plate CF $vci_x
+top_plate CF $vci_x $vci_y
+
+set n1_x [dict get $riser_x A]
+via1 $n1_x $riser_y
+top_plate C1 $n1_x $riser_y
 
 set n2_x [dict get $riser_x B]
 via1 $n2_x $riser_y
-vwire m2 $n2_x $riser_y $island_y [rule m2_width]
-row_plate C2 $n2_x
+top_plate C2 $n2_x $riser_y
 
 set n3_x [dict get $output_x C]
-vwire m2 $n3_x $return_y $island_y [rule m2_width]
-row_plate C3 $n3_x
-
-# C1 reaches left to its island on the N1 riser
-lassign [mim C1] - c1_mim_y0 - c1_mim_y1
-set n1_island_y [expr {($c1_mim_y0 + $c1_mim_y1) / 2.0}]
-via1 $n1_x $riser_y
-vwire m2 $n1_x $riser_y $n1_island_y [rule m2_width]
-top_plate C1 [expr {$n1_x - [rule island_step]}] $n1_island_y $n1_x
+top_plate C3 $n3_x $return_y
 
 # LABELS
 
@@ -802,8 +817,8 @@ proc fix_gds_dates {path} {
 }
 
 select top cell
-file mkdir build/sky130
-cd build/sky130
+file mkdir $output_folder
+cd $output_folder
 gds write ring_combined.gds
 fix_gds_dates ring_combined.gds
 quit -noprompt

@@ -28,25 +28,27 @@ The script reads the design file with the tool's own reader inside Magic and dra
 
 - One NMOS row and one PMOS row share the VSS and VDD strips. The bias sits at one end, MB6, MNX and MNS in a closed p+ ring on VSS and MFF, MB5, MPX and MPS in a closed n+ ring in n-well on VDD, and the inverter stages follow, each NMOS under its PMOS. Every transistor is drawn with `guard 0`, so the only tap rings are the two shared ones.
 - The resistors stand in a poly row. One taller than the row is split into an even number of equal segments in series (RF 2 x 8.5, RS 1 x 8.577, RFF 8 x 8.239 um), and lvs merges them.
-- CF, C2 and C3 stand in a row over the devices, with C1 under C3. The bottom plates are joined in metal 3 to VSS.
+- CF, C1, C2 and C3 stand in one row over the devices, each placed by its own outline, so no two MIMs meet at any size. The bottom plates are joined in metal 3 to VSS, and each top plate rises in metal 4 to a metal 3 island on a track above the highest MIM, from which it drops to its net.
 - VDD, VSS, VCTRL and CLK are pins. PBIAS, NBIAS, VCI, SRS, N1, N2 and N3 are labelled on metal in the top cell, for the guard-ring rule and for probing under a layout fault.
 
-The cell is 36.305 x 18.055 um (655.5 um2) against the area row's 2500 um2. A finger count above 1 is drawn and passes drc and lvs on MB5, MPS, MN1, MNX, MP2 and MB6, but not yet on MFF, MPW or the 0.15 um devices. The committed design has one finger on every device.
+The cell's bounding box is 730.6 um2 (about 40.5 x 18 um, from the area row of the run below) against the area row's 2500 um2. The committed design has one finger on every device. Finger counts above 1 are not drawn reliably yet: a stage transistor at two fingers fails lvs (slarin:layout:fingers).
 
 ## Figures after extraction
 
-From `signoff run signoff/slarin_sky130.toml` on the tree of the commit that brought this note, on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass.
+From `signoff run signoff/slarin_sky130.toml` on the tree of the commit that brought this note (6 min on eight cores), on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass.
 
 | corner | f0 (MHz) | vdd_error (%) | temp_error (%) | pushing (%) | ripple_error (%) | idd (uA) |
 |---|---|---|---|---|---|---|
-| tt | 90.50 | 0.86 | 2.11 | 0.56 | 0.031 | 80.2 |
-| ss_hot | 74.23 | 0.11 | 3.43 | 0.20 | 0.016 | 74.1 |
-| ss_cold | 70.62 | 1.80 | | 1.06 | 0.011 | 67.2 |
-| ff_cold | 111.48 | 1.89 | 0.99 | 1.97 | 0.021 | 88.3 |
-| ff_hot | 111.24 | 0.32 | | 0.67 | 0.008 | 95.1 |
-| sf_cold | 110.92 | 5.27 | | 2.91 | 0.019 | 91.3 |
-| fs_hot | 73.24 | 0.66 | | 0.05 | 0.011 | 72.7 |
+| tt | 84.46 | 0.77 | 2.44 | 0.56 | 0.010 | 77.4 |
+| ss_hot | 69.96 | 0.16 | 3.66 | 0.20 | 0.010 | 71.9 |
+| ss_cold | 65.95 | 1.59 | | 1.03 | 0.016 | 64.8 |
+| ff_cold | 103.32 | 1.78 | 1.22 | 1.03 | 0.033 | 85.0 |
+| ff_hot | 104.45 | 0.60 | | 0.32 | 0.005 | 92.3 |
+| sf_cold | 103.14 | 4.87 | | 2.45 | 0.011 | 88.0 |
+| fs_hot | 69.32 | 1.54 | | 0.25 | 0.013 | 70.9 |
 
-The temperature bench runs at the three corners that the specification names for it. Over 20 mismatch samples at tt, f0 runs from 87.1 to 92.4 MHz and vdd_error from 0.57 to 1.09%.
+The temperature bench runs at the three corners that the specification names for it. Over 20 mismatch samples at tt, f0 runs from 80.0 to 87.5 MHz and vdd_error from 0.40 to 1.06%.
 
-Every row of ring_combined is met except vdd_error at sf_cold, 5.27% against 4%, which stands on signoff/pending. Extraction slowed f0 at tt by 19% (111.97 MHz on the schematic), more than the 16% that the search kept, and f0 at ss_cold still sits at 70.6 MHz. Summed over their segments, the extracted nets carry 6.0 fF of wiring on N1, 13.3 fF on N2 and 15.5 fF on N3, against the 7, 12 and 12 fF that the first cut's extraction gave, and 8.9 fF on PBIAS, 5.4 fF on NBIAS and 32.9 fF on VCI.
+Every row of ring_combined is met except vdd_error at sf_cold, 4.87% against 4%, which stands on signoff/pending. The mirror_widened fault (tests/faults/mirror_widened.patch, MPS and MNS four times as wide) is built and run, but signoff reports that spec:vdd_error fails on the clean copy too, so the fault cannot be caught yet and stands pending.
+
+Extraction slowed f0 at tt by 25% (111.97 MHz on the schematic), well past the 16% that the search kept, and f0 at ss_cold sits at 66.0 MHz, 10% above the window's floor. Summed over their segments, the extracted nets carry 9.2 fF of wiring on N1, 12.6 fF on N2 and 16.1 fF on N3, against the 7, 12 and 12 fF that the first cut's extraction gave, and 8.4 fF on PBIAS, 5.2 fF on NBIAS and 32.9 fF on VCI. The wiring on the ring nodes is close to the first cut's, so most of the extra loss lies in the drain junctions and the wire resistance, which the next search must take from this layout rather than from a margin.

@@ -219,7 +219,7 @@ temp_error and pushing meet their rows at every corner where they run. Ground pu
 
 ## Area
 
-The layout drawn from this design file is 36.305 x 18.055 um (655.5 um2), against the limit of 2500 um2 (SKY130 ring_combined).
+The layout drawn from this design file has a bounding box of 730.6 um2, against the limit of 2500 um2 (SKY130 ring_combined).
 
 ## Not met and not done
 
