@@ -36,7 +36,15 @@ test layout-second-design {a design file at other sizes builds a layout that pas
 } -match glob -result {1 1 {SIGNOFF PARTIAL*}}
 
 test layout-part-outside {a part wider than the kit draws stops the build with its name} -body {
-    lassign [build outside tests/cases/design_outside.tcl] code lines
+    set channel [open [file join $root tests cases design_wide.tcl]]
+    set text [read $channel]
+    close $channel
+    set design [file join $root build tests outside.tcl]
+    file mkdir [file dirname $design]
+    set channel [open $design w]
+    puts -nonewline $channel [string map [list "MB6  \{width 6 " "MB6  \{width 200 "] $text]
+    close $channel
+    lassign [build outside build/tests/outside.tcl] code lines
     list [expr {$code != 0}] [llength [lsearch -all -glob $lines "*MB6: width 200 um is outside sky130_fd_pr__nfet_01v8's*"]] \
         [file exists [file join $root build tests outside ring_combined.gds]]
 } -result {1 1 0}

@@ -25,15 +25,8 @@ proc slarin::ngspice::run {kit folder decks jobs} {
         set channel [open [file join $place deck.sp] w]
         puts -nonewline $channel $text
         close $channel
-        # ngspice runs OpenMP models on two threads unless told, and two-thread runs
-        # side by side on few cores slowed to minutes a deck here
-        set init ""
-        if {[dict get $kit spiceinit] ne ""} {
-            set init [read_file [dict get $kit spiceinit]]
-        }
         set channel [open [file join $place .spiceinit] w]
-        puts $channel "$init
-set num_threads=1"
+        puts -nonewline $channel [spiceinit $kit]
         close $channel
         lappend queue $name $place
     }
@@ -73,6 +66,17 @@ set num_threads=1"
         error "ngspice failed in [join $failures {; }]" {} {SLARIN NGSPICE}
     }
     return $logs
+}
+
+# The kit's ngspice init with one thread a run. ngspice runs OpenMP models on two
+# threads unless told, and two-thread runs side by side on few cores slowed to minutes
+# a deck here.
+proc slarin::ngspice::spiceinit {kit} {
+    set init ""
+    if {[dict get $kit spiceinit] ne ""} {
+        set init [read_file [dict get $kit spiceinit]]
+    }
+    return "$init\nset num_threads=1\n"
 }
 
 # The kit's variables reach the run alone, not this process

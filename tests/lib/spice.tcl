@@ -72,8 +72,7 @@ proc spice::variant {file source map} {
 
 # The sign-off's runs load SKY130's ngspice init (ngbehavior=hsa), so these runs do too
 proc spice::spiceinit {} {
-    set init [read_text [dict get [slarin::kit::load sky130] spiceinit]]
-    return "$init\nset num_threads=1\n"
+    slarin::ngspice::spiceinit [slarin::kit::load sky130]
 }
 
 # Runs DECK with HEADER placed after its title line, in a folder of its own.
