@@ -127,8 +127,8 @@ These cases were found by running short schematic decks of the grown bias (feedf
    * - T1
      - The grown bias runs at 66.0 MHz on the schematic at ss, -40 C with resistors and capacitors high. The first cut lost 12 to 15% of f0 to extraction, so the extracted ring would sit near 56 to 58 MHz, below the window.
      - high
-     - The search first simulated the ring with the first cut's extracted wiring and an 8% margin. It now runs the schematic with the supply bench and keeps a 16% margin for the whole extraction loss on f0's middle, least value and floor at 0.95 VDD (U2).
-     - The search's f figures (doc/sizing_sky130.md), and f0 in every signoff run on the extracted sized ring: 66.0 MHz at ss_cold, after extraction slowed tt by 25% (doc/ring_combined_sky130.md). The margin of 16% did not cover the loss, and the next search must take it from the sized layout.
+     - The search first simulated the ring with the first cut's extracted wiring and an 8% margin. It now runs the schematic with the supply bench and keeps a margin for the whole extraction loss on f0's middle, least value and floor at 0.95 VDD (U2). The margin was 16% and is now 25%, the loss that the sized layout's extraction gave at tt.
+     - The search's f figures (doc/sizing_sky130.md), and f0 in every signoff run on the extracted sized ring: 66.0 MHz at ss_cold, after extraction slowed tt by 25% (doc/ring_combined_sky130.md). The margin of 16% did not cover the loss. The fourth search ran with 25% and left the design as it was (Sizing notes for SKY130, Attempts), since f0's least value of 86.3 MHz on the schematic already lies above the new floor of 80 MHz.
    * - T2
      - MB5's current at -40 C runs from 10.9 uA (fs) to 18.1 uA (sf), so the feedforward's cut in it spans 12 to 22%, and sf with low passives gave 4.23% supply error.
      - medium
@@ -161,9 +161,24 @@ Fourth review
      - The supply bench reads the starved swing from v(xdut.n1), but under a layout fault signoff can probe only nets labelled in the top cell, and the first cut labelled PBIAS and VCI alone. The schematic names MB6's source SRS.
      - high
      - The layout drawn from the design file labels PBIAS, NBIAS, VCI, SRS, N1, N2 and N3 on metal in the top cell.
-     - layout/sky130/ring_combined.tcl and lvs in every signoff run. The mirror_widened fault that needs the labels is not written yet (slarin:faults:mirror_widened).
+     - layout/sky130/ring_combined.tcl and lvs in every signoff run. The mirror_widened fault that needs the N1 label is planted, but signoff does not run its supply bench on the widened copy while vdd_error fails on the clean one (U3), so the label has not yet been read under a fault.
    * - U2
      - The search held f0 at nominal VDD at 65.2 MHz with the first cut's wiring at five corners, while the supply bench stops on any plateau under 60 MHz, 0.95 VDD included. The first cut's wiring alone cost the sized ring 15.4% at tt (106.87 against 90.39 MHz), more than the 8% margin assumed.
      - medium
-     - The search runs the supply bench itself on the schematic and holds f0 and f at 0.95 VDD at every judged corner above 60 MHz over 0.84, a margin of 16% for the wiring and the drain junctions.
-     - tests/size.test (size-cost-floor, size-summarise-floor), tests/agreement.test (the search's tt run against the supply and startup benches), and the f figures of doc/sizing_sky130.md. The extracted figure comes with the sized layout.
+     - The search runs the supply bench itself on the schematic and holds f0 and f at 0.95 VDD at every judged corner above 60 MHz over 0.75, a margin of 25% for the wiring and the drain junctions, taken from the sized layout's extraction.
+     - tests/size.test (size-cost-floor, size-summarise-floor), tests/agreement.test (the search's tt run against the supply and startup benches), and the f figures of doc/sizing_sky130.md. f0 after extraction in every signoff run (66.0 MHz at ss_cold on the extracted sized ring, SKY130 ring_combined note).
+   * - U3
+     - signoff's faults check needs the aimed row to pass on the clean copy before the patch. While vdd_error is unmet at sf_cold, the widened copy cannot turn it from pass to fail.
+     - medium
+     - slarin_sky130:faults:mirror_widened stays on signoff/pending with the measured figure while vdd_error is unmet, and leaves it with the row.
+     - The [[fault]] entry with tests/faults/mirror_widened.patch in every signoff run, which reports that spec:vdd_error fails on the clean copy, and the pending row with the extracted figure.
+   * - U4
+     - A test that read a layout's devices back and compared each size with the design file would be an LVS of our own, which is what signoff's lvs judges.
+     - medium
+     - A second design file at other sizes is built through make's DESIGN and LAYOUT and judged by `signoff run --only drc,lvs` with the netlist and layout given as variables. Our own test keeps only the refusal of a part that the layout cannot place.
+     - tests/layout.test (layout-second-design on tests/cases/design_wide.tcl, layout-part-outside with MB6 at 200 um, which stops the build with the part named).
+   * - U5
+     - The kit's Magic generator draws nfet_01v8 and pfet_01v8 with a closed tap ring of their own by default, so a gap cut in a shared ring would leave every bias device still ringed.
+     - low
+     - Every transistor is drawn with `guard 0`, so the shared p+ and n+ rings are the only tap rings in the cell.
+     - layout/sky130/ring_combined.tcl, and drc and lvs in every signoff run. The faults that cut a gap in each ring are not planted yet (slarin:faults:guard_ring_gap).

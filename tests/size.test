@@ -256,11 +256,11 @@ test size-cost-constraints {a spread, current, swing, headroom or kick past its 
         [slarin::size::meets [dict replace $base kick_mv 10.1]] [slarin::size::meets [dict replace $base kick_mv 9.9]]
 } -result {0 1 0 0 0 0 1}
 
-# 60 MHz after a loss of 16% is 71.43 MHz on the schematic
+# 60 MHz after a loss of 25% is 80 MHz on the schematic
 test size-cost-floor {f at 0.95 VDD just under the floor with the extraction loss breaks the point} -body {
     set base [figures 1.0 1.0 1.0]
-    list [slarin::size::meets [dict replace $base f_floor 71.4]] [slarin::size::meets [dict replace $base f_floor 71.5]] \
-        [slarin::size::meets [dict replace $base f_least 71.4]] [slarin::size::meets [dict replace $base f_least 71.5]]
+    list [slarin::size::meets [dict replace $base f_floor 79.9]] [slarin::size::meets [dict replace $base f_floor 80.1]] \
+        [slarin::size::meets [dict replace $base f_least 79.9]] [slarin::size::meets [dict replace $base f_least 80.1]]
 } -result {0 1 0 1}
 
 test size-best-order {the least cost is picked whichever order it comes in} -body {

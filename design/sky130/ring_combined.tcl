@@ -7,7 +7,7 @@ dict create kit sky130 cell ring_combined \
     MB6  {width 4 length 1 fingers 1}
     RS   {length 8.577}
     MB5  {width 6.867 length 1 fingers 1}
-    RFF  {length 65.91}
+    RFF  {length 65.92}
     MFF  {width 1 length 1 fingers 1}
     MPX  {width 6 length 1 fingers 1}
     MNX  {width 4 length 1 fingers 1}
@@ -25,18 +25,18 @@ dict create kit sky130 cell ring_combined \
     MPB  {width 0.84 length 0.15 fingers 1}
     MNB  {width 0.42 length 0.15 fingers 1}
 } figures {
-    vdd_error                    4.852
+    vdd_error                    4.853
     vdd_error_at                 sf_cold
-    skew_vdd_error               3.632
+    skew_vdd_error               3.633
     skew_vdd_error_at            sf_cold_hi
-    temp_error                   3.608
+    temp_error                   3.606
     temp_error_at                fs_cold
-    pushing                      0.2856
-    f_least                      86.29
+    pushing                      0.289
+    f_least                      86.3
     f_least_at                   ss_cold
     f_greatest                   142.1
     f_greatest_at                sf_cold
-    f_floor                      85.54
+    f_floor                      85.55
     f_floor_at                   ss_cold
     f_tt                         112
     spread                       1.646
@@ -47,12 +47,12 @@ dict create kit sky130 cell ring_combined \
     mb6_margin_mv                10.99
     mb6_margin_at                sf_cold
     kick_mv                      9.469
-    slope_least                  -3.263
+    slope_least                  -3.261
     slope_least_at               fs_hot
-    slope_greatest               6.527
+    slope_greatest               6.531
     slope_greatest_at            sf_cold
-    temperature_slope            0.6296
-    cost                         1.26
+    temperature_slope            0.6305
+    cost                         1.259
     evaluations                  60
     feasibility_weak             3.142
     feasibility_strong           refused

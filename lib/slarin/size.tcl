@@ -6,9 +6,9 @@ namespace eval slarin::size {
     variable swing_limit 90.0
     variable kick_limit 10.0
     # The search simulates the schematic, so its f0 bounds carry the whole extraction
-    # loss. The first cut's wiring alone slowed the sized ring by 15.4% at tt (106.87
-    # against 90.39 MHz), and a point more is kept for the drain junctions.
-    variable extraction_loss 0.16
+    # loss. Extraction slowed the sized ring of the third search by 24.6% at tt (111.97
+    # against 84.46 MHz) and by 23.5% at ss_cold, so a quarter is kept.
+    variable extraction_loss 0.25
     # aim of MB6's vds - vdsat at 0.95 VDD, the least over the corners (mV)
     variable headroom_aim 60.0
     # aim of the least starved swing, above the bound of 90%
@@ -307,7 +307,7 @@ proc slarin::size::meets {figures} {
 
 # FIRST GUESS
 # The five-corner search's point, with RFF, RS, VCTRL, the basic pull-up, MB5 and C1
-# where the second seven-corner search left them (Sizing notes for SKY130, Attempts).
+# where the third seven-corner search left them (Sizing notes for SKY130, Attempts).
 proc slarin::size::first_guess {kit} {
     dict create kit [dict get $kit name] cell ring_combined status unmet vctrl 0.9644 parts {
         RF   {length 17}
@@ -315,7 +315,7 @@ proc slarin::size::first_guess {kit} {
         MB6  {width 4 length 1 fingers 1}
         RS   {length 8.577}
         MB5  {width 6.867 length 1 fingers 1}
-        RFF  {length 57.31}
+        RFF  {length 65.91}
         MFF  {width 1 length 1 fingers 1}
         MPX  {width 6 length 1 fingers 1}
         MNX  {width 4 length 1 fingers 1}

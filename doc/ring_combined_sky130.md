@@ -11,7 +11,7 @@ The signed-off ring_combined is the sized design of design/sky130/ring_combined.
 | MB6 | bias reference | 4 / 1 |
 | RS | degeneration, high poly | 0.35 x 8.577 |
 | MB5 | bias diode | 6.867 / 1 |
-| RFF | feedforward degeneration, high poly | 0.35 x 65.91 |
+| RFF | feedforward degeneration, high poly | 0.35 x 65.92 |
 | MFF | supply feedforward | 1 / 1 |
 | MPX, MNX | NMOS branch | 6 / 1, 4 / 1 |
 | MPS, MNS | starved sources | 6 / 1, 4 / 1 |
@@ -35,7 +35,7 @@ The cell's bounding box is 730.6 um2 (about 40.5 x 18 um, from the area row of t
 
 ## Figures after extraction
 
-From `signoff run signoff/slarin_sky130.toml` on the tree of the commit that brought this note (6 min on eight cores), on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass.
+From `signoff run signoff/slarin_sky130.toml` on the tree of the commit that brought the fourth search's design (RFF 65.92 um), 9 min on six cores, on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass. The run before it, at RFF 65.91 um, gave the same figures to the digits shown.
 
 | corner | f0 (MHz) | vdd_error (%) | temp_error (%) | pushing (%) | ripple_error (%) | idd (uA) |
 |---|---|---|---|---|---|---|
@@ -51,4 +51,4 @@ The temperature bench runs at the three corners that the specification names for
 
 Every row of ring_combined is met except vdd_error at sf_cold, 4.87% against 4%, which stands on signoff/pending. The mirror_widened fault (tests/faults/mirror_widened.patch, MPS and MNS four times as wide) is built and run, but signoff reports that spec:vdd_error fails on the clean copy too, so the fault cannot be caught yet and stands pending.
 
-Extraction slowed f0 at tt by 25% (111.97 MHz on the schematic), well past the 16% that the search kept, and f0 at ss_cold sits at 66.0 MHz, 10% above the window's floor. Summed over their segments, the extracted nets carry 9.2 fF of wiring on N1, 12.6 fF on N2 and 16.1 fF on N3, against the 7, 12 and 12 fF that the first cut's extraction gave, and 8.4 fF on PBIAS, 5.2 fF on NBIAS and 32.9 fF on VCI. The wiring on the ring nodes is close to the first cut's, so most of the extra loss lies in the drain junctions and the wire resistance, which the next search must take from this layout rather than from a margin.
+Extraction slowed f0 at tt by 25% (111.97 MHz on the schematic), well past the 16% that the third search kept, and f0 at ss_cold sits at 66.0 MHz, 10% above the window's floor. Summed over their segments, the extracted nets carry 9.2 fF of wiring on N1, 12.6 fF on N2 and 16.1 fF on N3, against the 7, 12 and 12 fF that the first cut's extraction gave, and 8.4 fF on PBIAS, 5.2 fF on NBIAS and 32.9 fF on VCI. The wiring on the ring nodes is close to the first cut's, so most of the extra loss lies in the drain junctions and the wire resistance. The fourth search took the measured loss, 25%, as its margin and moved RFF by 0.01 um and nothing else, because f0's least value on the schematic (86.3 MHz) already lies above the new floor of 80 MHz (Sizing notes for SKY130, Attempts). Modelling the wiring and junctions in the search's own deck was not done.

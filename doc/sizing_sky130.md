@@ -13,7 +13,7 @@ The design file is design/sky130/ring_combined.tcl, written by `slarin size sky1
 | MB6 | bias reference | 4 / 1 |
 | RS | degeneration, high poly | 0.35 x 8.577 |
 | MB5 | bias diode | 6.867 / 1 |
-| RFF | feedforward degeneration, high poly | 0.35 x 65.91 |
+| RFF | feedforward degeneration, high poly | 0.35 x 65.92 |
 | MFF | supply feedforward | 1 / 1 |
 | MPX, MNX | NMOS branch | 6 / 1, 4 / 1 |
 | MPS, MNS | starved sources | 6 / 1, 4 / 1 |
@@ -30,7 +30,7 @@ VCTRL is 0.9644 V.
 
 Each evaluation runs the project's own supply bench (benches/sky130/supply.sp) at seventeen corners: tt, ss and ff with the passives of their locked corners at -40, 27 and 125 C, sf with low and fs with high passives at the same three temperatures, and sf with high and fs with low passives at -40 C. The bench ramps VDD from 0 in 100 ns and steps it over five plateaus from 0.95 to 1.05 VDD, so its figures are those that signoff reads, and the search adds MB6's least vds - vdsat on the 0.95 VDD plateau. Each evaluation also runs a 50 mV supply step and the power-up kick at tt. tests/agreement.test holds the search's tt run to the supply bench's vdd_error within 0.2% and to the startup bench's f0 within 0.5% on the same netlist.
 
-The cost is the worst of vdd_error over 4%, temp_error over 6% and pushing over 3%. vdd_error is judged at the eleven corners whose processes and passives match a locked corner, which include all seven locked corners, and the other six are reported as the skewed supply error. temp_error is judged against each process's own 27 C point. The search simulates the schematic without wiring, so f0 at every judged corner and f at 0.95 VDD must stay above 60 MHz over 0.84, which covers the 15.4% that the first cut's wiring alone cost the previous sized ring at tt and a point for the drain junctions. fmax/fmin under 2.4, idd under 200 uA, a starved swing of 90% or more, MB6 saturated at every corner and a VCI kick under 10 mV are the other constraints.
+The cost is the worst of vdd_error over 4%, temp_error over 6% and pushing over 3%. vdd_error is judged at the eleven corners whose processes and passives match a locked corner, which include all seven locked corners, and the other six are reported as the skewed supply error. temp_error is judged against each process's own 27 C point. The search simulates the schematic without wiring, so f0 at every judged corner and f at 0.95 VDD must stay above 60 MHz over 0.75. The quarter is the loss that extraction gave the laid-out ring of attempt 3 (24.6% at tt, 23.5% at ss_cold, Figures after extraction in the SKY130 ring_combined note). fmax/fmin under 2.4, idd under 200 uA, a starved swing of 90% or more, MB6 saturated at every corner and a VCI kick under 10 mV are the other constraints.
 
 Six levers are searched, each steering one figure toward its aim:
 
@@ -173,21 +173,22 @@ The study did not simulate any change of the bias, only the wider basic PMOS, an
 
 ## Attempts
 
-Three searches were run against the seven locked corners. The figures below are copied from each run's log, which the repository does not keep. `make size` leaves its log in build/slarin/size_sky130/search.log.
+Four searches were run against the seven locked corners. The figures below are copied from each run's log, which the repository does not keep. `make size` leaves its log in build/slarin/size_sky130/search.log.
 
 | attempt | levers | evaluations | best cost | vdd_error at sf_cold (%) | least swing (%) | MB6 headroom (mV) | why it stopped short |
 |---|---|---|---|---|---|---|---|
 | 1 | RFF, RS, VCTRL, pull-up, MB5, from the five-corner point | 10, stopped by hand | 2.078 | 3.84 | 80 | 8 | the wider pull-up loaded N1 and took the swing to 76 to 84%, and no lever steered it back |
 | 2 | the same and C1, from the five-corner point | 35, 803 s | 1.302 | 4.24 | 88 | 4 | C1 reached its least size of 2 um, and the next probe below it was outside the kit's range; a point at 2.71% had a swing of 82% |
 | 3 | the same and the starved sources MPS and MNS, from attempt 2's evaluation 29 | 60, 1196 s on seven cores | 1.260 | 4.85 | 89.6 | 11 | every step that lowered vdd_error at sf_cold lowered the swing at fs_hot below 90% |
+| 4 | the same, from attempt 3's point, with the f0 floor at 60 MHz over 0.75 in place of 0.84 | 60, 1392 s on seven cores | 1.259 | 4.85 | 89.6 | 11 | as attempt 3. RFF moved from 65.91 to 65.92 um and nothing else, because the floor of 80 MHz lies under the least f0 of 86.3 MHz and the cost does not reward centring |
 
 The first run of attempt 2 stopped after six evaluations, when the bench refused a probe at fs, -40 C ("the ring has not settled in plateau 0") and the search took that as a failure of the simulation. The search now keeps such a point with an endless cost. That run is not counted as an attempt.
 
-The three attempts end at the same trade. At fs the weak MB6 leaves the starved sources about 10 uA, so the starved node at fs_hot turns round before it reaches the rails once the pull-up is widened or the feedforward is made stronger, and both are what sf_cold needs. Attempt 3's best point sits at a swing of 89.6% and vdd_error of 4.85%, and its neighbours trade a point of supply error for a few points of swing. We conclude that 4% at sf_cold with a 90% swing at fs_hot is out of reach with the sizes of this bias, and that the bias itself must change so that the starved current follows the PMOS, as the skew study above suggests. The design is written as unmet with its best figure.
+The attempts end at the same trade. At fs the weak MB6 leaves the starved sources about 10 uA, so the starved node at fs_hot turns round before it reaches the rails once the pull-up is widened or the feedforward is made stronger, and both are what sf_cold needs. Attempt 3's best point sits at a swing of 89.6% and vdd_error of 4.85%, and its neighbours trade a point of supply error for a few points of swing. We conclude that 4% at sf_cold with a 90% swing at fs_hot is out of reach with the sizes of this bias, and that the bias itself must change so that the starved current follows the PMOS, as the skew study above suggests. The design is written as unmet with its best figure.
 
 ## Figures on the schematic
 
-From `signoff sim signoff/slarin_sky130.toml supply startup --schematic --samples 0 -j 4 -D netlist=build/sky130/ring_combined_sized.spice --at vctrl=0.9644`, run while the sized netlist was written to build/sky130 and the benches still set VCTRL to the first cut's 0.95 V. The netlist and its VCTRL now come from cells/sky130, so `signoff sim ... --schematic` alone runs the same. The swing and f at 0.95 VDD are read from each run's log.
+From `signoff sim signoff/slarin_sky130.toml supply startup --schematic --samples 0 -j 4 -D netlist=build/sky130/ring_combined_sized.spice --at vctrl=0.9644`, on attempt 3's design (RFF 65.91 um), run while the sized netlist was written to build/sky130 and the benches still set VCTRL to the first cut's 0.95 V. Attempt 4 moved RFF by 0.01 um, and its search run gives the same figures at sf_cold to the third digit. The netlist and its VCTRL now come from cells/sky130, so `signoff sim ... --schematic` alone runs the same. The swing and f at 0.95 VDD are read from each run's log.
 
 | corner | f0 (MHz) | f at 0.95 VDD (MHz) | vdd_error (%) | idd (uA) | starved swing (%) | startup (ns) |
 |---|---|---|---|---|---|---|
@@ -199,7 +200,7 @@ From `signoff sim signoff/slarin_sky130.toml supply startup --schematic --sample
 | sf_cold | 142.05 | 135.17 | 4.85 | 95.3 | 97.8 | 155.4 |
 | fs_hot | 87.00 | 88.71 | 1.96 | 73.4 | 89.6 | 193.8 |
 
-vdd_error meets 4% at six of the seven locked corners and the 2% stretch at those six, and misses at sf_cold. The search's own figure at sf_cold was the same 4.852%, since it runs the same deck. f0 and f at 0.95 VDD stay above 71.4 MHz at every corner, the floor that leaves 60 MHz after a 16% extraction loss. The swing at fs_hot is 89.6%, under our own bound of 90%.
+vdd_error meets 4% at six of the seven locked corners and the 2% stretch at those six, and misses at sf_cold. The search's own figure at sf_cold was the same 4.852%, since it runs the same deck. f0 and f at 0.95 VDD stay above 80 MHz at every corner, the floor that leaves 60 MHz after a 25% extraction loss. The swing at fs_hot is 89.6%, under our own bound of 90%.
 
 From `signoff sim signoff/slarin_sky130.toml temperature step --schematic --samples 0 -j 4 -D netlist=build/sky130/ring_combined_sized.spice --at vctrl=0.9644`. The temperature bench runs only at the three corners that the specification names for it.
 
@@ -223,7 +224,7 @@ The layout drawn from this design file has a bounding box of 730.6 um2, against 
 
 ## Not met and not done
 
-- vdd_error at sf_cold is 4.85% on the schematic, against 4%. Three searches (Attempts) show it out of reach with this bias, and slarin:sizing:skewed_corners stays on signoff/pending with that figure.
+- vdd_error at sf_cold is 4.85% on the schematic, against 4%. Four searches (Attempts) show it out of reach with this bias, and slarin:sizing:skewed_corners stays on signoff/pending with that figure.
 - The starved swing at fs_hot is 89.6%, under our own bound of 90%.
 - No change of the bias was simulated, so the reviewer that a change of topology calls for was not run.
 - The search's feasibility step has no test of its own. It runs ngspice, and the search does not depend on its result.
