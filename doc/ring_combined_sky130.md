@@ -52,3 +52,7 @@ The temperature bench runs at the three corners that the specification names for
 Every row of ring_combined is met except vdd_error at sf_cold, 4.87% against 4%, which stands on signoff/pending. The mirror_widened fault (tests/faults/mirror_widened.patch, MPS and MNS four times as wide) is built and run, but signoff reports that spec:vdd_error fails on the clean copy too, so the fault cannot be caught yet and stands pending.
 
 Extraction slowed f0 at tt by 25% (111.97 MHz on the schematic), well past the 16% that the third search kept, and f0 at ss_cold sits at 66.0 MHz, 10% above the window's floor. Summed over their segments, the extracted nets carry 9.2 fF of wiring on N1, 12.6 fF on N2 and 16.1 fF on N3, against the 7, 12 and 12 fF that the first cut's extraction gave, and 8.4 fF on PBIAS, 5.2 fF on NBIAS and 32.9 fF on VCI. The wiring on the ring nodes is close to the first cut's, so most of the extra loss lies in the drain junctions and the wire resistance. The fourth search took the measured loss, 25%, as its margin and moved RFF by 0.01 um and nothing else, because f0's least value on the schematic (86.3 MHz) already lies above the new floor of 80 MHz (Sizing notes for SKY130, Attempts). Modelling the wiring and junctions in the search's own deck was not done.
+
+## CI time
+
+`.ci/run` on a fresh clone of the commit that brought the fourth search's design, with two cores (`taskset -c 0,1`) and an empty HOME, took 22 min 23 s. The tests took 321 s, the fits and proofs of both kits 100 s, and `signoff run` 921 s, of which the benches took 762 s and the faults 159 s. The layout itself builds in about a second.
