@@ -18,7 +18,8 @@ TOOL = bin/slarin $(wildcard lib/slarin/*.tcl lib/slarin/kits/*.tcl)
 FITTED = sky130 sg13g2
 
 # Recipes are not echoed. Each stage prints its own time, and errors print themselves.
-all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice build/doc/model_study.md \
+all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice \
+	build/$(KIT)/ring_combined.sch build/$(KIT)/ring_combined.sym build/doc/model_study.md \
 	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
 
 build/doc/model_study.md: $(TOOL)
@@ -45,9 +46,9 @@ fit:
 prove:
 	@for kit in $(FITTED); do tclsh bin/slarin prove $$kit || exit 1; done
 
-# The netlist and its VCTRL include are written from the design file. signoff compares
-# them with the committed cells/sky130 files.
-$(LAYOUT)/ring_combined.spice $(LAYOUT)/ring_combined_vctrl.spice &: $(DESIGN) $(TOOL)
+# The netlist, its VCTRL include and the xschem schematic and symbol are written from the
+# design file. signoff compares them with the committed cells/sky130 files.
+$(LAYOUT)/ring_combined.spice $(LAYOUT)/ring_combined_vctrl.spice $(LAYOUT)/ring_combined.sch $(LAYOUT)/ring_combined.sym &: $(DESIGN) $(TOOL)
 	@tclsh bin/slarin write sky130 ring_combined --design $(DESIGN) --output $(LAYOUT)/ring_combined.spice >/dev/null
 
 # Magic exits 0 even where the script stops half way, so the GDS itself is checked.

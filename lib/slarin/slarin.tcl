@@ -20,7 +20,7 @@ namespace eval slarin {
             "searches the ring's sizes and VCTRL on ngspice runs at the corners, for N evaluations (40 unless given), and writes the best point to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit"
             {}
         write {KIT ring_combined [--design PATH] [--output PATH]}
-            "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice)"
+            "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice) and the xschem schematic and symbol (ring_combined.sch, ring_combined.sym)"
             {}
         help {[COMMAND]}
             "prints this help, or the help of one command"
@@ -28,7 +28,7 @@ namespace eval slarin {
     }
 }
 
-foreach part {parameters integrate model study options kit ngspice fit prove design size} {
+foreach part {parameters integrate model study options kit ngspice fit prove design schematic size} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

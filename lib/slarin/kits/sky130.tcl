@@ -6,6 +6,10 @@
 # no DC current (the VCTRL filter); a resistor that sets a current is res_high_po.
 # The sign-off's runs load the kit's ngspice init (ngbehavior=hsa), and the same deck
 # gives other figures without it, so every run of the tool loads it too.
+# The xschem symbols are named as xschem finds them, from the folder of the kit's
+# xschemrc, which the rc puts on its own library path. Their pins are listed in the
+# order of the nodes in the ring's topology, and sizes maps each size to its
+# attribute.
 
 set folder [file join $::env(PDK_ROOT) sky130A]
 
@@ -28,6 +32,14 @@ dict create \
     } \
     fingers nf \
     unit "" \
+    xschemrc [file join $folder libs.tech xschem xschemrc] \
+    symbols {
+        nfet {file sky130_fd_pr/nfet_01v8.sym pins {D G S B} sizes {width W length L fingers nf}}
+        pfet {file sky130_fd_pr/pfet_01v8.sym pins {D G S B} sizes {width W length L fingers nf}}
+        mim {file sky130_fd_pr/cap_mim_m3_1.sym pins {c0 c1} sizes {width W length L}}
+        res_high {file sky130_fd_pr/res_high_po_0p35.sym pins {P M B} sizes {length L}}
+        res_xhigh {file sky130_fd_pr/res_xhigh_po_0p35.sym pins {P M B} sizes {length L}}
+    } \
     stages {
         basic_n {nfet 1 0.5}
         basic_p {pfet 2 0.5}

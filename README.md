@@ -1,6 +1,6 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners. `slarin write` writes the ring's netlist and VCTRL include from the design file, and the Magic script in layout/sky130 draws its layout from the same file. The extracted ring meets every row of the specification but the supply row at sf_cold (4.87% against 4%), so sign-off ends open. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners. `slarin write` writes the ring's netlist, VCTRL include and xschem schematic and symbol from the design file, and the Magic script in layout/sky130 draws its layout from the same file. The extracted ring meets every row of the specification but the supply row at sf_cold (4.87% against 4%), so sign-off ends open. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
@@ -15,7 +15,7 @@ A fresh machine needs the tools below on its PATH, and the SKY130 and SG13G2 PDK
 | Magic | 8.3 | the layout, and signoff's DRC and extraction |
 | netgen | 1.5 | signoff's LVS |
 | KLayout | 0.30 | signoff's DRC |
-| xschem | 3.4 | nothing yet (the sizing will write xschem schematics), but CI requires it |
+| xschem | 3.4 | opening the ring's schematic, and netlisting it in tests/schematic.test |
 | signoff | the machine's sign-off command | the sign-off |
 | make, bash | any recent | the build |
 
@@ -28,7 +28,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 
 | command | does |
 |---|---|
-| `make` | builds the ring_combined netlist and layout into build/sky130, the model study, both kits' fits into build/fit and both kits' proofs into build/doc, and fails if a proof fails |
+| `make` | builds the ring_combined netlist, schematic, symbol and layout into build/sky130, the model study, both kits' fits into build/fit and both kits' proofs into build/doc, and fails if a proof fails |
 | `make fit`, `make prove` | rewrite the committed fit/KIT.tcl and doc/proof_KIT.md for both kits, after a change to the model, the fit or a kit table |
 | `make check` | runs the tests in tests/ (a few minutes) |
 | `make test` | runs the tests, builds, then `signoff run signoff/slarin_sky130.toml` |
@@ -37,7 +37,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin fit KIT` | fits the model to KIT (sky130 or sg13g2) from ngspice sweeps and writes fit/KIT.tcl |
 | `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
 | `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, 60 evaluations in about 20 minutes on seven cores, not run in CI) and writes design/sky130/ring_combined.tcl |
-| `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to cells/sky130/ring_combined.spice and its VCTRL include beside it (`make` writes both into build/sky130, and signoff compares them with the committed files) |
+| `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to cells/sky130/ring_combined.spice, and beside it the VCTRL include and the xschem schematic and symbol (`make` writes all four into build/sky130, and signoff compares them with the committed files) |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
 Each make stage prints one line with its time, and errors print themselves. `make DESIGN=FILE LAYOUT=FOLDER FOLDER/ring_combined.gds FOLDER/ring_combined.spice` builds another design file's layout and netlist, and `signoff run signoff/slarin_sky130.toml --only drc,lvs -D netlist=FOLDER/ring_combined.spice -D layout=FOLDER/ring_combined.gds` judges them. Every option of the tool needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
@@ -50,6 +50,27 @@ Each make stage prints one line with its time, and errors print themselves. `mak
 | spec/values.csv | every measured value |
 | report.json | the verdict, the figures and each check's items |
 | spec/BENCH/CORNER | each run's deck (run.sp), log and command line |
+
+## Schematic
+
+The schematic cells/sky130/ring_combined.sch is drawn by `slarin write` from the design file with the kit's own xschem symbols (sky130_fd_pr), so every part carries the sizes of the netlist. The bias is on the left, followed by the starved stage, the two basic stages with their loads and the output inverter, with VDD along the top and VSS along the bottom. Labels join the nets that would otherwise cross the drawing (PBIAS, NBIAS and the feedback on N3). The schematic and its symbol are generated, so a change is made in the design file or in lib/slarin/schematic.tcl and written again.
+
+The kit's xschemrc puts the kit's symbols on xschem's library path, so the cell is opened with it:
+
+    xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc cells/sky130/ring_combined.sch
+
+To place the ring in a testbench, cells/sky130 is added to XSCHEM_LIBRARY_PATH and ring_combined.sym is inserted. xschem netlists the instance as a subcircuit from the schematic beside the symbol. From the checkout, the folder can be added on the command line:
+
+    xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'append XSCHEM_LIBRARY_PATH :[file normalize cells/sky130]' testbench.sch
+
+| pin | direction |
+|---|---|
+| VDD | inout |
+| VSS | inout |
+| VCTRL | in |
+| CLK | out |
+
+tests/schematic.test netlists the written schematic with xschem in batch mode, as an LVS netlist with the top level as a subcircuit, and compares it with the tool's netlist in netgen with the kit's setup. It also compares every part's nets and sizes as text, since netgen holds sizes to 1% and leaves nf out. xschem writes no netlist where HOME has no .xschem folder, so the test gives each run a HOME of its own under build/tests/schematic.
 
 ## Rerunning a bench
 
@@ -74,7 +95,7 @@ The benches take VCTRL from cells/sky130/ring_combined_vctrl.spice, which `slari
 | fit | the fitted model of each kit, written by `slarin fit` |
 | design/sky130 | the sized ring's design file, written by `slarin size` |
 | studies/sky130 | decks and runners behind the sizing notes, run by hand |
-| cells/sky130 | the ring's netlist and VCTRL include, written from the design file |
+| cells/sky130 | the ring's netlist, VCTRL include, xschem schematic and symbol, written from the design file |
 | layout/sky130 | the Magic Tcl layout script, which draws the design file with the kit's generators |
 | benches/sky130 | ngspice testbenches that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |

@@ -228,4 +228,3 @@ The layout drawn from this design file has a bounding box of 730.6 um2, against 
 - The starved swing at fs_hot is 89.6%, under our own bound of 90%.
 - No change of the bias was simulated, so the reviewer that a change of topology calls for was not run.
 - The search's feasibility step has no test of its own. It runs ngspice, and the search does not depend on its result.
-- The xschem schematic is not written, only the netlist.
