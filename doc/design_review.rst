@@ -66,7 +66,7 @@ First review
      - mirror_widened cannot be caught while vdd_error is unmet, because the faults check needs the aimed row to pass on the clean copy.
      - medium
      - None to the design. The fault stays pending while the row is unmet. Pointing it at a row limited to passing corners was rejected, since it would ease the gate.
-     - Not built yet (slarin:faults:mirror_widened).
+     - The mirror_widened fault (tests/faults/mirror_widened.patch) runs in every signoff faults check and stands on signoff/pending, because vdd_error fails on the clean copy at sf_cold (U3). The same check runs the four layout faults, vctrl_short (lvs), poly_spacing_cut (drc) and guard_ring_gap_p and guard_ring_gap_n (rules/guard_ring.drc), whose rows pass on the clean copy.
 
 A further report, that the locked pending list would refuse the ROW/schematic items, did not hold: signoff accepts NAME:spec:ROW/schematic wherever NAME:spec:ROW is locked.
 
@@ -107,8 +107,8 @@ These cases were found by reading the plan and the specification. Each was run a
    * - S5
      - The guard-ring rule traces the mirror gates by poly from the VCTRL and PBIAS labels, but the NMOS mirror gates sit on the inner node behind RF. A layout with no p+ ring around the NMOS pair would pass.
      - high
-     - The layout labels the inner node VCI on metal. The rule must trace the NMOS gates from VCI and fail unless all four mirror devices are found, and the gap fault must be planted in each of the two rings.
-     - Not built yet (slarin:rules:guard_ring, slarin:faults:guard_ring_gap).
+     - The layout labels the inner node VCI on metal. The rule must trace the NMOS gates from VCI and fail unless every bias transistor is found (four mirror devices then, seven on the sized cell, T4), and the gap fault must be planted in each of the two rings.
+     - The guard-ring rule (rules/guard_ring.drc) on the built layout in every CI run (tests/guard_ring.test, guard-ring-real-layout). It finds the seven bias transistors by their terminals on PBIAS, NBIAS and VCI, MB6 by its gate on VCI, and fails unless each is in a closed tap ring of 0.41 um or more tied to its rail. Its test layouts in the same file pass at 0.41 um and fail one grid step under it, with a gap, with no ring, with a ring of the wrong tap, with MFF outside the n+ ring, with an untied ring, with an eighth transistor, without the NBIAS label, with a garbled GDS and without a layout or schematic. The faults guard_ring_gap_p and guard_ring_gap_n open the right side of the p+ ring and of the n+ ring. On each patched layout the rule reports the NMOS or the PMOS without a closed ring, while drc and lvs pass it.
 
 Third review
 ------------
@@ -143,7 +143,7 @@ These cases were found by running short schematic decks of the grown bias (feedf
      - The headroom deck runs a fixed 400 ns, so it stops at ss_cold on the new cell, its variants are built from the old MB5 line, and the pending guard-ring row expects four mirror devices traced from VCI.
      - medium
      - The search reads MB6's vds - vdsat on the 0.95 VDD plateau of the supply bench at every corner that it runs and takes the least. The headroom test builds its variants from the design file through the tool, runs at ss and at sf, -40 C and 0.95 VDD for 32 periods of a 60 MHz ring, and has one case just inside and one just past saturation. The guard-ring rule moves to the sized cell with its layout.
-     - tests/size.test (size-summarise-headroom), tests/headroom.test (headroom-design-ss, headroom-design-sf, headroom-inside, headroom-past). Not built yet for the sized layout (slarin:rules:guard_ring, which must cover all seven bias transistors and find MFF by its drain).
+     - tests/size.test (size-summarise-headroom), tests/headroom.test (headroom-design-ss, headroom-design-sf, headroom-inside, headroom-past). The guard-ring rule runs on the sized layout and finds all seven bias transistors, MFF by its drain on PBIAS (tests/guard_ring.test, guard-ring-real-layout, and guard-ring-mff-outside, where MFF outside the n+ ring fails).
 
 Fourth review
 -------------
@@ -181,4 +181,4 @@ Fourth review
      - The kit's Magic generator draws nfet_01v8 and pfet_01v8 with a closed tap ring of their own by default, so a gap cut in a shared ring would leave every bias device still ringed.
      - low
      - Every transistor is drawn with `guard 0`, so the shared p+ and n+ rings are the only tap rings in the cell.
-     - layout/sky130/ring_combined.tcl, and drc and lvs in every signoff run. The faults that cut a gap in each ring are not planted yet (slarin:faults:guard_ring_gap).
+     - layout/sky130/ring_combined.tcl, and drc and lvs in every signoff run. The faults guard_ring_gap_p and guard_ring_gap_n cut a gap in the shared p+ and n+ ring, and the guard-ring rule reports the devices inside as unringed in signoff's faults check.

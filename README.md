@@ -14,7 +14,7 @@ A fresh machine needs the tools below on its PATH, and the SKY130 and SG13G2 PDK
 | ngspice | 45 | the testbenches and the tests |
 | Magic | 8.3 | the layout, and signoff's DRC and extraction |
 | netgen | 1.5 | signoff's LVS |
-| KLayout | 0.30 | signoff's DRC |
+| KLayout | 0.30 | signoff's DRC and our guard-ring rule |
 | xschem | 3.4 | opening the ring's schematic, and netlisting it in tests/schematic.test |
 | signoff | the machine's sign-off command | the sign-off |
 | make, bash | any recent | the build |
@@ -38,6 +38,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
 | `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, 60 evaluations in about 20 minutes on seven cores, not run in CI) and writes design/sky130/ring_combined.tcl |
 | `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to cells/sky130/ring_combined.spice, and beside it the VCTRL include and the xschem schematic and symbol (`make` writes all four into build/sky130, and signoff compares them with the committed files) |
+| `klayout -b -r rules/guard_ring.drc -rd gds=build/sky130/ring_combined.gds -rd cell=ring_combined` | runs our guard-ring rule on the built layout (tests/guard_ring.test runs it in `make check`), prints one line per bias transistor with its ring and a verdict, and exits 1 on any miss |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
 Each make stage prints one line with its time, and errors print themselves. `make DESIGN=FILE LAYOUT=FOLDER FOLDER/ring_combined.gds FOLDER/ring_combined.spice` builds another design file's layout and netlist, and `signoff run signoff/slarin_sky130.toml --only drc,lvs -D netlist=FOLDER/ring_combined.spice -D layout=FOLDER/ring_combined.gds` judges them. Every option of the tool needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
@@ -97,6 +98,7 @@ The benches take VCTRL from cells/sky130/ring_combined_vctrl.spice, which `slari
 | studies/sky130 | decks and runners behind the sizing notes, run by hand |
 | cells/sky130 | the ring's netlist, VCTRL include, xschem schematic and symbol, written from the design file |
 | layout/sky130 | the Magic Tcl layout script, which draws the design file with the kit's generators |
+| rules | our own KLayout DRC scripts, such as the guard-ring rule that tests/guard_ring.test runs on the built layout |
 | benches/sky130 | ngspice testbenches that signoff runs |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest files, our own inputs in tests/cases, planted faults in tests/faults and the list of known misses |

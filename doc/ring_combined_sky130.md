@@ -31,6 +31,18 @@ The script reads the design file with the tool's own reader inside Magic and dra
 - CF, C1, C2 and C3 stand in one row over the devices, each placed by its own outline, so no two MIMs meet at any size. The bottom plates are joined in metal 3 to VSS, and each top plate rises in metal 4 to a metal 3 island on a track above the highest MIM, from which it drops to its net.
 - VDD, VSS, VCTRL and CLK are pins. PBIAS, NBIAS, VCI, SRS, N1, N2 and N3 are labelled on metal in the top cell, for the guard-ring rule and for probing under a layout fault.
 
+Our guard-ring rule (rules/guard_ring.drc, a KLayout DRC script) finds the bias transistors by their terminals on the PBIAS, NBIAS and VCI labels and checks that each PMOS sits in a closed n+ ring in n-well tied to VDD and each NMOS in a closed p+ ring tied to VSS, at least 0.41 um wide (a row of 0.17 um licons with the kit's 0.12 um tap enclosure on both sides). It fails unless it finds the schematic's seven. tests/guard_ring.test runs it on the built layout in every CI run, where it prints:
+
+| device | found by | ring |
+|---|---|---|
+| MFF | PBIAS (drain) | n+ to VDD, 0.410 um |
+| MB5 | PBIAS (gate, drain) | n+ to VDD, 0.410 um |
+| MPX | PBIAS (gate), NBIAS (drain) | n+ to VDD, 0.410 um |
+| MPS | PBIAS (gate) | n+ to VDD, 0.410 um |
+| MB6 | VCI (gate), PBIAS (drain) | p+ to VSS, 0.410 um |
+| MNX | NBIAS (gate, drain) | p+ to VSS, 0.410 um |
+| MNS | NBIAS (gate) | p+ to VSS, 0.410 um |
+
 The cell's bounding box is 730.6 um2 (about 40.5 x 18 um, from the area row of the run below) against the area row's 2500 um2. The committed design has one finger on every device. Finger counts above 1 are not drawn reliably yet: a stage transistor at two fingers fails lvs (slarin:layout:fingers).
 
 ## Figures after extraction
