@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require slarin
@@ -16,13 +17,6 @@ proc error_of {script} {
 
 proc close_to {value expected relative} {
     expr {abs($value - $expected) <= $relative * abs($expected)}
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
 }
 
 # SQUARE LAW

@@ -1,23 +1,12 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases build/tests/guard_ring
 
-# Exit code and output lines of a command run in the project's root
-proc in_root {args} {
-    cd $::root
-    set status [catch {exec {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $code [split $output \n]]
-}
-
 proc guard_ring {gds args} {
-    in_root klayout -b -r rules/guard_ring.drc -rd gds=$gds -rd cell=ring_combined {*}$args
+    run_in_root klayout -b -r rules/guard_ring.drc -rd gds=$gds -rd cell=ring_combined {*}$args
 }
 
 # How many lines match PATTERN
@@ -29,7 +18,7 @@ proc count_matching {lines pattern} {
 
 file delete -force [file join $root $cases]
 file mkdir [file join $root $cases]
-set drawn [in_root klayout -b -r tests/cases/guard_ring_layouts.rb -rd output=$cases]
+set drawn [run_in_root klayout -b -r tests/cases/guard_ring_layouts.rb -rd output=$cases]
 
 test guard-ring-drawn {the test layouts are drawn} -body {
     lassign $drawn code lines
@@ -40,7 +29,7 @@ test guard-ring-drawn {the test layouts are drawn} -body {
 
 # make remakes the layout only where it is missing or older than its sources
 test guard-ring-real-layout {the built ring has its seven bias transistors in tied rings of 0.41 um} -body {
-    lassign [in_root make --no-print-directory build/sky130/ring_combined.gds] code lines
+    lassign [run_in_root make --no-print-directory build/sky130/ring_combined.gds] code lines
     if {$code != 0} {
         return "the build failed: [lrange $lines end-5 end]"
     }

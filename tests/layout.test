@@ -1,18 +1,8 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-# Exit code and output lines of a command run in the project's root
-proc run_in_root {args} {
-    set status [catch {exec {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $code [split $output \n]]
-}
 
 # The layout and netlist of DESIGN, built by make into build/tests/NAME
 proc build {name design} {

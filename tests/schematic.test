@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
@@ -8,33 +9,6 @@ package require slarin
 set scratch [file join $root build tests schematic]
 file delete -force $scratch
 file mkdir $scratch
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# Exit code and output lines of a command run in the project's root
-proc run_in_root {args} {
-    cd $::root
-    set status [catch {exec {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $code [split $output \n]]
-}
 
 # The four views of DESIGN (the committed design file by default), written by slarin
 # write into build/tests/schematic/NAME

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require slarin
@@ -7,20 +8,6 @@ package require slarin
 set scratch [file join $root build tests tool]
 file delete -force $scratch
 file mkdir $scratch
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc slarin_command {args} {
     set status [catch {exec tclsh [file join $::root bin slarin] {*}$args 2>@1} output]

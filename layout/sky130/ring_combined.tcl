@@ -330,6 +330,18 @@ proc join_columns {columns y} {
     }
 }
 
+# A resistor end dropped on m2 to the low end of a device's source stripe, which
+# joins the source columns there. Returns the stripe's height.
+proc end_to_sources {end name} {
+    lassign $end x y
+    set stripe [stripe_at $name low]
+    via1 $x $y [rule via1_cut]
+    vwire m2 $x $y $stripe [rule m2_width]
+    join_columns [sources $name] $stripe
+    hwire m2 $stripe $x [lindex [sources $name] end] [rule m2_width]
+    return $stripe
+}
+
 # Columns run in m1 to a rail at height y
 proc columns_to {columns from y} {
     foreach column $columns {
@@ -646,12 +658,8 @@ vwire m2 $vci_x $vci_end_y $vci_y [rule m2_width]
 
 # SRS from the MB6 source to the first end of RS
 lassign $rs_ends srs_end vss_end
-lassign $srs_end srs_x srs_end_y
-set srs_y [stripe_at MB6 low]
-via1 $srs_x $srs_end_y [rule via1_cut]
-vwire m2 $srs_x $srs_end_y $srs_y [rule m2_width]
-join_columns [sources MB6] $srs_y
-hwire m2 $srs_y $srs_x [lindex [sources MB6] end] [rule m2_width]
+set srs_x [lindex $srs_end 0]
+set srs_y [end_to_sources $srs_end MB6]
 
 # The far end of RS runs down to VSS beside the resistor
 lassign $vss_end vss_x vss_end_y
@@ -663,12 +671,7 @@ vwire m1 $vss_lane $vss_end_y $vss_y [rule m1_width]
 lassign $rff_ends vdd_end ff_end
 lassign $vdd_end vdd_x vdd_end_y
 vwire m1 $vdd_x $vdd_end_y $vdd_y [rule m1_width]
-lassign $ff_end ff_x ff_end_y
-set ff_y [stripe_at MFF low]
-via1 $ff_x $ff_end_y [rule via1_cut]
-vwire m2 $ff_x $ff_end_y $ff_y [rule m2_width]
-join_columns [sources MFF] $ff_y
-hwire m2 $ff_y $ff_x [lindex [sources MFF] end] [rule m2_width]
+end_to_sources $ff_end MFF
 
 # MIM CAPS
 
