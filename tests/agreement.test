@@ -10,7 +10,7 @@ set design [slarin::design::read [file join $spice::root design sky130 ring_comb
 set vctrl [dict get $design vctrl]
 file mkdir $spice::scratch
 set netlist [file join $spice::scratch agreement.spice]
-spice::write_text $netlist [slarin::design::netlist $kit $design]
+write_file $netlist [slarin::design::netlist $kit $design]
 set header [spice::sky130_header tt 1.8 27 $netlist]
 
 set search [slarin::ngspice::figures tt [dict get [slarin::ngspice::run $kit [file join $spice::scratch agreement-search] \

@@ -459,12 +459,12 @@ test vctrl-same {no bench or plain deck sets VCTRL, and the include holds the de
     set setting {}
     foreach deck [list {*}[glob [file join $spice::root benches sky130 *.sp]] \
             {*}[glob [file join $spice::root tests cases ring_*.sp]]] {
-        if {[regexp -line {^\.param vctrl\M} [spice::read_text $deck]]} {
+        if {[regexp -line {^\.param vctrl\M} [read_file $deck]]} {
             lappend setting [file tail $deck]
         }
     }
     set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
-    set include [spice::read_text [file join $spice::root cells sky130 ring_combined_vctrl.spice]]
+    set include [read_file [file join $spice::root cells sky130 ring_combined_vctrl.spice]]
     list $setting [regexp -all -line "^\\.param vctrl = [dict get $design vctrl]\$" $include]
 } -result {{} 1}
 

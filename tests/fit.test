@@ -354,9 +354,7 @@ test fit-ngspice-one-thread {every run folder tells ngspice to use one thread} -
     set kit [slarin::kit::load sg13g2]
     set deck "one thread\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
     slarin::ngspice::run $kit [file join $scratch threads] [dict create op $deck] 1
-    set channel [open [file join $scratch threads op .spiceinit]]
-    set text [read $channel]
-    close $channel
+    set text [read_file [file join $scratch threads op .spiceinit]]
     list [regexp -line {^set num_threads=1$} $text] [regexp -line {^osdi } $text]
 } -result {1 1}
 

@@ -20,7 +20,7 @@ set sf_cold {sf low low}
 # itself is replaced.
 proc design_deck {design} {
     set deck [file join $spice::root tests cases mirror_headroom.sp]
-    if {![regexp -line {^\.param vctrl = .*$} [spice::read_text $deck] line]} {
+    if {![regexp -line {^\.param vctrl = .*$} [read_file $deck] line]} {
         error "mirror_headroom.sp sets no vctrl"
     }
     spice::deck_variant headroom-deck $deck [list $line ".param vctrl = [dict get $design vctrl]"]
@@ -30,7 +30,7 @@ proc design_deck {design} {
 proc ring_netlist {name design} {
     file mkdir $spice::scratch
     set path [file join $spice::scratch $name.spice]
-    spice::write_text $path [slarin::design::netlist $::kit $design]
+    write_file $path [slarin::design::netlist $::kit $design]
     return $path
 }
 

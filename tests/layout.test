@@ -26,14 +26,8 @@ test layout-second-design {a design file at other sizes builds a layout that pas
 } -match glob -result {1 1 {SIGNOFF PARTIAL*}}
 
 test layout-part-outside {a part wider than the kit draws stops the build with its name} -body {
-    set channel [open [file join $root tests cases design_wide.tcl]]
-    set text [read $channel]
-    close $channel
-    set design [file join $root build tests outside.tcl]
-    file mkdir [file dirname $design]
-    set channel [open $design w]
-    puts -nonewline $channel [string map [list "MB6  \{width 6 " "MB6  \{width 200 "] $text]
-    close $channel
+    set text [read_file [file join $root tests cases design_wide.tcl]]
+    write_file [file join $root build tests outside.tcl] [string map [list "MB6  \{width 6 " "MB6  \{width 200 "] $text]
     lassign [build outside build/tests/outside.tcl] code lines
     list [expr {$code != 0}] [llength [lsearch -all -glob $lines "*MB6: width 200 um is outside sky130_fd_pr__nfet_01v8's*"]] \
         [file exists [file join $root build tests outside ring_combined.gds]]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require slarin
@@ -31,13 +32,6 @@ proc error_of {script} {
         return $message
     }
     return "no error"
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc finite_slope {kind parameters} {
@@ -425,7 +419,7 @@ test command-output-unwritable {an output path in a folder that cannot be writte
 test command-alpha-from-vdd {the given point takes alpha from its own VDD} -body {
     set path [file join $root build tests alpha.md]
     lassign [slarin_command model --output $path vdd=1.2] code
-    set text [read_text $path]
+    set text [read_file $path]
     list $code [regexp -line {^\| E, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.5833 \|} $text] \
         [string match "*alpha, which is 1 - Vth/VDD at the point's own Vth and VDD unless alpha is given*" $text]
 } -result {0 1 1}
@@ -433,7 +427,7 @@ test command-alpha-from-vdd {the given point takes alpha from its own VDD} -body
 test command-alpha-given {a given alpha is kept} -body {
     set path [file join $root build tests alpha-given.md]
     lassign [slarin_command model --output $path vdd=1.2 alpha=0.3] code
-    list $code [regexp -line {^\| E, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.3000 \|} [read_text $path]]
+    list $code [regexp -line {^\| E, as given \| 100 \| 1\.2 \| 0\.5 \| 200 \| 0\.3000 \|} [read_file $path]]
 } -result {0 1}
 
 cleanupTests

@@ -146,7 +146,7 @@ proc instances {path} {
 # How the xschem netlist differs from the tool's, part by part: the model, the nodes
 # (a resistor's two ends either way round) and every size as the tool writes it, with
 # m and mult at 1
-proc differences {xschem tool} {
+proc part_differences {xschem tool} {
     set ours [instances $tool]
     set theirs [instances $xschem]
     set found {}
@@ -261,7 +261,7 @@ test schematic-netgen {netgen finds the schematic's netlist and the tool's to ma
 # netgen holds sizes to 1% and leaves nf out, so the sizes are also compared as text
 test schematic-parts {every part has the tool's name, model, nets and sizes, text for text} -body {
     set folder [file join $scratch clean]
-    differences [file join $folder xschem ring_combined.spice] [file join $folder ring_combined.spice]
+    part_differences [file join $folder xschem ring_combined.spice] [file join $folder ring_combined.spice]
 } -result {}
 
 test schematic-swapped {a copy with N2 and N3 swapped at MN2's gate and drain fails the comparison} -body {

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [info script]] lib files.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require slarin
@@ -14,26 +15,12 @@ proc error_of {script} {
     return "no error"
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 set small [slarin::design::read [file join $root tests cases design_small.tcl]]
 
 # The small design file with MAP applied to its text
 proc damaged {map} {
-    set text [string map $map [read_text [file join $::root tests cases design_small.tcl]]]
-    write_text [file join $::scratch damaged.tcl] $text
+    set text [string map $map [read_file [file join $::root tests cases design_small.tcl]]]
+    write_file [file join $::scratch damaged.tcl] $text
 }
 
 # STAND-IN SIMULATOR
@@ -96,7 +83,7 @@ test size-search-met {a stand-in point that meets every limit is written as met}
 
 test size-search-unmet {with no point inside the supply limit the best is written as unmet} -body {
     set design [slarin::size::conclude [slarin::size::search {stand_in 3.5} $small 40] {weak 5 strong -5 zero 1}]
-    set path [write_text [file join $scratch unmet.tcl] [slarin::design::text $design "tests/size.test"]]
+    set path [write_file [file join $scratch unmet.tcl] [slarin::design::text $design "tests/size.test"]]
     list [dict get $design status] [dict get [slarin::design::read $path] status] \
         [expr {[dict get $design figures vdd_error] > 4}]
 } -result {unmet unmet 1}
@@ -354,9 +341,7 @@ test size-summarise-garbled {a figure that is not a number must fail} -body {
 
 test size-corners-locked {the search's corners hold each locked corner with its process, passives and temperature} -body {
     set locked {}
-    set channel [open [file join $root signoff slarin_sky130.limits.toml]]
-    set text [read $channel]
-    close $channel
+    set text [read_file [file join $root signoff slarin_sky130.limits.toml]]
     foreach block [split [string map {{[[} \x01} $text] \x01] {
         if {![string match {corner]]*} $block]} {
             continue
@@ -398,12 +383,12 @@ proc differences {first second} {
 test size-writer-hand {the netlist of a small design file against one written by hand} -body {
     set kit [slarin::kit::load sky130]
     set written [slarin::design::netlist $kit $small]
-    expr {$written eq [read_text [file join $root tests cases design_small.spice]]}
+    expr {$written eq [read_file [file join $root tests cases design_small.spice]]}
 } -result 1
 
 test size-writer-round-trip {a design written out reads back the same, parts, vctrl, status and figures} -body {
     set design [dict merge $small {status met vctrl 1.05 figures {vdd_error 2.596 vdd_error_at ss_hot evaluations 40}}]
-    set path [write_text [file join $scratch round.tcl] [slarin::design::text $design "tests/size.test"]]
+    set path [write_file [file join $scratch round.tcl] [slarin::design::text $design "tests/size.test"]]
     differences $design [slarin::design::read $path]
 } -result {}
 

@@ -1,22 +1,10 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] .. .. lib]]
 package require slarin
+source [file join [file dirname [info script]] files.tcl]
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable scratch [file join $root build tests]
-}
-
-proc spice::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spice::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Lines that put the SKY130 models, a ring netlist (the committed one by default) and
@@ -58,7 +46,7 @@ proc spice::deck_variant {name deck map} {
 # Each part of MAP must stand in the file, so that a renamed line cannot pass unchanged
 proc spice::variant {file source map} {
     variable scratch
-    set text [read_text $source]
+    set text [read_file $source]
     foreach {from to} $map {
         if {[string first $from $text] < 0} {
             error "[file tail $source] has no part '$from'"
@@ -66,7 +54,7 @@ proc spice::variant {file source map} {
     }
     file mkdir $scratch
     set path [file join $scratch $file]
-    write_text $path [string map $map $text]
+    write_file $path [string map $map $text]
     return $path
 }
 
@@ -83,10 +71,10 @@ proc spice::run {name deck header} {
     file delete -force $folder
     file mkdir $folder
 
-    set lines [split [read_text $deck] \n]
+    set lines [split [read_file $deck] \n]
     set text [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
-    write_text [file join $folder deck.sp] $text
-    write_text [file join $folder .spiceinit] [spiceinit]
+    write_file [file join $folder deck.sp] $text
+    write_file [file join $folder .spiceinit] [spiceinit]
 
     set ::env(OMP_NUM_THREADS) 1
     set status 0
@@ -100,7 +88,7 @@ proc spice::run {name deck header} {
         cd $here
     }
 
-    set log [read_text [file join $folder run.log]]
+    set log [read_file [file join $folder run.log]]
     set figures [dict create]
     foreach line [split $log \n] {
         if {[regexp {^([a-z_0-9]+) = ([-+0-9.eE]+)$} [string trim $line] -> figure value]} {
