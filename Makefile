@@ -35,9 +35,17 @@ build/doc/proof_%.md: fit/%.tcl $(TOOL)
 	@TIMEFORMAT='proof $*: %1R s'; time tclsh bin/slarin prove $* --output $@ >/dev/null
 
 # SIZING
-# The search runs outside CI.
+# The search runs outside CI. It starts from the first search's best point under the
+# swing bound (Sizing notes for SKY130, Attempts).
 size:
-	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --count 60
+	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --scan 36 --seed 2 --count 24 \
+		--design studies/sky130/size/attempt6_start.tcl
+
+# The wiring table of the committed design file, read from the last whole signoff run's
+# extraction of its layout
+wiring:
+	@tclsh bin/slarin wiring sky130 ring_combined --extracted build/signoff/slarin_sky130/netlists/ring_combined.spice \
+		--run "signoff run signoff/slarin_sky130.toml at $$(git rev-parse --short HEAD)"
 
 # the committed fits and proofs, after a change to the model, the fit or a kit table
 fit:
@@ -73,4 +81,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test check signoff clean fit prove size
+.PHONY: all test check signoff clean fit prove size wiring

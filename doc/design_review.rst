@@ -182,3 +182,26 @@ Fourth review
      - low
      - Every transistor is drawn with `guard 0`, so the shared p+ and n+ rings are the only tap rings in the cell.
      - layout/sky130/ring_combined.tcl, and drc and lvs in every signoff run. The faults guard_ring_gap_p and guard_ring_gap_n cut a gap in the shared p+ and n+ ring, and the guard-ring rule reports the devices inside as unringed in signoff's faults check.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Four searches ended at 4.85% at sf_cold and were taken to show the row out of reach, but each only moved the sizes a little from where it started (the basic pull-up from 2 to 2.7 um, MB5 from 6 to 6.9 um).
+     - high
+     - `slarin size` evaluates its start and a seeded Latin hypercube of the skew levers (the basic pull-up, MB5 with MPX and MPS in ratio, RFF and VCTRL) over their whole ranges at tt, sf_cold and fs_hot, and descends from the best three points at every corner. Every evaluation goes to the search's log.
+     - tests/size.test (size-hypercube-seeded, size-hypercube-levels, size-scan-range, size-scan-deeper on a stand-in with two basins, size-scan-start-first, size-scan-refused-start, size-scan-stuck-descent), and the two searches of the Sizing notes for SKY130, Attempts.
+   * - V3
+     - The search judged the starved swing on the bare schematic. The fourth search's design gave 89.6% at fs_hot there, 84.5% with the extracted wiring as lumped capacitors and 81.4% after extraction, and no check read it after extraction.
+     - high
+     - The design file holds a wiring table read from signoff's extracted netlist by `slarin wiring`, and every deck of the search carries it as capacitors to VSS, so the swing bound is judged on the wired decks. The bound itself is 80%, from the analysis in the Sizing notes for SKY130 (The swing the ring needs). The locked starved_swing stretch row prints the swing after extraction at every corner.
+     - tests/size.test (size-wiring-read against a hand sum, size-wiring-decks, size-wiring-refused, size-command-no-wiring), tests/tool.test (tool-wiring-command), and the starved_swing row of every signoff run.

@@ -133,6 +133,8 @@ connect(via3_plate, met4)
 end
 
 extracted = netlist
+# Fingers of one transistor come out as parallel devices, and are judged as one
+extracted.combine_devices
 top = extracted.top_circuit_count == 1 ? extracted.circuit_by_name(source.cell_name) : nil
 fail_now("the netlist of #{source.cell_name} could not be extracted") unless top
 l2n = l2n_data

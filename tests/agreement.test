@@ -3,10 +3,11 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] lib spice.tcl]
 
 # The search's own tt run against the supply and startup benches on the same netlist,
-# which take VCTRL from the design's include as signoff's runs do
+# which take VCTRL from the design's include as signoff's runs do. The wiring table is
+# left out here, since the benches run the bare netlist.
 
 set kit [slarin::kit::load sky130]
-set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]
+set design [dict remove [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]] wiring]
 set vctrl [dict get $design vctrl]
 file mkdir $spice::scratch
 set netlist [file join $spice::scratch agreement.spice]

@@ -40,10 +40,10 @@ proc stand_in {floor design} {
     set balance [expr {10.0 * log($rff / 30.0) + 20.0 * ($vctrl - 1.0)}]
     set split [expr {6.0 * log($pullup / 3.0)}]
     set temperature [expr {8.0 * log($rs / 6.0)}]
-    set middle [expr {sqrt(60.0 * 160.0) / (1.0 - $slarin::size::extraction_loss) * ($vctrl / 1.0) ** 2}]
+    set middle [expr {sqrt(60.0 * 160.0) * ($vctrl / 1.0) ** 2}]
     dict create vdd_error [expr {$floor + 1.0 + abs($balance) / 2.0 + abs($split) / 4.0}] vdd_error_at tt \
         skew_vdd_error [expr {$floor + 3.0 + abs($balance) / 2.0}] skew_vdd_error_at sf_cold_hi \
-        temp_error [expr {0.5 + abs($temperature)}] temp_error_at tt pushing 0.3 \
+        temp_error [expr {0.5 + abs($temperature)}] temp_error_at tt pushing 0.3 pushing_at step_tt \
         f_least [expr {$middle / 1.3}] f_least_at ss_cold f_greatest [expr {$middle * 1.3}] f_greatest_at ff_cold \
         f_floor [expr {$middle / 1.32}] f_floor_at ss_cold f_tt $middle spread 1.69 \
         idd 100 idd_at ff_hot swing [expr {$slarin::size::swing_aim + 20.0 * log(2.5 / $load)}] swing_at fs_hot \
@@ -238,17 +238,18 @@ test size-cost-limits {errors at their limits meet them, and just past do not} -
 test size-cost-constraints {a spread, current, swing, headroom or kick past its bound breaks the point} -body {
     set base [figures 1.0 1.0 1.0]
     list [slarin::size::meets [dict replace $base spread 2.41]] [slarin::size::meets [dict replace $base spread 2.39]] \
-        [slarin::size::meets [dict replace $base idd 200.5]] [slarin::size::meets [dict replace $base swing 89.9]] \
+        [slarin::size::meets [dict replace $base idd 200.5]] [slarin::size::meets [dict replace $base swing 79.9]] \
         [slarin::size::meets [dict replace $base mb6_margin_mv -1]] \
         [slarin::size::meets [dict replace $base kick_mv 10.1]] [slarin::size::meets [dict replace $base kick_mv 9.9]]
 } -result {0 1 0 0 0 0 1}
 
-# 60 MHz after a loss of 25% is 80 MHz on the schematic
-test size-cost-floor {f at 0.95 VDD just under the floor with the extraction loss breaks the point} -body {
+# 60 MHz with the wiring margin of 5% is 63 MHz on the wired decks, and 160 MHz is 152
+test size-cost-floor {f at 0.95 VDD just under the floor with the wiring margin breaks the point} -body {
     set base [figures 1.0 1.0 1.0]
-    list [slarin::size::meets [dict replace $base f_floor 79.9]] [slarin::size::meets [dict replace $base f_floor 80.1]] \
-        [slarin::size::meets [dict replace $base f_least 79.9]] [slarin::size::meets [dict replace $base f_least 80.1]]
-} -result {0 1 0 1}
+    list [slarin::size::meets [dict replace $base f_floor 62.9]] [slarin::size::meets [dict replace $base f_floor 63.1]] \
+        [slarin::size::meets [dict replace $base f_least 62.9]] [slarin::size::meets [dict replace $base f_least 63.1]] \
+        [slarin::size::meets [dict replace $base f_greatest 152.1]] [slarin::size::meets [dict replace $base f_greatest 151.9]]
+} -result {0 1 0 1 0 1}
 
 test size-best-order {the least cost is picked whichever order it comes in} -body {
     set low [dict create cost 0.5 name low]
@@ -258,15 +259,22 @@ test size-best-order {the least cost is picked whichever order it comes in} -bod
 
 # SUMMARY
 # Every corner runs the same ring: f 99.5, 100 and 100.5 MHz at 0.95, 1 and 1.05 VDD,
-# so a slope of 1% and no temperature error, a supply error of 0.5%, 100 uA, a swing
-# of 95% and 200 mV of headroom. CHANGES sets single figures as corner, figure, value.
+# so a slope of 1%, a supply error of 0.5%, 100 uA, a swing of 95% and 200 mV of
+# headroom. Every process gives 98, 100 and 101 MHz at -40, 27 and 125 C and a
+# temperature error of 2%, and every step 0.5%. CHANGES sets single figures as run,
+# figure, value.
 proc corner_runs {changes} {
     set runs [dict create]
     foreach {name process res cap temp} [slarin::size::corners] {
         dict set runs $name {f_low_mhz 99.5 f_nominal_mhz 100 f_high_mhz 100.5 vdd_error_pct 0.5
             idd_ua 100 starved_swing_pct 95 mb6_margin_mv 200}
     }
-    dict set runs step {pushing_pct 0.5}
+    foreach {name process res cap temp} [slarin::size::temperature_corners] {
+        dict set runs $name {f_m40_mhz 98 f_27_mhz 100 f_125_mhz 101 temp_error_pct 2}
+    }
+    foreach {name process res cap temp} [slarin::size::step_corners] {
+        dict set runs $name {pushing_pct 0.5}
+    }
     dict set runs kick {kick_mv 5}
     foreach {name figure value} $changes {
         dict set runs $name $figure $value
@@ -284,60 +292,84 @@ proc summary {changes keys} {
 }
 
 test size-summarise-vdd-error {the worst supply error of the judged corners, at the first and at the last} -body {
-    list [summary {tt_cold vdd_error_pct 3 sf_cold vdd_error_pct 2} {vdd_error vdd_error_at}] \
+    list [summary {tt vdd_error_pct 3 sf_cold vdd_error_pct 2} {vdd_error vdd_error_at}] \
         [summary {sf_cold vdd_error_pct 2 fs_hot vdd_error_pct 4} {vdd_error vdd_error_at}]
-} -result {{3 tt_cold} {4 fs_hot}}
+} -result {{3 tt} {4 fs_hot}}
 
 test size-summarise-skew-vdd-error {the worst supply error of the reported corners, at the first and at the last, apart from the judged} -body {
-    list [summary {sf_room vdd_error_pct 3} {skew_vdd_error skew_vdd_error_at vdd_error}] \
+    list [summary {sf_cold_hi vdd_error_pct 3} {skew_vdd_error skew_vdd_error_at vdd_error}] \
         [summary {fs_cold_lo vdd_error_pct 4} {skew_vdd_error skew_vdd_error_at vdd_error}]
-} -result {{3 sf_room 0.5} {4 fs_cold_lo 0.5}}
+} -result {{3 sf_cold_hi 0.5} {4 fs_cold_lo 0.5}}
 
-test size-summarise-temp-error {the worst temperature error, at the first and at the last corner} -body {
-    list [summary {tt_cold f_nominal_mhz 104} {temp_error temp_error_at}] [summary {fs_hot f_nominal_mhz 95} {temp_error temp_error_at}]
-} -result {{4 tt_cold} {5 fs_hot}}
+test size-summarise-temp-error {the worst of the temperature bench's errors, at the first and at the last process} -body {
+    list [summary {temperature_tt temp_error_pct 4 temperature_ff temp_error_pct 3} {temp_error temp_error_at}] \
+        [summary {temperature_ss temp_error_pct 3 temperature_fs temp_error_pct 5} {temp_error temp_error_at}]
+} -result {{4 temperature_tt} {5 temperature_fs}}
+
+test size-summarise-temperature-slope {the slope at tt from -40 to 125 C against 27 C, with its sign} -body {
+    list [summary {} temperature_slope] [summary {temperature_tt f_m40_mhz 103 temperature_tt f_125_mhz 97} temperature_slope] \
+        [summary {temperature_ss f_125_mhz 150} temperature_slope]
+} -result {3 -6 3}
+
+test size-summarise-pushing {the worst step of the locked corners, at the first and at the last} -body {
+    list [summary {step_tt pushing_pct 2 step_ss_hot pushing_pct 1} {pushing pushing_at}] \
+        [summary {step_ss_hot pushing_pct 1 step_fs_hot pushing_pct 2.5} {pushing pushing_at}]
+} -result {{2 step_tt} {2.5 step_fs_hot}}
 
 test size-summarise-slopes {the least and greatest supply slope of the judged corners, each at the first and at the last} -body {
-    list [summary {tt_cold f_high_mhz 99.5 fs_hot f_high_mhz 102.5 fs_cold_lo f_high_mhz 110} {slope_least slope_least_at slope_greatest slope_greatest_at}] \
-        [summary {tt_cold f_high_mhz 102.5 fs_hot f_high_mhz 99.5 fs_cold_lo f_high_mhz 90} {slope_least slope_least_at slope_greatest slope_greatest_at}]
-} -result {{0 tt_cold 3 fs_hot} {0 fs_hot 3 tt_cold}}
+    list [summary {tt f_high_mhz 99.5 fs_hot f_high_mhz 102.5 fs_cold_lo f_high_mhz 110} {slope_least slope_least_at slope_greatest slope_greatest_at}] \
+        [summary {tt f_high_mhz 102.5 fs_hot f_high_mhz 99.5 fs_cold_lo f_high_mhz 90} {slope_least slope_least_at slope_greatest slope_greatest_at}]
+} -result {{0 tt 3 fs_hot} {0 fs_hot 3 tt}}
 
 test size-summarise-f0 {the least and greatest f0 and their spread, each at the first and at the last judged corner} -body {
-    list [summary {tt_cold f_nominal_mhz 80 fs_hot f_nominal_mhz 150} {f_least f_least_at f_greatest f_greatest_at spread}] \
-        [summary {tt_cold f_nominal_mhz 150 fs_hot f_nominal_mhz 80} {f_least f_least_at f_greatest f_greatest_at spread}]
-} -result {{80 tt_cold 150 fs_hot 1.875} {80 fs_hot 150 tt_cold 1.875}}
+    list [summary {tt f_nominal_mhz 80 fs_hot f_nominal_mhz 150} {f_least f_least_at f_greatest f_greatest_at spread}] \
+        [summary {tt f_nominal_mhz 150 fs_hot f_nominal_mhz 80} {f_least f_least_at f_greatest f_greatest_at spread}]
+} -result {{80 tt 150 fs_hot 1.875} {80 fs_hot 150 tt 1.875}}
 
 test size-summarise-floor {the least f at 0.95 VDD over the judged corners, first and last, and not at a reported one} -body {
-    list [summary {tt_cold f_low_mhz 70 sf_cold_hi f_low_mhz 60} {f_floor f_floor_at}] \
+    list [summary {tt f_low_mhz 70 sf_cold_hi f_low_mhz 60} {f_floor f_floor_at}] \
         [summary {fs_hot f_low_mhz 70 fs_cold_lo f_low_mhz 60} {f_floor f_floor_at}]
-} -result {{70 tt_cold} {70 fs_hot}}
+} -result {{70 tt} {70 fs_hot}}
 
 test size-summarise-idd {the greatest current over the judged corners, at the first and at the last} -body {
-    list [summary {tt_cold idd_ua 150 fs_cold idd_ua 300} {idd idd_at}] [summary {fs_hot idd_ua 160 fs_cold_lo idd_ua 300} {idd idd_at}]
-} -result {{150 tt_cold} {160 fs_hot}}
+    list [summary {tt idd_ua 150 sf_cold_hi idd_ua 300} {idd idd_at}] [summary {fs_hot idd_ua 160 fs_cold_lo idd_ua 300} {idd idd_at}]
+} -result {{150 tt} {160 fs_hot}}
 
 test size-summarise-swing {the least swing over every corner, at the first and at the last} -body {
-    list [summary {tt_cold starved_swing_pct 80} {swing swing_at}] [summary {fs_cold_lo starved_swing_pct 85} {swing swing_at}]
-} -result {{80 tt_cold} {85 fs_cold_lo}}
+    list [summary {tt starved_swing_pct 80} {swing swing_at}] [summary {fs_cold_lo starved_swing_pct 85} {swing swing_at}]
+} -result {{80 tt} {85 fs_cold_lo}}
 
 test size-summarise-headroom {the least MB6 headroom over every corner, at the first and at the last} -body {
-    list [summary {tt_cold mb6_margin_mv 40} {mb6_margin_mv mb6_margin_at}] \
+    list [summary {tt mb6_margin_mv 40} {mb6_margin_mv mb6_margin_at}] \
         [summary {fs_cold_lo mb6_margin_mv -30} {mb6_margin_mv mb6_margin_at}]
-} -result {{40 tt_cold} {-30 fs_cold_lo}}
+} -result {{40 tt} {-30 fs_cold_lo}}
 
 test size-summarise-missing {a run without a figure must fail} -body {
-    set runs [corner_runs {}]
-    error_of {slarin::size::summarise [dict unset runs sf_cold mb6_margin_mv]}
-} -result {run sf_cold gave no mb6_margin_mv}
+    set first [corner_runs {}]
+    set second [corner_runs {}]
+    list [error_of {slarin::size::summarise [dict unset first sf_cold mb6_margin_mv]}] \
+        [error_of {slarin::size::summarise [dict unset second temperature_sf f_125_mhz]}]
+} -result {{run sf_cold gave no mb6_margin_mv} {run temperature_sf gave no f_125_mhz}}
 
 test size-summarise-no-run {an evaluation without one of its corners must fail} -body {
     set runs [corner_runs {}]
-    error_of {slarin::size::summarise [dict unset runs fs_hot]}
-} -result {the evaluation has no run fs_hot}
+    list [error_of {slarin::size::summarise [dict remove $runs fs_hot]}] [error_of {slarin::size::summarise [dict remove $runs step_ff_hot]}]
+} -result {{the evaluation has no run fs_hot} {the evaluation has no run step_ff_hot}}
 
 test size-summarise-garbled {a figure that is not a number must fail} -body {
-    error_of {slarin::size::summarise [corner_runs {ss_room idd_ua nan}]}
-} -result {run ss_room gave idd_ua 'nan', not a number}
+    list [error_of {slarin::size::summarise [corner_runs {ss_hot idd_ua nan}]}] \
+        [error_of {slarin::size::summarise [corner_runs {step_tt pushing_pct 1,5}]}]
+} -result {{run ss_hot gave idd_ua 'nan', not a number} {run step_tt gave pushing_pct '1,5', not a number}}
+
+test size-scan-summarise {the scan's worst supply error and least swing over its three corners, first and last} -body {
+    set runs [dict create]
+    foreach {name process res cap temp} [slarin::size::scan_corners] {
+        dict set runs $name [dict get [corner_runs {}] $name]
+    }
+    set first [slarin::size::scan_summarise [dict replace $runs tt [dict replace [dict get $runs tt] vdd_error_pct 3 starved_swing_pct 88]]]
+    set last [slarin::size::scan_summarise [dict replace $runs fs_hot [dict replace [dict get $runs fs_hot] vdd_error_pct 3 starved_swing_pct 88]]]
+    lmap figures [list $first $last] {lmap key {vdd_error vdd_error_at swing swing_at} {dict get $figures $key}}
+} -result {{3.0 tt 88.0 tt} {3.0 fs_hot 88.0 fs_hot}}
 
 test size-corners-locked {the search's corners hold each locked corner with its process, passives and temperature} -body {
     set locked {}
@@ -366,7 +398,7 @@ proc differences {first second} {
     lmap key $keys {
         if {![dict exists $first $key] || ![dict exists $second $key]} {
             set key
-        } elseif {$key in {parts figures}} {
+        } elseif {$key in {parts figures wiring capacitance}} {
             set inner [differences [dict get $first $key] [dict get $second $key]]
             if {[llength $inner] == 0} {
                 continue
@@ -400,7 +432,7 @@ test size-writer-fingers {a design file with MB5 at two fingers writes nf=2 on t
 
 test size-writer-range {a part outside the kit's range is refused by name} -body {
     set kit [slarin::kit::load sky130]
-    error_of {slarin::design::netlist $kit [dict set small parts RFF length 250]}
+    error_of {slarin::design::netlist $kit [dict replace $small parts [dict replace [dict get $small parts] RFF {length 250}]]}
 } -result {RFF: length 250 um is outside sky130_fd_pr__res_high_po_0p35's 0.5 to 200 um}
 
 # DESIGN FILE
@@ -457,5 +489,211 @@ test size-command-cell {size refuses a cell that it does not size} -body {
     regsub {\nchild process exited abnormally$} $output "" output
     list $status $output
 } -result {1 {slarin: size sizes ring_combined, not 'ring_basic'}}
+
+# SCAN
+test size-hypercube-seeded {the same seed draws the same points, and another seed other ones} -body {
+    set first [slarin::size::hypercube 12 4 7]
+    list [expr {$first eq [slarin::size::hypercube 12 4 7]}] [expr {$first ne [slarin::size::hypercube 12 4 8]}]
+} -result {1 1}
+
+test size-hypercube-levels {each lever takes every level from 0 to 1 once} -body {
+    set points [slarin::size::hypercube 5 3 1]
+    lmap column {0 1 2} {lsort -real [lmap point $points {lindex $point $column}]}
+} -result {{0.0 0.25 0.5 0.75 1.0} {0.0 0.25 0.5 0.75 1.0} {0.0 0.25 0.5 0.75 1.0}}
+
+test size-hypercube-seed-garbled {a seed of 0, a negative or garbled seed and a single point must fail} -body {
+    list [error_of {slarin::size::hypercube 5 3 0}] [error_of {slarin::size::hypercube 5 3 -4}] \
+        [error_of {slarin::size::hypercube 5 3 x1}] [error_of {slarin::size::hypercube 1 3 1}]
+} -result {{the scan's seed must be a whole number from 1 to 2147483646, not '0'} {the scan's seed must be a whole number from 1 to 2147483646, not '-4'} {the scan's seed must be a whole number from 1 to 2147483646, not 'x1'} {the scan needs at least 2 points, not '1'}}
+
+test size-scan-range {the scan reaches each lever's least and greatest, and keeps MPX and MPS in ratio to MB5} -body {
+    set levers [slarin::size::scan_levers $small]
+    set designs [slarin::size::scan_designs $small $levers 9 3]
+    set ends [lmap {name paths least greatest spacing} $levers {
+        set values [lmap design $designs {slarin::size::lever_value $design $paths}]
+        list $name [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+    }]
+    set ratio [lsort -unique [lmap design $designs {
+        expr {[dict get $design parts MPS width] == [dict get $design parts MB5 width]
+            && [dict get $design parts MP2 width] == [dict get $design parts MP1 width]}
+    }]]
+    list $ends $ratio
+} -result {{{pullup 1.0 12.0} {mirror 3.0 24.0} {feedforward 5.0 160.0} {bias 0.9 1.3}} 1}
+
+test size-scan-middle {a log lever's middle level is the geometric mean of its ends, a linear one's the arithmetic} -body {
+    set levers {pullup {{parts MP1 width}} 1 16 log bias {{vctrl}} 0.9 1.3 linear}
+    set designs [slarin::size::scan_designs $small $levers 3 5]
+    lsort -real [lmap design $designs {dict get $design parts MP1 width}]
+} -result {1 4 16}
+
+test size-fingers-folded {a width set by a lever is folded into fingers of at most 5 um} -body {
+    lmap width {5 5.01 18 0.42} {
+        dict get [slarin::size::set_lever $small {{parts MPS width}} $width] parts MPS fingers
+    }
+} -result {1 2 4 1}
+
+# Two basins in the pull-up: the split of the supply slopes is zero at 2.5 and at 9 um,
+# but below 5 um the supply error carries 3.2% more, so the point near 2.5 um misses
+# the row and the one near 9 um meets it
+proc two_basins {design} {
+    set figures [stand_in 0 $design]
+    set pullup [dict get $design parts MP1 width]
+    set split [expr {6.0 * log($pullup / 2.5) * log($pullup / 9.0)}]
+    set balance [expr {([dict get $figures slope_least] + [dict get $figures slope_greatest]) / 2.0}]
+    set extra [expr {$pullup < 5 ? 3.2 : 0.0}]
+    dict set figures vdd_error [expr {1.0 + $extra + abs($balance) / 2.0 + abs($split) / 4.0}]
+    dict set figures slope_least [expr {$balance - $split / 2.0}]
+    dict set figures slope_greatest [expr {$balance + $split / 2.0}]
+    return $figures
+}
+
+test size-scan-deeper {from a start in the shallow basin the descent alone stays there, and the scan finds the deeper one} -body {
+    set alone [slarin::size::best [slarin::size::search two_basins $small 30]]
+    lassign [slarin::size::scan_and_descend two_basins two_basins $small [slarin::size::scan_levers $small] 20 1 30 3] scanned descended
+    set scanned_best [slarin::size::best $descended]
+    list [expr {[dict get $alone design parts MP1 width] < 5}] [expr {[dict get $alone figures vdd_error] > 4}] \
+        [expr {[dict get $scanned_best design parts MP1 width] > 5}] [expr {[dict get $scanned_best figures vdd_error] < 4}] \
+        [llength $scanned] [llength $descended]
+} -result {1 1 1 1 21 90}
+
+test size-scan-refused-start {a best scan point that the whole evaluation refuses is passed over for the next} -body {
+    set refusing [list apply {{design} {
+        if {[dict get $design parts MP1 width] > 9} {
+            error "refused in ss_cold (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+        }
+        two_basins $design
+    }}]
+    set lines {}
+    lassign [slarin::size::scan_and_descend two_basins $refusing $small [slarin::size::scan_levers $small] 20 1 6 3 \
+        [list apply {{index point} {if {[dict exists $point refused]} {lappend ::refused_starts [dict get $point what]}}}]] scanned descended
+    list [llength $descended] [expr {[llength [lsearch -all -glob $::refused_starts "descent * start"]] >= 1}]
+} -setup {set ::refused_starts {}} -result {18 1}
+
+test size-scan-stuck-descent {a descent that cannot probe a lever ends with its points, and the next descent runs} -body {
+    set stuck [list apply {{design} {
+        if {[dict get $design parts C1 width] < 5.9} {
+            error "refused in fs_cold (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+        }
+        two_basins $design
+    }}]
+    set ::stopped {}
+    lassign [slarin::size::scan_and_descend two_basins $stuck [dict replace $small parts [dict replace [dict get $small parts] C1 {width 6 length 6}]] \
+        [slarin::size::scan_levers $small] 20 1 12 3 \
+        [list apply {{index point} {if {[string match "*stopped" [dict get $point what]]} {lappend ::stopped [dict get $point refused]}}}]] scanned descended
+    list [expr {[llength $::stopped] >= 1}] [string match "the probe of starved_load is refused*" [lindex $::stopped 0]] \
+        [expr {[llength $descended] > 0}]
+} -result {1 1 1}
+
+test size-scan-start-first {the start is the scan's first point, so a good start stays a candidate} -body {
+    lassign [slarin::size::scan_and_descend two_basins two_basins $small [slarin::size::scan_levers $small] 4 1 2 1] scanned descended
+    list [dict get [lindex $scanned 0] what] [expr {[dict get [lindex $scanned 0] design] eq $small}] [llength $scanned]
+} -result {{scan 0} 1 5}
+
+test size-scan-all-refused {a scan whose every point is refused must fail} -body {
+    error_of {slarin::size::ranked [list [dict create cost Inf what a] [dict create cost Inf what b]]}
+} -result {every point of the scan is refused}
+
+test size-ranked-order {the least cost comes first whichever order the scan found it in} -body {
+    set low [dict create cost 0.5 what low]
+    set high [dict create cost 0.9 what high]
+    set refused [dict create cost Inf what refused]
+    list [lmap point [slarin::size::ranked [list $high $refused $low]] {dict get $point what}] \
+        [lmap point [slarin::size::ranked [list $low $high $refused]] {dict get $point what}]
+} -result {{low high} {low high}}
+
+# FEASIBILITY
+test size-feasibility-one-sign {slopes of one sign at both ends of the feedforward leave no zero} -body {
+    set slope [list apply {{design} {expr {[dict get $design parts RFF length] > 50 ? 3.0 : 1.5}}}]
+    dict get [slarin::size::feasibility $slope $small] zero
+} -result 0
+
+test size-feasibility-opposite {slopes of opposite sign at the two ends hold a zero, in either order} -body {
+    list [dict get [slarin::size::feasibility [list apply {{design} {expr {[dict get $design parts RFF length] > 50 ? 3.0 : -1.5}}}] $small] zero] \
+        [dict get [slarin::size::feasibility [list apply {{design} {expr {[dict get $design parts RFF length] > 50 ? -3.0 : 1.5}}}] $small] zero]
+} -result {1 1}
+
+test size-feasibility-refused {an end that the bench refuses leaves the zero unknown} -body {
+    set slope [list apply {{design} {
+        if {[dict get $design parts RFF length] < 50} {
+            error "refused in tt (ngspice exit 1): supply: the ring has not settled in plateau 0" {} {SLARIN REFUSED}
+        }
+        return 2.0
+    }}]
+    set result [slarin::size::feasibility $slope $small]
+    list [dict get $result strong] [dict get $result zero]
+} -result {refused unknown}
+
+test size-feasibility-garbled {a slope that is not a number must fail} -body {
+    error_of {slarin::size::feasibility [list apply {{design} {return nan}}] $small}
+} -result {the weak end's slope is 'nan', not a number}
+
+# WIRING
+# By hand from the case: N1 1.5 + 1 (to N2) + 1 (written N1) = 3.5 fF, N2 2 + 1 (from
+# N1) = 3 fF, N3 0.5 + 0 + 0.0005 pF = 1 fF, PBIAS 0.6 fF, NBIAS 250 aF and VCI 10 fF
+# on a continued line
+test size-wiring-read {the extracted netlist's capacitance on each wired node, summed over its pieces by hand} -body {
+    slarin::wiring::read_extracted [file join $root tests cases extracted_small.spice] ring_combined
+} -result {N1 3.50 N2 3.00 N3 1.00 PBIAS 0.60 NBIAS 0.25 VCI 10.00}
+
+test size-wiring-missing-node {an extracted netlist without NBIAS must fail} -body {
+    write_file [file join $scratch no_nbias.spice] [string map {nbias__label1xt0 other} \
+        [read_file [file join $root tests cases extracted_small.spice]]]
+    error_of {slarin::wiring::read_extracted [file join $scratch no_nbias.spice] ring_combined}
+} -match glob -result {*no_nbias.spice has no node NBIAS}
+
+test size-wiring-garbled {a capacitor with a garbled value or a missing node must fail} -body {
+    set text [read_file [file join $root tests cases extracted_small.spice]]
+    write_file [file join $scratch garbled_value.spice] [string map {"Cw3 n2 VSS 2f" "Cw3 n2 VSS 2ff?"} $text]
+    write_file [file join $scratch garbled_nodes.spice] [string map {"Cw3 n2 VSS 2f" "Cw3 n2 2f"} $text]
+    list [error_of {slarin::wiring::read_extracted [file join $scratch garbled_value.spice] ring_combined}] \
+        [error_of {slarin::wiring::read_extracted [file join $scratch garbled_nodes.spice] ring_combined}]
+} -match glob -result {{*garbled_value.spice line *: '2ff?' is not a value} {*garbled_nodes.spice line *: a capacitor is not 'name node node value': 'Cw3 n2 2f'}}
+
+test size-wiring-no-file {a missing extracted netlist, or one without the cell, must fail} -body {
+    list [error_of {slarin::wiring::read_extracted [file join $scratch none.spice] ring_combined}] \
+        [error_of {slarin::wiring::read_extracted [file join $root tests cases extracted_small.spice] ring_basic}]
+} -match glob -result {{no extracted netlist at *none.spice} {*extracted_small.spice holds no subcircuit ring_basic}}
+
+set wired [dict replace $small figures {} wiring {run {a test} capacitance {N1 9.17 N2 12.61 N3 16.14 PBIAS 8.41 NBIAS 5.15 VCI 32.95}}]
+
+test size-wiring-round-trip {a design with its wiring table written out reads back the same} -body {
+    set path [write_file [file join $scratch wired.tcl] [slarin::design::text $wired "tests/size.test"]]
+    differences $wired [slarin::design::read $path]
+} -result {}
+
+test size-wiring-table-incomplete {a wiring table without VCI, with a stranger, without its run or with a garbled value must fail} -body {
+    set capacitance [dict get $wired wiring capacitance]
+    lmap table [list [dict create run {a test} capacitance [dict remove $capacitance VCI]] \
+            [dict create run {a test} capacitance [dict replace $capacitance CLK 3]] \
+            [dict create run " " capacitance $capacitance] \
+            [dict create run {a test} capacitance [dict replace $capacitance N1 9f]]] {
+        error_of {slarin::design::check [dict replace $wired wiring $table]}
+    }
+} -result {{the design: the wiring table has no VCI} {the design: the wiring table holds CLK, which is not one of N1, N2, N3, PBIAS, NBIAS, VCI} {the design: the wiring table does not name its run} {the design: the wiring of N1 is '9f', not a number of fF}}
+
+test size-wiring-decks {the search's netlist carries each wired node's capacitance to VSS inside the cell, and the written one none} -body {
+    set kit [slarin::kit::load sky130]
+    set text [slarin::design::wired_netlist $kit $wired]
+    set inside [string range $text [string first .subckt $text] [string first .ends $text]]
+    list [regexp -all -line {^Cwire_\w+ \w+ VSS [0-9.]+f$} $inside] [regexp -line -inline {^Cwire_N1 .*$} $inside] \
+        [regexp -all {Cwire} [slarin::design::netlist $kit $wired]]
+} -result {6 {{Cwire_N1 N1 VSS 9.17f}} 0}
+
+test size-wiring-refused {size refuses a design file without its wiring table, and --no-wiring lets it start} -body {
+    set kit [slarin::kit::load sky130]
+    set path [file join $root tests cases design_small.tcl]
+    list [error_of {slarin::size::start_design $kit ring_combined $path 0}] \
+        [dict exists [slarin::size::start_design $kit ring_combined $path 1] wiring] \
+        [dict exists [slarin::size::start_design $kit ring_combined [write_file [file join $scratch wired.tcl] \
+            [slarin::design::text $wired "tests/size.test"]] 0] wiring]
+} -match glob -result {{design file *design_small.tcl has no wiring table, so the decks would miss the extracted wiring; read it from the last extraction with slarin wiring, or give --no-wiring for the cell's first search} 0 1}
+
+# The search's own folder is left as it is, since a search may be running in it
+test size-command-no-wiring {the size command stops on a design file without wiring before it writes its log} -body {
+    set log [file join $root build slarin size_sky130 search.log]
+    set before [expr {[file exists $log] ? [file mtime $log] : "none"}]
+    set status [catch {exec tclsh [file join $root bin slarin] size sky130 ring_combined -j 1 --design [file join $root tests cases design_small.tcl] 2>@1} output]
+    list $status [string match "*has no wiring table*" $output] [expr {([file exists $log] ? [file mtime $log] : "none") eq $before}]
+} -result {1 1 1}
 
 cleanupTests

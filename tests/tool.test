@@ -101,6 +101,35 @@ test tool-empty-write {write refuses an empty --output and an empty --design} -b
     list [slarin_command write sky130 ring_combined --output ""] [slarin_command write sky130 ring_combined --design ""]
 } -result {{1 {slarin: write: --output is given an empty value}} {1 {slarin: write: --design is given an empty value}}}
 
+test tool-size-flag-twice {a flag given twice is refused} -body {
+    slarin_command size sky130 ring_combined --no-wiring --no-wiring
+} -result {1 {slarin: size: --no-wiring given twice}}
+
+# The scan and seed cases run on sg13g2, which size refuses just after its options, so
+# that an option let through stops there instead of starting a search.
+test tool-size-scan-limits {a scan of 2 and of 40 points passes, 1 and 41 do not} -body {
+    lmap scan {2 40 1 41} {lindex [slarin_command size sg13g2 ring_combined --scan $scan] 1}
+} -result {{slarin: size: only sky130 has its corners set up} {slarin: size: only sky130 has its corners set up} {slarin: size: --scan takes a whole number from 2 to 40, not '1'} {slarin: size: --scan takes a whole number from 2 to 40, not '41'}}
+
+test tool-size-seed {a seed of 0, past 2^31 - 2 or garbled is refused} -body {
+    lmap seed {0 2147483647 7x 2147483646} {lindex [slarin_command size sg13g2 ring_combined --seed $seed] 1}
+} -result {{slarin: size: --seed takes a whole number from 1 to 2147483646, not '0'} {slarin: size: --seed takes a whole number from 1 to 2147483646, not '2147483647'} {slarin: size: --seed takes a whole number from 1 to 2147483646, not '7x'} {slarin: size: only sky130 has its corners set up}}
+
+test tool-wiring-command {wiring writes the table into a copy of the design file and keeps its generator line} -body {
+    set design [write_file [file join $scratch wired.tcl] [read_file [file join $root design sky130 ring_combined.tcl]]]
+    set first [lindex [split [read_file $design] \n] 0]
+    lassign [slarin_command wiring sky130 ring_combined --extracted [file join $root tests cases extracted_small.spice] \
+        --run "a test run" --design $design] status output
+    set read [slarin::design::read $design]
+    list $status [expr {[lindex [split [read_file $design] \n] 0] eq $first}] [dict get $read wiring run] \
+        [dict get $read wiring capacitance N2]
+} -result {0 1 {a test run} 3.00}
+
+test tool-wiring-options {wiring without its run or its extracted netlist is refused} -body {
+    list [slarin_command wiring sky130 ring_combined --extracted [file join $root tests cases extracted_small.spice]] \
+        [slarin_command wiring sky130 ring_combined --run x]
+} -result {{1 {slarin: wiring needs --run}} {1 {slarin: wiring needs --extracted}}}
+
 # FINGERS
 test tool-kit-fingers {each finger is held to the kit's width range, and the count goes under the kit's keyword} -body {
     set sky130 [slarin::kit::load sky130]

@@ -245,23 +245,37 @@ proc transistor {name generator part x y} {
     dict with part {}
     set finger [expr {double($width) / $fingers}]
     device $name $generator [list w $finger l $length nf $fingers guard 0 topc 1 botc 1 viagate 0] $x $y
-    measure $name $fingers
+    measure $name $fingers $length
 }
 
 # A device is measured again where it is placed.  The generator contacts
-# the gate of each finger on its own, so the contacts are joined in li.
+# the gate of each finger on its own, and under 0.26 um of length it puts
+# the contacts of alternate fingers at the top and at the bottom.  Every
+# finger is therefore run out in poly to a bar through the contact row on
+# both sides, and the contacts are joined in li as well.
 proc relocate {name x y} {
     place $name $x $y
-    measure $name [mos $name fingers]
+    measure $name [mos $name fingers] [mos $name length]
     set gates [mos $name gates]
-    if {[llength $gates] > 1} {
-        foreach y [list [mos $name gate_top] [mos $name gate_bottom]] {
-            hwire li $y [lindex $gates 0] [lindex $gates end] [rule li_width]
+    if {[llength $gates] < 2} {
+        return
+    }
+    set half_length [expr {[mos $name length] / 2.0}]
+    set half_pad [expr {[rule contact_size] / 2.0 + [rule poly_surround]}]
+    set left [expr {[lindex $gates 0] - $half_length}]
+    set right [expr {[lindex $gates end] + $half_length}]
+    lassign [mos $name stripe] stripe_y0 stripe_y1
+    foreach {row stripe_end} [list [mos $name gate_top] $stripe_y1 [mos $name gate_bottom] $stripe_y0] {
+        foreach gate $gates {
+            rect poly [expr {$gate - $half_length}] [expr {min($row, $stripe_end)}] \
+                [expr {$gate + $half_length}] [expr {max($row, $stripe_end)}]
         }
+        rect poly $left [expr {$row - $half_pad}] $right [expr {$row + $half_pad}]
+        hwire li $row [lindex $gates 0] [lindex $gates end] [rule li_width]
     }
 }
 
-proc measure {name fingers} {
+proc measure {name fingers length} {
     global mos
     lassign [bounds $name] x0 y0 x1 y1
     set middle [expr {($y0 + $y1) / 2.0}]
@@ -282,7 +296,7 @@ proc measure {name fingers} {
 
     lassign [extent $name pc $x0 $middle $x1 $y1] - top_y0 - top_y1
     lassign [extent $name pc $x0 $y0 $x1 $middle] - bottom_y0 - bottom_y1
-    dict set mos $name [dict create fingers $fingers \
+    dict set mos $name [dict create fingers $fingers length $length \
         x [expr {($x0 + $x1) / 2.0}] gates $gates \
         gate [lindex $gates [expr {$fingers / 2}]] \
         columns $columns stripe [list $stripe_y0 $stripe_y1] \
@@ -320,6 +334,16 @@ proc stripe_at {name where} {
     }
 }
 
+# A gate contact row filled in li down or up to a bar at height y, across
+# all its fingers, so that a bar passing close under the row leaves no gap
+proc gate_row_to {name row y} {
+    set gates [mos $name gates]
+    set half [expr {max([mos $name length], [rule contact_size] + 2 * [rule poly_surround]) / 2.0}]
+    set edge [expr {[mos $name $row] + ($y < [mos $name $row] ? 1 : -1) * [rule li_width] / 2.0}]
+    rect li [expr {[lindex $gates 0] - $half}] [expr {min($y, $edge)}] \
+        [expr {[lindex $gates end] + $half}] [expr {max($y, $edge)}]
+}
+
 # Columns joined on m2 at height y, with a via1 on each
 proc join_columns {columns y} {
     foreach column $columns {
@@ -330,16 +354,28 @@ proc join_columns {columns y} {
     }
 }
 
-# A resistor end dropped on m2 to the low end of a device's source stripe, which
-# joins the source columns there. Returns the stripe's height.
-proc end_to_sources {end name} {
+# A resistor end dropped on m2 to the low end of a device's first source
+# column, left of every drain. Further sources join in m1 on the gate contact
+# row given, so no m2 crosses the drains. Returns the stripe's height.
+proc end_to_sources {end name row} {
     lassign $end x y
     set stripe [stripe_at $name low]
     via1 $x $y [rule via1_cut]
     vwire m2 $x $y $stripe [rule m2_width]
-    join_columns [sources $name] $stripe
-    hwire m2 $stripe $x [lindex [sources $name] end] [rule m2_width]
+    via1 [lindex [sources $name] 0] $stripe [rule via1_cut]
+    hwire m2 $stripe $x [lindex [sources $name] 0] [rule m2_width]
+    set from [lindex [mos $name stripe] [expr {$row eq "gate_top" ? 1 : 0}]]
+    bar_columns [sources $name] $from [mos $name $row]
     return $stripe
+}
+
+# Columns joined in m1 past the end of their stripes, on the gate contact
+# row, which leaves the stripes free for joins in m2 however short they are
+proc bar_columns {columns from y} {
+    if {[llength $columns] > 1} {
+        columns_to $columns $from $y
+        hwire m1 $y [lindex $columns 0] [lindex $columns end] [rule m1_width]
+    }
 }
 
 # Columns run in m1 to a rail at height y
@@ -354,9 +390,11 @@ proc columns_to {columns from y} {
 # A resistor taller than the poly row is drawn as equal segments in series,
 # joined at alternate ends.  A chain of more than one segment has an even
 # count, so that both its ends lie on the side it starts from.  Returns the
-# centres of the two end pads and the right edge of the chain.
-proc chain {name generator length x y row_height start} {
-    set count 1
+# centres of the two end pads and the right edge of the chain.  A chain
+# given a least count of 2 keeps both ends on its side even when it would
+# fit the row in one segment.
+proc chain {name generator length x y row_height start {least 1}} {
+    set count $least
     while 1 {
         set segment [expr {double($length) / $count}]
         device ${name}_1 $generator [list l $segment guard 0] $x $y
@@ -429,6 +467,23 @@ foreach name $bias_nmos {
     transistor $name $nfet [dict get $parts $name] [staging] $n_row_y
 }
 set n_height [tcl::mathfunc::max {*}[lmap name $bias_nmos {height $name}]]
+
+# VCI runs in m2 from RF to the MB6 gate above the bottom resistor heads and
+# under the drop of the MFF gate to the p+ ring, so a row of short bias NMOS
+# is stretched to leave room for it between the two.
+proc head_offset {generator} {
+    device head_probe $generator {l 1 guard 0} [staging] 0
+    lassign [bounds head_probe] x0 y0 x1 y1
+    lassign [extent head_probe m1 $x0 $y0 $x1 [expr {($y0 + $y1) / 2.0}]] - head_y0 - head_y1
+    select cell head_probe
+    delete
+    expr {($head_y0 + $head_y1) / 2.0 - $y0}
+}
+
+set route_clearance [expr {[rule via1_pad] / 2.0 + [rule mmetal_spacing] + [rule m2_width] / 2.0}]
+set head_y [expr {$tap + [rule resistor_to_tap] + max([head_offset sky130::sky130_fd_pr__res_xhigh_po_0p35], \
+    [head_offset sky130::sky130_fd_pr__res_high_po_0p35])}]
+set n_height [expr {max($n_height, $head_y + 2 * $route_clearance - $n_row_y - [rule ring_gap] - $tap / 2.0)}]
 set n_ring_y1 [expr {$n_row_y + $n_height + [rule ring_gap]}]
 set well_y0 [expr {$n_ring_y1 + $tap + [rule well_gap]}]
 set p_ring_y0 [expr {$well_y0 + [rule sub_surround] + $tap}]
@@ -439,7 +494,30 @@ foreach name $bias_pmos {
     transistor $name $pfet [dict get $parts $name] [staging] $p_row_y
     set p_height [expr {max($p_height, [height $name])}]
 }
+
+# The stage transistors are generated here too, since the channel between
+# their gate contacts must hold four tracks with a track to spare below
+# the PMOS.  A row of short bias devices is stretched to make room.
+set stages {
+    A MNW MPW
+    B MN1 MP1
+    C MN2 MP2
+    D MNB MPB
+}
+foreach {stage nmos pmos} $stages {
+    transistor $nmos $nfet [dict get $parts $nmos] [staging] $n_row_y
+    transistor $pmos $pfet [dict get $parts $pmos] [staging] $p_row_y
+}
+set n_gate_top [tcl::mathfunc::max {*}[lmap {stage nmos pmos} $stages {mos $nmos gate_top}]]
+set forward_y [expr {$n_gate_top + [rule track_pitch]}]
+set return_y [expr {$forward_y + [rule track_pitch]}]
+set output_y [expr {$return_y + [rule track_pitch]}]
+set riser_y [expr {$output_y + [rule track_pitch]}]
 set p_top [expr {$p_row_y + $p_height}]
+foreach {stage nmos pmos} $stages {
+    set below_top [expr {$p_row_y + [height $pmos] - [mos $pmos gate_bottom]}]
+    set p_top [expr {max($p_top, $riser_y + [rule track_pitch] + $below_top)}]
+}
 set p_ring_y1 [expr {$p_top + [rule ring_gap]}]
 set vdd_y [expr {$p_ring_y1 + $tap / 2.0}]
 set well_y1 [expr {$p_ring_y1 + $tap + [rule sub_surround]}]
@@ -457,7 +535,7 @@ lassign [chain RF sky130::sky130_fd_pr__res_xhigh_po_0p35 \
 lassign [chain RS sky130::sky130_fd_pr__res_high_po_0p35 \
     [dict get $parts RS length] [expr {$rf_x1 + $gap}] $poly_y $poly_height bottom] rs_ends rs_x1
 lassign [chain RFF sky130::sky130_fd_pr__res_high_po_0p35 \
-    [dict get $parts RFF length] [expr {$rs_x1 + $gap}] $poly_y $poly_height top] rff_ends poly_x1
+    [dict get $parts RFF length] [expr {$rs_x1 + $gap}] $poly_y $poly_height top 2] rff_ends poly_x1
 
 # BIAS SECTION
 
@@ -495,7 +573,7 @@ foreach name {MB5 MPX MPS} {
 # NBIAS gate bar over MNX and MNS, tied to the MNX drain
 set nbias_y [tcl::mathfunc::max [mos MNX gate_top] [mos MNS gate_top]]
 foreach name {MNX MNS} {
-    vwire li [mos $name x] [mos $name gate_top] $nbias_y [rule li_width]
+    gate_row_to $name gate_top $nbias_y
 }
 hwire li $nbias_y [mos MNX x] [mos MNS x] [rule li_width]
 foreach column [drains MNX] {
@@ -506,7 +584,7 @@ foreach column [drains MNX] {
 # PBIAS gate bar under MB5, MPX and MPS, tied to the MB5 drain
 set pbias_y [tcl::mathfunc::min [mos MB5 gate_bottom] [mos MPX gate_bottom] [mos MPS gate_bottom]]
 foreach name {MB5 MPX MPS} {
-    vwire li [mos $name x] [mos $name gate_bottom] $pbias_y [rule li_width]
+    gate_row_to $name gate_bottom $pbias_y
 }
 hwire li $pbias_y [mos MB5 x] [mos MPS x] [rule li_width]
 foreach column [drains MB5] {
@@ -551,37 +629,23 @@ via1 $mb6_x $vci_y
 
 # Columns A to D hold the starved stage, the two basic stages and the
 # buffer.  Each NMOS sits under its PMOS on the rows' outer edges.
-set stages {
-    A MNW MPW
-    B MN1 MP1
-    C MN2 MP2
-    D MNB MPB
-}
 set x [expr {$ring_x1 + $tap + [rule section_gap]}]
 foreach {stage nmos pmos} $stages {
-    transistor $nmos $nfet [dict get $parts $nmos] [staging] $n_row_y
-    transistor $pmos $pfet [dict get $parts $pmos] [staging] $p_row_y
     set column_width [expr {max([width $nmos], [width $pmos])}]
     set middle [expr {$x + $column_width / 2.0}]
     relocate $nmos [expr {$middle - [width $nmos] / 2.0}] $n_row_y
     relocate $pmos [expr {$middle - [width $pmos] / 2.0}] [expr {$p_top - [height $pmos]}]
+    dict set lane_x $stage [expr {$x + $column_width + [rule stage_gap] / 2.0}]
     set x [expr {$x + $column_width + [rule stage_gap]}]
     dict set gate_x $stage $middle
     dict set output_x $stage [lindex [drains $nmos] 0]
 }
 set stages_x1 [expr {$x - [rule stage_gap]}]
 
-# Tracks of the channel between the rows
-set n_gate_top [tcl::mathfunc::max {*}[lmap {stage nmos pmos} $stages {mos $nmos gate_top}]]
-set forward_y [expr {$n_gate_top + [rule track_pitch]}]
-set return_y [expr {$forward_y + [rule track_pitch]}]
-set output_y [expr {$return_y + [rule track_pitch]}]
-set riser_y [expr {$output_y + [rule track_pitch]}]
-
 # Gates joined in li, drains in m1, which steps across at output_y where
 # the first drains of NMOS and PMOS differ.  The cap risers leave from the
-# first PMOS drain.  Further drains of a device join the first in m2, at the
-# end of the stripes away from the starved sources.
+# first PMOS drain.  Further drains of a device join the first in m1 on the
+# gate contact row that faces the channel.
 foreach {stage nmos pmos} $stages {
     vwire li [dict get $gate_x $stage] [mos $nmos gate_top] [mos $pmos gate_bottom] [rule li_width]
     set output [dict get $output_x $stage]
@@ -590,12 +654,8 @@ foreach {stage nmos pmos} $stages {
     vwire m1 $output [lindex [mos $nmos stripe] 0] $output_y [rule m1_width]
     hwire m1 $output_y $output $p_output [rule m1_width]
     vwire m1 $p_output $output_y [lindex [mos $pmos stripe] 1] [rule m1_width]
-    if {[llength [drains $nmos]] > 1} {
-        join_columns [drains $nmos] [stripe_at $nmos high]
-    }
-    if {[llength [drains $pmos]] > 1} {
-        join_columns [drains $pmos] [stripe_at $pmos low]
-    }
+    bar_columns [drains $nmos] [lindex [mos $nmos stripe] 1] [mos $nmos gate_top]
+    bar_columns [drains $pmos] [lindex [mos $pmos stripe] 0] [mos $pmos gate_bottom]
     if {$stage ne "A"} {
         columns_to [sources $nmos] [lindex [mos $nmos stripe] 0] $vss_y
         columns_to [sources $pmos] [lindex [mos $pmos stripe] 1] $vdd_y
@@ -616,16 +676,23 @@ foreach y [list $vss_y $vdd_y] {
     }
 }
 
-# Stage to stage in m1, each gate reached through an li jog to its left
+# Stage to stage in m1, each gate reached through an li jog to its left.
+# The jog starts left of the NMOS output column too, which stands left of
+# the gate in a device of three or more fingers.
+proc gate_tap {stage} {
+    global gate_x output_x
+    expr {min([dict get $gate_x $stage], [dict get $output_x $stage]) - [rule jog]}
+}
+
 foreach {from to} {A B B C C D} {
-    set tap_x [expr {[dict get $gate_x $to] - [rule jog]}]
+    set tap_x [gate_tap $to]
     hwire li $forward_y $tap_x [dict get $gate_x $to] [rule li_width]
     mcon $tap_x $forward_y
     hwire m1 $forward_y [dict get $output_x $from] $tap_x [rule m1_width]
 }
 
 # N3 returns to the starved stage in m2
-set tap_a [expr {[dict get $gate_x A] - [rule jog]}]
+set tap_a [gate_tap A]
 hwire li $return_y $tap_a [dict get $gate_x A] [rule li_width]
 mcon $tap_a $return_y
 via1 $tap_a $return_y
@@ -652,14 +719,16 @@ rect m1 0 [expr {$vdd_y - [rule m1_width] / 2.0}] $ring_x0 [expr {$vdd_y + [rule
 # VCTRL at the first end of RF, VCI at its second
 lassign $rf_ends vctrl_end vci_end
 lassign $vci_end vci_x vci_end_y
+set vci_route_y [expr {max($vci_y, $head_y + $route_clearance)}]
 via1 $vci_x $vci_end_y [rule via1_cut]
-hwire m2 $vci_y $vci_x $mb6_x [rule m2_width]
-vwire m2 $vci_x $vci_end_y $vci_y [rule m2_width]
+hwire m2 $vci_route_y $vci_x $mb6_x [rule m2_width]
+vwire m2 $vci_x $vci_end_y $vci_route_y [rule m2_width]
+vwire m2 $mb6_x $vci_y $vci_route_y [rule m2_width]
 
 # SRS from the MB6 source to the first end of RS
 lassign $rs_ends srs_end vss_end
 set srs_x [lindex $srs_end 0]
-set srs_y [end_to_sources $srs_end MB6]
+set srs_y [end_to_sources $srs_end MB6 gate_bottom]
 
 # The far end of RS runs down to VSS beside the resistor
 lassign $vss_end vss_x vss_end_y
@@ -671,7 +740,7 @@ vwire m1 $vss_lane $vss_end_y $vss_y [rule m1_width]
 lassign $rff_ends vdd_end ff_end
 lassign $vdd_end vdd_x vdd_end_y
 vwire m1 $vdd_x $vdd_end_y $vdd_y [rule m1_width]
-end_to_sources $ff_end MFF
+end_to_sources $ff_end MFF gate_top
 
 # MIM CAPS
 
@@ -754,11 +823,15 @@ proc top_plate {name riser riser_y} {
     vwire m4 $x [expr {$y1 - $step}] $y [rule m4_width]
 }
 
-top_plate CF $vci_x $vci_y
+top_plate CF $vci_x $vci_route_y
 
+# N1 rises in the gap after the starved stage, since the SP join of a
+# folded MPW crosses its drains
 set n1_x [dict get $riser_x A]
+set n1_lane [dict get $lane_x A]
 via1 $n1_x $riser_y
-top_plate C1 $n1_x $riser_y
+hwire m2 $riser_y $n1_x $n1_lane [rule m2_width]
+top_plate C1 $n1_lane $riser_y
 
 set n2_x [dict get $riser_x B]
 via1 $n2_x $riser_y
@@ -789,8 +862,8 @@ port_label VCTRL m1 $vctrl_x $vctrl_y 3 signal input
 port_label CLK m1 [dict get $output_x D] $forward_y 4 signal output
 net_label PBIAS m2 $mb6_drain [expr {($n_ring_top + $p_ring_bottom) / 2.0}]
 net_label NBIAS m2 $mpx_drain [expr {($n_ring_top + $p_ring_bottom) / 2.0}]
-net_label VCI m2 $vci_x [expr {($vci_end_y + $vci_y) / 2.0}]
-net_label SRS m2 [expr {($srs_x + [lindex [sources MB6] end]) / 2.0}] $srs_y
+net_label VCI m2 $vci_x [expr {($vci_end_y + $vci_route_y) / 2.0}]
+net_label SRS m2 [expr {($srs_x + [lindex [sources MB6] 0]) / 2.0}] $srs_y
 net_label N1 m1 [dict get $output_x A] $forward_y
 net_label N2 m1 [dict get $output_x B] $forward_y
 net_label N3 m2 [dict get $output_x C] $return_y

@@ -26,6 +26,8 @@ namespace eval slarin::design {
         MNB  nfet      {CLK N3 VSS VSS}
     }
     variable ports {VDD VSS VCTRL CLK}
+    # nodes whose extracted wiring the search's decks carry
+    variable wired_nodes {N1 N2 N3 PBIAS NBIAS VCI}
 }
 
 # The sizes each kind of part holds in a design file
@@ -82,7 +84,38 @@ proc slarin::design::check {design {source "the design"}} {
             error "$source: part $name is not in the ring" {} {SLARIN DESIGN}
         }
     }
+    if {[dict exists $design wiring]} {
+        check_wiring [dict get $design wiring] $source
+    }
     return $design
+}
+
+# The wiring table: the run it was read from, and each wired node's capacitance in fF
+proc slarin::design::check_wiring {wiring source} {
+    variable wired_nodes
+    set number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {[catch {dict size $wiring}] || ![dict exists $wiring run] || ![dict exists $wiring capacitance]
+            || [catch {dict size [dict get $wiring capacitance]}]} {
+        error "$source: the wiring table needs a run and a capacitance for each node" {} {SLARIN DESIGN}
+    }
+    if {[string trim [dict get $wiring run]] eq ""} {
+        error "$source: the wiring table does not name its run" {} {SLARIN DESIGN}
+    }
+    set capacitance [dict get $wiring capacitance]
+    foreach node $wired_nodes {
+        if {![dict exists $capacitance $node]} {
+            error "$source: the wiring table has no $node" {} {SLARIN DESIGN}
+        }
+        set value [dict get $capacitance $node]
+        if {![regexp $number $value] || ![::slarin::ngspice::finite $value]} {
+            error "$source: the wiring of $node is '$value', not a number of fF" {} {SLARIN DESIGN}
+        }
+    }
+    foreach node [dict keys $capacitance] {
+        if {$node ni $wired_nodes} {
+            error "$source: the wiring table holds $node, which is not one of [join $wired_nodes {, }]" {} {SLARIN DESIGN}
+        }
+    }
 }
 
 proc slarin::design::read {path} {
@@ -112,6 +145,13 @@ proc slarin::design::text {design generator} {
         dict for {name value} [dict get $design figures] {
             lappend lines [format "    %-28s %s" $name [list $value]]
         }
+    }
+    if {[dict exists $design wiring]} {
+        lappend lines "\} wiring \{" "    run [list [dict get $design wiring run]]" "    capacitance \{"
+        dict for {node value} [dict get $design wiring capacitance] {
+            lappend lines [format "        %-6s %s" $node $value]
+        }
+        lappend lines "    \}"
     }
     lappend lines "\}" ""
     join $lines \n
@@ -147,4 +187,20 @@ proc slarin::design::netlist {kit design {title ""}} {
     }
     lappend lines ".ends $cell" ""
     join $lines \n
+}
+
+# The netlist with the wiring table's capacitance from each wired node to VSS, for the
+# search's decks alone
+proc slarin::design::wired_netlist {kit design} {
+    set text [netlist $kit $design]
+    if {![dict exists $design wiring]} {
+        return $text
+    }
+    set lines {}
+    dict for {node value} [dict get $design wiring capacitance] {
+        lappend lines "Cwire_$node $node VSS ${value}f"
+    }
+    set end ".ends [dict get $design cell]"
+    set at [string last $end $text]
+    return "[string range $text 0 [expr {$at - 1}]][join $lines \n]\n[string range $text $at end]"
 }

@@ -1,13 +1,22 @@
 namespace eval slarin::options {}
 
 # Splits WORDS into the options that ALLOWED names (option to default) and the
-# remaining words. Every option takes one value, and none may be given twice.
-proc slarin::options::parse {command words allowed} {
+# remaining words. Every option takes one value, except the FLAGS, which take none and
+# read 1 where given and 0 where not. None may be given twice.
+proc slarin::options::parse {command words allowed {flags {}}} {
     set given [dict create]
+    foreach flag $flags {
+        dict set allowed $flag 0
+    }
     set rest {}
     while {[llength $words] > 0} {
         set words [lassign $words word]
-        if {[string match -* $word]} {
+        if {$word in $flags} {
+            if {[dict exists $given $word]} {
+                error "$command: $word given twice" {} {SLARIN USAGE}
+            }
+            dict set given $word 1
+        } elseif {[string match -* $word]} {
             if {![dict exists $allowed $word]} {
                 error "$command has no option $word (its options are [join [dict keys $allowed] {, }])" {} {SLARIN USAGE}
             }
@@ -96,9 +105,9 @@ proc slarin::options::read_table {path what code} {
 
 # The words of a command on one kit: its options (with -j and --output always
 # allowed), the kit's table and the job count
-proc slarin::options::kit_command {command words {allowed {}}} {
+proc slarin::options::kit_command {command words {allowed {}} {flags {}}} {
     set allowed [dict merge [dict create -j [cores] --output ""] $allowed]
-    lassign [parse $command $words $allowed] options rest
+    lassign [parse $command $words $allowed $flags] options rest
     if {[llength $rest] != 1} {
         error "$command takes one kit ([join [::slarin::kit::names] {, }])" {} {SLARIN USAGE}
     }

@@ -3,127 +3,118 @@ namespace eval slarin::size {
     variable limits {vdd_error 4.0 temp_error 6.0 pushing 3.0 idd 200.0 f_min 60.0 f_max 160.0}
     # our own bounds on the search
     variable spread_limit 2.4
-    variable swing_limit 90.0
+    # The starved swing on the wired decks. B1's switching point lies 36 to 47% of VDD
+    # from N1's levels at every corner and sample, so the bound keeps the starved stage's
+    # own delay, not the logic level (Sizing notes for SKY130, The swing the ring needs).
+    variable swing_limit 80.0
     variable kick_limit 10.0
-    # The search simulates the schematic, so its f0 bounds carry the whole extraction
-    # loss. Extraction slowed the sized ring of the third search by 24.6% at tt (111.97
-    # against 84.46 MHz) and by 23.5% at ss_cold, so a quarter is kept.
-    variable extraction_loss 0.25
+    # The decks carry the wiring of the last extraction, which brought the search's f0
+    # within 0.3% of the extracted ring's, so the f0 window keeps 5% for what the
+    # lumped wiring misses.
+    variable wiring_margin 0.05
     # aim of MB6's vds - vdsat at 0.95 VDD, the least over the corners (mV)
     variable headroom_aim 60.0
-    # aim of the least starved swing, above the bound of 90%
-    variable swing_aim 93.0
+    # aim of the least starved swing, above its bound
+    variable swing_aim 83.0
+    # widest finger that the layout is given (um)
+    variable finger_width 5.0
     # what the search reads from each corner's supply bench
     variable supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua starved_swing_pct mb6_margin_mv}
-    # the step deck's run length, from the slowest ring that it judges
-    variable slowest 30e6
+    variable temperature_figures {f_m40_mhz f_27_mhz f_125_mhz temp_error_pct}
 }
 
 # CORNERS OF AN EVALUATION
-# name, process, resistor and capacitor corner, temperature. Each process runs at
-# three temperatures with the passives of its locked corner, so the seven locked
-# corners are among them and the temperature error of each can be read. The skewed
-# processes also run at -40 C with the other passives, where the feedforward's share
-# moves most (third review, T2).
+# name, process, resistor and capacitor corner, temperature. The supply bench runs at
+# the seven locked corners and at the two skewed processes at -40 C with the other
+# passives, where the feedforward's share moves most (third review, T2).
 proc slarin::size::corners {} {
     return {
-        tt_cold     tt nom  nom  -40
         tt          tt nom  nom  27
-        tt_hot      tt nom  nom  125
-        ss_cold     ss high high -40
-        ss_room     ss high high 27
         ss_hot      ss high high 125
+        ss_cold     ss high high -40
         ff_cold     ff low  low  -40
-        ff_room     ff low  low  27
         ff_hot      ff low  low  125
         sf_cold     sf low  low  -40
-        sf_room     sf low  low  27
-        sf_hot      sf low  low  125
-        fs_cold     fs high high -40
-        fs_room     fs high high 27
         fs_hot      fs high high 125
         sf_cold_hi  sf high high -40
         fs_cold_lo  fs low  low  -40
     }
 }
 
-# Corners whose supply error is reported apart and not judged: the skewed processes
-# away from their locked corners sf_cold and fs_hot
+# Corners whose supply error is reported apart and not judged
 proc slarin::size::reported_corners {} {
-    return {sf_room sf_hot fs_cold fs_room sf_cold_hi fs_cold_lo}
+    return {sf_cold_hi fs_cold_lo}
 }
 
-# Processes with their cold, room and hot corners, for the temperature error
-proc slarin::size::temperature_sets {} {
+# The temperature bench sweeps its five points itself, so it runs once a process with
+# the passives of that process's locked corners.
+proc slarin::size::temperature_corners {} {
     return {
-        tt tt_cold tt tt_hot
-        ss ss_cold ss_room ss_hot
-        ff ff_cold ff_room ff_hot
-        sf sf_cold sf_room sf_hot
-        fs fs_cold fs_room fs_hot
+        temperature_tt tt nom  nom  27
+        temperature_ss ss high high 27
+        temperature_ff ff low  low  27
+        temperature_sf sf low  low  27
+        temperature_fs fs high high 27
     }
 }
 
-# SUPPLY DECK
-# The project's own supply bench at one corner, with the header that signoff puts
-# after its title line and the design's VCTRL, which signoff takes from its include. The bench
-# ramps VDD from 0 and steps it over five plateaus from 0.95 to 1.05 VDD. The search
-# adds the least vds - vdsat of MB6 on the 0.95 VDD plateau.
-proc slarin::size::supply_deck {kit design corner} {
+# The step bench at each locked corner
+proc slarin::size::step_corners {} {
+    set corners {}
+    foreach {name process res cap temp} [corners] {
+        if {$name ni [reported_corners]} {
+            lappend corners step_$name $process $res $cap $temp
+        }
+    }
+    return $corners
+}
+
+# The corners of the scan, where the skew shows first
+proc slarin::size::scan_corners {} {
+    return {
+        tt          tt nom  nom  27
+        sf_cold     sf low  low  -40
+        fs_hot      fs high high 125
+    }
+}
+
+# BENCH DECKS
+# One of the project's benches at one corner, with the header that signoff puts after
+# its title line, the design's VCTRL, which signoff takes from its include, and the
+# netlist with the design's wiring
+proc slarin::size::bench_deck {kit design bench corner} {
     lassign $corner name process res cap temp
-    set path [file join $::slarin::root benches [dict get $kit name] supply.sp]
+    set path [file join $::slarin::root benches [dict get $kit name] $bench.sp]
     set lines [split [::slarin::ngspice::read_file $path] \n]
     set setting [lsearch -all -regexp $lines {^\.param vctrl\M}]
     set close [lsearch -all -exact $lines .endc]
-    if {[llength $setting] != 0 || [llength $close] != 1} {
-        error "the supply bench $path sets VCTRL itself or has no single .endc" {} {SLARIN SIZE}
+    if {[llength $lines] < 2 || [llength $setting] != 0 || [llength $close] != 1} {
+        error "the $bench bench $path is missing, sets VCTRL itself or has no single .endc" {} {SLARIN SIZE}
     }
+    set header [list {*}[::slarin::kit::corner_header $kit $process $res $cap] ".temp $temp" \
+        ".param vdd = [dict get $kit vdd]" ".param vctrl = [dict get $design vctrl]" \
+        [::slarin::design::wired_netlist $kit $design]]
+    list [lindex $lines 0] $header [lrange $lines 1 end]
+}
+
+# The supply bench, which adds the least vds - vdsat of MB6 on the 0.95 VDD plateau
+proc slarin::size::supply_deck {kit design corner} {
+    lassign [bench_deck $kit $design supply $corner] title header lines
     set device "@m.xdut.xmb6.m[dict get $kit devices nfet model]"
     set margin [list "let margin = $device\[vds\] - $device\[vdsat\]" "let least = 1e9" \
         "let margin_from = ramp + settle" "let margin_to = ramp + plateau" \
         "meas tran least min margin from=\$&margin_from to=\$&margin_to > /dev/null" \
         "if least gt 1e8" "  echo \"size: vds and vdsat of MB6 not read\"" "  quit 1" "end" \
         "let mb6_margin_mv = least * 1e3" "echo \"mb6_margin_mv = \$&mb6_margin_mv\""]
-    set lines [linsert $lines [lindex $close 0] {*}$margin]
-    set header [list {*}[::slarin::kit::corner_header $kit $process $res $cap] ".temp $temp" \
-        ".param vdd = [dict get $kit vdd]" ".param vctrl = [dict get $design vctrl]" [::slarin::design::netlist $kit $design] \
-        ".save all $device\[vds\] $device\[vdsat\]"]
-    join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n
+    set close [lsearch -exact $lines .endc]
+    set lines [linsert $lines $close {*}$margin]
+    lappend header ".save all $device\[vds\] $device\[vdsat\]"
+    join [list $title {*}$header {*}$lines] \n
 }
 
-# STEP DECK
-# VDD steps down by 50 mV in 1 ns after the ring has settled. Prints the pre-step
-# frequency and the largest deviation of any of the five cycles after the edge, the
-# first of which starts at the first rising edge after the step.
-proc slarin::size::step_deck {kit design} {
-    variable slowest
-    set vdd [dict get $kit vdd]
-    set step [format %g [expr {12.0 / $slowest}]]
-    set stop [format %g [expr {18.0 / $slowest}]]
-    set lines [list "ring_combined step at tt" {*}[::slarin::kit::header $kit tt]]
-    lappend lines ".temp 27" [::slarin::design::netlist $kit $design]
-    lappend lines "xdut vdd 0 vctrl clk [dict get $design cell]" \
-        "Vdd vdd 0 pwl(0 $vdd $step $vdd [format %g [expr {$step + 1e-9}]] [expr {$vdd - 0.05}])" \
-        "Vref vref 0 [dict get $design vctrl]" "Rvctrl vref vctrl 20k" "Cload clk 0 20f" \
-        ".ic v(xdut.n1) = 0 v(xdut.n2) = $vdd v(xdut.n3) = 0" ".control" "tran 50p $stop 0 50p"
-    set middle [expr {$vdd / 2}]
-    lappend lines "let before = -1" "let start = -1" \
-        "meas tran before when v(xdut.n2)=$middle rise=6 > /dev/null" \
-        "meas tran start when v(xdut.n2)=$middle rise=11 > /dev/null" \
-        "if before lt 0 or start lt 0 or start gt $step" \
-        "  echo \"size: the ring does not run 10 cycles before the step\"" "  quit 1" "end" \
-        "let reference = (start - before) / 5" "let worst = 0" "let k = 1" \
-        "let edge_before = -1" "meas tran edge_before when v(xdut.n2)=[expr {($vdd - 0.05) / 2}] rise=1 td=$step > /dev/null" \
-        "if edge_before lt 0" "  echo \"size: no edge after the step\"" "  quit 1" "end" \
-        "while k le 5" \
-        "  let edge_after = -1" "  let after = edge_before + 1e-10" \
-        "  meas tran edge_after when v(xdut.n2)=[expr {($vdd - 0.05) / 2}] rise=1 td=\$&after > /dev/null" \
-        "  if edge_after lt 0" "    echo \"size: cycle \$&k after the step is missing\"" "    quit 1" "  end" \
-        "  let deviation = abs(reference / (edge_after - edge_before) - 1) * 100" \
-        "  if deviation gt worst" "    let worst = deviation" "  end" \
-        "  let edge_before = edge_after" "  let k = k + 1" "end" \
-        "let pushing_pct = worst" "echo \"pushing_pct = \$&pushing_pct\"" ".endc" ".end" ""
-    join $lines \n
+proc slarin::size::plain_deck {kit design bench corner} {
+    lassign [bench_deck $kit $design $bench $corner] title header lines
+    join [list $title {*}$header {*}$lines] \n
 }
 
 # KICK DECK
@@ -135,7 +126,7 @@ proc slarin::size::kick_deck {kit design} {
     set vdd [dict get $kit vdd]
     set vctrl [dict get $design vctrl]
     set lines [list "ring_combined power-up at tt" {*}[::slarin::kit::header $kit tt]]
-    lappend lines ".temp 27" [::slarin::design::netlist $kit $design]
+    lappend lines ".temp 27" [::slarin::design::wired_netlist $kit $design]
     lappend lines "xdut vdd 0 vctrl clk [dict get $design cell]" "Vdd vdd 0 pwl(0 0 100n $vdd)" \
         "Vref vref 0 $vctrl" "Rvctrl vref vctrl 20k" "Cload clk 0 20f" ".control" "tran 100p 400n 0 100p" \
         "let high = -1" "let low = -1" \
@@ -148,14 +139,22 @@ proc slarin::size::kick_deck {kit design} {
 }
 
 # EVALUATION
-# Runs every corner and the step, and returns the figures that the search judges
+# Runs the supply bench at every corner, the temperature bench at every process, the
+# step bench at every locked corner and the kick deck, and returns the figures that the
+# search judges
 proc slarin::size::evaluate {kit design folder jobs} {
     variable supply_figures
+    variable temperature_figures
     set decks [dict create]
     foreach {name process res cap temp} [corners] {
         dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
     }
-    dict set decks step [step_deck $kit $design]
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set decks $name [plain_deck $kit $design temperature [list $name $process $res $cap $temp]]
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set decks $name [plain_deck $kit $design step [list $name $process $res $cap $temp]]
+    }
     dict set decks kick [kick_deck $kit $design]
     set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
 
@@ -163,22 +162,34 @@ proc slarin::size::evaluate {kit design folder jobs} {
     foreach {name process res cap temp} [corners] {
         dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $supply_figures]
     }
-    dict set runs step [::slarin::ngspice::figures step [dict get $logs step] pushing_pct]
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $temperature_figures]
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] pushing_pct]
+    }
     dict set runs kick [::slarin::ngspice::figures kick [dict get $logs kick] kick_mv]
     summarise $runs
 }
 
-# Figures of the whole evaluation from each run's figures (name to dict)
-proc slarin::size::summarise {runs} {
+# The scan's evaluation: the supply bench at the scan's corners alone
+proc slarin::size::scan_evaluate {kit design folder jobs} {
     variable supply_figures
-    set figures [dict create]
-
-    # every figure of every run present, taken as a real so that a whole number
-    # divides as one
-    set wanted [dict create step pushing_pct kick kick_mv]
-    foreach {name process res cap temp} [corners] {
-        dict set wanted $name $supply_figures
+    set decks [dict create]
+    foreach {name process res cap temp} [scan_corners] {
+        dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
     }
+    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
+    set runs [dict create]
+    foreach {name process res cap temp} [scan_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $supply_figures]
+    }
+    scan_summarise $runs
+}
+
+# Every figure of every run that WANTED (run to names) lists, as a real so that a
+# whole number divides as one
+proc slarin::size::checked_runs {runs wanted} {
     dict for {name names} $wanted {
         if {![dict exists $runs $name]} {
             error "the evaluation has no run $name" {} {SLARIN SIZE}
@@ -193,14 +204,20 @@ proc slarin::size::summarise {runs} {
             dict set runs $name $figure [expr {double([dict get $runs $name $figure])}]
         }
     }
-    set every [lmap {name process res cap temp} [corners] {set name}]
-    set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
+    return $runs
+}
 
-    # supply error at the judged corners, and apart from it at the reported ones
-    foreach {key names} [list vdd_error $judged skew_vdd_error [reported_corners]] {
-        lassign [extreme max $runs $names vdd_error_pct] worst worst_at
-        dict set figures $key $worst
-        dict set figures ${key}_at $worst_at
+# Figures of the supply runs NAMES, of which JUDGED count towards the rows
+proc slarin::size::supply_summary {runs names judged} {
+    set figures [dict create]
+    set reported [lmap name $names {expr {$name in $judged ? [continue] : $name}}]
+    lassign [extreme max $runs $judged vdd_error_pct] worst worst_at
+    dict set figures vdd_error $worst
+    dict set figures vdd_error_at $worst_at
+    if {[llength $reported] > 0} {
+        lassign [extreme max $runs $reported vdd_error_pct] worst worst_at
+        dict set figures skew_vdd_error $worst
+        dict set figures skew_vdd_error_at $worst_at
     }
 
     # supply slopes from 0.95 to 1.05 VDD at the judged corners
@@ -217,39 +234,67 @@ proc slarin::size::summarise {runs} {
     }
     dict set figures supply_slope [dict get $slopes tt slope]
 
-    # temperature error of each process against its own 27 C point
-    set worst 0.0
-    set worst_at ""
-    foreach {process cold room hot} [temperature_sets] {
-        set reference [dict get $runs $room f_nominal_mhz]
-        foreach name [list $cold $hot] {
-            set error [expr {abs([dict get $runs $name f_nominal_mhz] / $reference - 1.0) * 100}]
-            if {$worst_at eq "" || $error > $worst} {
-                set worst $error
-                set worst_at $name
-            }
-        }
-    }
-    dict set figures temp_error $worst
-    dict set figures temp_error_at $worst_at
-    dict set figures temperature_slope [expr {([dict get $runs tt_hot f_nominal_mhz] - [dict get $runs tt_cold f_nominal_mhz]) \
-        / [dict get $runs tt f_nominal_mhz] * 100}]
-
-    # f0 and its floor at 0.95 VDD over the judged corners, the current over the
-    # judged corners, and the swing and MB6 headroom over every corner
-    foreach {key which names figure} [list \
+    # f0 and its floor at 0.95 VDD and the current over the judged corners, and the
+    # swing and MB6 headroom over every corner
+    foreach {key which group figure} [list \
             f_least min $judged f_nominal_mhz f_greatest max $judged f_nominal_mhz \
             f_floor min $judged f_low_mhz idd max $judged idd_ua \
-            swing min $every starved_swing_pct mb6_margin_mv min $every mb6_margin_mv] {
-        lassign [extreme $which $runs $names $figure] value at
+            swing min $names starved_swing_pct mb6_margin_mv min $names mb6_margin_mv] {
+        lassign [extreme $which $runs $group $figure] value at
         dict set figures $key $value
         dict set figures [string map {_mv ""} $key]_at $at
     }
     dict set figures f_tt [dict get $runs tt f_nominal_mhz]
     dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
-    dict set figures pushing [dict get $runs step pushing_pct]
+    return $figures
+}
+
+# Figures of the whole evaluation from each run's figures (name to dict)
+proc slarin::size::summarise {runs} {
+    variable supply_figures
+    variable temperature_figures
+    set wanted [dict create kick kick_mv]
+    foreach {name process res cap temp} [corners] {
+        dict set wanted $name $supply_figures
+    }
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set wanted $name $temperature_figures
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set wanted $name pushing_pct
+    }
+    set runs [checked_runs $runs $wanted]
+    set every [lmap {name process res cap temp} [corners] {set name}]
+    set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
+    set figures [supply_summary $runs $every $judged]
+
+    # the temperature bench's error at each process, and the slope at tt from -40 to
+    # 125 C
+    set processes [lmap {name process res cap temp} [temperature_corners] {set name}]
+    lassign [extreme max $runs $processes temp_error_pct] worst worst_at
+    dict set figures temp_error $worst
+    dict set figures temp_error_at $worst_at
+    set tt [dict get $runs temperature_tt]
+    dict set figures temperature_slope [expr {([dict get $tt f_125_mhz] - [dict get $tt f_m40_mhz]) \
+        / [dict get $tt f_27_mhz] * 100}]
+
+    set steps [lmap {name process res cap temp} [step_corners] {set name}]
+    lassign [extreme max $runs $steps pushing_pct] worst worst_at
+    dict set figures pushing $worst
+    dict set figures pushing_at $worst_at
     dict set figures kick_mv [dict get $runs kick kick_mv]
     return $figures
+}
+
+# Figures of the scan's runs, with every corner judged
+proc slarin::size::scan_summarise {runs} {
+    variable supply_figures
+    set names [lmap {name process res cap temp} [scan_corners] {set name}]
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted $name $supply_figures
+    }
+    supply_summary [checked_runs $runs $wanted] $names $names
 }
 
 # The least (min) or greatest (max) FIGURE over the runs NAMES, and the run that has it
@@ -275,7 +320,7 @@ proc slarin::size::cost {figures} {
     variable spread_limit
     variable swing_limit
     variable kick_limit
-    variable extraction_loss
+    variable wiring_margin
     foreach name {vdd_error temp_error pushing f_least f_greatest f_floor spread idd swing mb6_margin_mv kick_mv} {
         if {![dict exists $figures $name] || ![::slarin::ngspice::finite [dict get $figures $name]]} {
             error "the evaluation gave no number for $name" {} {SLARIN SIZE}
@@ -286,8 +331,8 @@ proc slarin::size::cost {figures} {
         [expr {[dict get $figures pushing] / [dict get $limits pushing]}]]
     set cost [tcl::mathfunc::max {*}$errors]
     set shortfall 0.0
-    set low [expr {[dict get $limits f_min] / (1.0 - $extraction_loss)}]
-    set high [expr {[dict get $limits f_max] / (1.0 - $extraction_loss)}]
+    set low [expr {[dict get $limits f_min] * (1.0 + $wiring_margin)}]
+    set high [expr {[dict get $limits f_max] * (1.0 - $wiring_margin)}]
     set shortfall [expr {$shortfall + max(0.0, 1.0 - [dict get $figures f_least] / $low)}]
     set shortfall [expr {$shortfall + max(0.0, 1.0 - [dict get $figures f_floor] / $low)}]
     set shortfall [expr {$shortfall + max(0.0, [dict get $figures f_greatest] / $high - 1.0)}]
@@ -305,34 +350,10 @@ proc slarin::size::meets {figures} {
     expr {$cost <= 1.0 && $shortfall == 0.0}
 }
 
-# FIRST GUESS
-# The five-corner search's point, with RFF, RS, VCTRL, the basic pull-up, MB5 and C1
-# where the third seven-corner search left them (Sizing notes for SKY130, Attempts).
-proc slarin::size::first_guess {kit} {
-    dict create kit [dict get $kit name] cell ring_combined status unmet vctrl 0.9644 parts {
-        RF   {length 17}
-        CF   {width 16 length 16}
-        MB6  {width 4 length 1 fingers 1}
-        RS   {length 8.577}
-        MB5  {width 6.867 length 1 fingers 1}
-        RFF  {length 65.91}
-        MFF  {width 1 length 1 fingers 1}
-        MPX  {width 6 length 1 fingers 1}
-        MNX  {width 4 length 1 fingers 1}
-        MPS  {width 6 length 1 fingers 1}
-        MPW  {width 2 length 0.15 fingers 1}
-        MNW  {width 1 length 0.15 fingers 1}
-        MNS  {width 4 length 1 fingers 1}
-        MP1  {width 2.715 length 0.5 fingers 1}
-        MN1  {width 1 length 0.5 fingers 1}
-        MP2  {width 2.715 length 0.5 fingers 1}
-        MN2  {width 1 length 0.5 fingers 1}
-        C1   {width 2 length 2}
-        C2   {width 7 length 7}
-        C3   {width 7 length 7}
-        MPB  {width 0.84 length 0.15 fingers 1}
-        MNB  {width 0.42 length 0.15 fingers 1}
-    }
+# The scan measures neither temperature, pushing nor kick, so its cost is the supply
+# row's with every constraint that its corners show
+proc slarin::size::scan_cost {figures} {
+    cost [dict merge {temp_error 0 pushing 0 kick_mv 0} $figures]
 }
 
 # LEVERS
@@ -345,43 +366,68 @@ proc slarin::size::first_guess {kit} {
 # (MNS kept at two thirds of MPS) steer the starved swing back.
 proc slarin::size::levers {} {
     return {
-        feedforward  {{parts RFF length}}                     5   120 balance           0.0 1.15
+        feedforward  {{parts RFF length}}                     5   160 balance           0.0 1.15
         degeneration {{parts RS length}}                      0.5 40  temperature_slope 0.0 1.15
         bias         {{vctrl}}                                0.9 1.3 centre            0.0 1.03
-        pullup       {{parts MP1 width} {parts MP2 width}}    1   8   split             0.0 1.25
+        pullup       {{parts MP1 width} {parts MP2 width}}    1   12  split             0.0 1.25
         diode        {{parts MB5 width}}                      3   24  headroom          0.0 1.25
         starved_load {{parts C1 width} {parts C1 length}}     2   6   swing             0.0 1.15
-        sources      {{parts MPS width} {parts MNS width 0.6667}} 3 18 swing            0.0 1.2
+        sources      {{parts MPS width} {parts MNS width 0.6667}} 3 24 swing            0.0 1.2
     }
+}
+
+# SCAN LEVERS
+# name, places, least, greatest and whether the scan spaces it in log or linear steps.
+# The basic pull-up and the PMOS mirror set how the starved current follows the
+# skew, and RFF and VCTRL how far the feedforward and the bias cancel the slope. MPX
+# and MPS keep their ratio to MB5 in DESIGN.
+proc slarin::size::scan_levers {design} {
+    set diode [lever_value $design {{parts MB5 width}}]
+    set mirror [list {parts MB5 width}]
+    foreach name {MPX MPS} {
+        lappend mirror [list parts $name width [format %.4g [expr {[dict get $design parts $name width] / $diode}]]]
+    }
+    list \
+        pullup   {{parts MP1 width} {parts MP2 width}} 1   12  log \
+        mirror   $mirror                               3   24  log \
+        feedforward {{parts RFF length}}               5   160 log \
+        bias     {{vctrl}}                             0.9 1.3 linear
 }
 
 proc slarin::size::lever_value {design paths} {
     expr {double([dict get $design {*}[lindex $paths 0]])}
 }
 
-# A place that ends in a number is set to the lever's value times that number
+# A place that ends in a number is set to the lever's value times that number. A
+# transistor's width is folded into as many fingers as keep each one within the
+# widest finger.
 proc slarin::size::set_lever {design paths value} {
+    variable finger_width
     foreach path $paths {
         set factor 1.0
         if {[string is double -strict [lindex $path end]]} {
             set factor [lindex $path end]
             set path [lrange $path 0 end-1]
         }
-        dict set design {*}$path [format %.4g [expr {$value * $factor}]]
+        set width [format %.4g [expr {$value * $factor}]]
+        dict set design {*}$path $width
+        set part [lrange $path 0 end-1]
+        if {[lindex $path end] eq "width" && [dict exists $design {*}$part fingers]} {
+            dict set design {*}$part fingers [expr {max(1, int(ceil($width / $finger_width - 1e-9)))}]
+        }
     }
     return $design
 }
 
 # Figures that the levers steer, in percent or near it: the middle of the supply
 # slopes over the judged corners, their split, the temperature slope at tt, how far
-# the middle of f0 over the corners lies from the aim for the extracted ring, and
+# the middle of f0 over the corners lies from the middle of the window, and
 # MB6's least headroom from its aim in tens of mV, and the least starved swing
 proc slarin::size::steered {figures} {
-    variable extraction_loss
     variable limits
     variable headroom_aim
     variable swing_aim
-    set aim [expr {sqrt([dict get $limits f_min] * [dict get $limits f_max]) / (1.0 - $extraction_loss)}]
+    set aim [expr {sqrt([dict get $limits f_min] * [dict get $limits f_max])}]
     dict create \
         balance [expr {0.5 * ([dict get $figures slope_greatest] + [dict get $figures slope_least])}] \
         split [expr {[dict get $figures slope_greatest] - [dict get $figures slope_least]}] \
@@ -417,7 +463,7 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
             set point [dict create design $design figures $figures cost $cost what $what]
         } trap {SLARIN REFUSED} {message} {
             if {$index == 0} {
-                error "the search's first point is refused: $message" {} {SLARIN SIZE}
+                error "the search's first point is refused: $message" {} {SLARIN SIZE START}
             }
             set point [dict create design $design figures {} cost Inf what $what refused $message]
         }
@@ -456,12 +502,12 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
                     }
                     set trial [expr {$trial > $value ? $value / $probe : $value * $probe}]
                     if {$trial < $least || $trial > $greatest} {
-                        error "the probe of $name is refused and the other way lies outside $least to $greatest: [dict get $point refused]" {} {SLARIN SIZE}
+                        stuck $points "the probe of $name is refused and the other way lies outside $least to $greatest: [dict get $point refused]"
                     }
                     set point [{*}$run [llength $points] [set_lever [dict get $current design] $path $trial] "probe $name back"]
                     lappend points $point
                     if {[dict exists $point refused]} {
-                        error "both probes of $name are refused: [dict get $point refused]" {} {SLARIN SIZE}
+                        stuck $points "both probes of $name are refused: [dict get $point refused]"
                     }
                 }
                 set change [lmap a [residuals $levers [dict get $point figures]] b $here {expr {$a - $b}}]
@@ -511,6 +557,149 @@ proc slarin::size::search {evaluate design count {levers ""} {report ""}} {
         }
     }
     return $points
+}
+
+# SCAN
+# A Latin hypercube on COUNT levels a lever: each lever takes every level from its
+# least to its greatest once, in an order drawn from SEED. Returns COUNT points, each a
+# list of fractions from 0 to 1. The generator is the minimal standard one
+# (multiplier 16807, modulus 2^31 - 1), so a seed gives the same points on any host.
+proc slarin::size::hypercube {count dimensions seed} {
+    if {![regexp {^[1-9][0-9]*$} $seed] || $seed >= 2147483647} {
+        error "the scan's seed must be a whole number from 1 to 2147483646, not '$seed'" {} {SLARIN SIZE}
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        error "the scan needs at least 2 points, not '$count'" {} {SLARIN SIZE}
+    }
+    set state [scan $seed %d]
+    set columns {}
+    for {set dimension 0} {$dimension < $dimensions} {incr dimension} {
+        set order {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend order $k
+        }
+        for {set k [expr {$count - 1}]} {$k > 0} {incr k -1} {
+            set state [expr {(16807 * $state) % 2147483647}]
+            set other [expr {$state % ($k + 1)}]
+            set swap [lindex $order $k]
+            lset order $k [lindex $order $other]
+            lset order $other $swap
+        }
+        lappend columns [lmap level $order {expr {double($level) / ($count - 1)}}]
+    }
+    set points {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend points [lmap column $columns {lindex $column $k}]
+    }
+    return $points
+}
+
+# The designs of the scan: DESIGN with the scan's levers set at each point
+proc slarin::size::scan_designs {design levers count seed} {
+    set designs {}
+    foreach point [hypercube $count [expr {[llength $levers] / 5}] $seed] {
+        set next $design
+        foreach {name paths least greatest spacing} $levers fraction $point {
+            if {$spacing eq "log"} {
+                set value [expr {$least * ($greatest / double($least)) ** $fraction}]
+            } else {
+                set value [expr {$least + ($greatest - $least) * $fraction}]
+            }
+            set next [set_lever $next $paths $value]
+        }
+        lappend designs $next
+    }
+    return $designs
+}
+
+# Evaluates each scan design with SCAN_EVALUATE, numbered from 0, the start. A point
+# that a bench refuses is kept with an endless cost, and any other failure stops the
+# search.
+proc slarin::size::scan_points {evaluate designs {report ""}} {
+    set points {}
+    foreach design $designs {
+        set what "scan [llength $points]"
+        try {
+            set figures [{*}$evaluate $design]
+            set point [dict create design $design figures $figures cost [lindex [scan_cost $figures] 0] what $what]
+        } trap {SLARIN REFUSED} {message} {
+            set point [dict create design $design figures {} cost Inf what $what refused $message]
+        }
+        if {$report ne ""} {
+            {*}$report [llength $points] $point
+        }
+        lappend points $point
+    }
+    return $points
+}
+
+# The scan's points in order of cost, earliest first among equal ones (lsort keeps
+# their order), leaving out
+# refused points
+proc slarin::size::ranked {points} {
+    set ranked [lsort -real -index 1 [lmap point $points {
+        expr {[dict get $point cost] == Inf ? [continue] : [list $point [dict get $point cost]]}
+    }]]
+    if {[llength $ranked] == 0} {
+        error "every point of the scan is refused" {} {SLARIN SIZE}
+    }
+    lmap pair $ranked {lindex $pair 0}
+}
+
+# The scan, then a descent of COUNT evaluations from each of its best STARTS points.
+# The start DESIGN is scanned first, so a search from a good point cannot end worse.
+# A scan point that the whole evaluation refuses is logged and passed over for the
+# next best, and a descent that cannot probe a lever ends with the points it ran. Returns the scan's points and the descents' points. The scan's costs come
+# from fewer corners, so only the descents' points compete for the best end.
+proc slarin::size::scan_and_descend {scan_evaluate evaluate design scan_levers scan_count seed count starts {report ""}} {
+    set scanned [scan_points $scan_evaluate [list $design {*}[scan_designs $design $scan_levers $scan_count $seed]] $report]
+    set descended {}
+    set number 0
+    foreach start [ranked $scanned] {
+        if {$number >= $starts} {
+            break
+        }
+        set offset [expr {[llength $scanned] + [llength $descended]}]
+        set label "descent [expr {$number + 1}] from [dict get $start what]:"
+        set wrapped ""
+        if {$report ne ""} {
+            set wrapped [list apply {{report offset label index point} {
+                dict set point what "$label [dict get $point what]"
+                {*}$report [expr {$offset + $index}] $point
+            }} $report $offset $label]
+        }
+        try {
+            set points [search $evaluate [dict get $start design] $count "" $wrapped]
+        } trap {SLARIN SIZE START} {message} {
+            if {$report ne ""} {
+                {*}$report $offset [dict create design [dict get $start design] what "$label start" refused $message]
+            }
+            continue
+        } trap {SLARIN SIZE STUCK} {message} {
+            variable stuck_points
+            set points $stuck_points
+            if {$report ne ""} {
+                {*}$report [expr {$offset + [llength $points]}] \
+                    [dict create design [dict get [lindex $points end] design] what "$label stopped" refused $message]
+            }
+        }
+        incr number
+        foreach point $points {
+            dict set point what "$label [dict get $point what]"
+            lappend descended $point
+        }
+    }
+    if {$number == 0} {
+        error "the whole evaluation refuses every point of the scan" {} {SLARIN SIZE}
+    }
+    list $scanned $descended
+}
+
+# Stops a search that cannot probe a lever. The points run so far are kept for a caller
+# that goes on from another start.
+proc slarin::size::stuck {points message} {
+    variable stuck_points $points
+    error $message {} {SLARIN SIZE STUCK}
 }
 
 # How far each lever's figure lies from its aim
@@ -627,7 +816,7 @@ proc slarin::size::conclude {points feasible} {
     set design [dict get $best design]
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
     set figures [dict create]
-    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing
+    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing pushing_at
             f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at f_tt spread idd idd_at swing swing_at
             mb6_margin_mv mb6_margin_at kick_mv slope_least slope_least_at slope_greatest slope_greatest_at
             temperature_slope} {
@@ -648,18 +837,19 @@ proc slarin::size::conclude {points feasible} {
 }
 
 # FEASIBILITY
-# Two ring runs at tt with the feedforward at its weakest and its strongest. A zero of
-# the supply slope lies between them only where their slopes differ in sign.
-# An end that the bench refuses is reported as refused, and the zero is then unknown.
-proc slarin::size::feasibility {kit design folder jobs} {
-    set corner {tt tt nom nom 27}
+# The supply slope at tt with the feedforward at its weakest and its strongest. A zero
+# of the slope lies between them only where the two differ in sign. SLOPE is a command
+# prefix that takes a design and returns its slope in percent. An end that the bench
+# refuses is reported as refused, and the zero is then unknown.
+proc slarin::size::feasibility {slope design} {
     set result [dict create]
-    foreach {name length} {weak 120 strong 5} {
-        set deck [supply_deck $kit [set_lever $design {{parts RFF length}} $length] $corner]
+    foreach {name length} {weak 160 strong 5} {
         try {
-            set logs [::slarin::ngspice::run $kit [file join $folder $name] [dict create $name $deck] $jobs]
-            set run [::slarin::ngspice::figures $name [dict get $logs $name] {f_low_mhz f_nominal_mhz f_high_mhz}]
-            dict set result $name [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) / [dict get $run f_nominal_mhz] * 100}]
+            set value [{*}$slope [set_lever $design {{parts RFF length}} $length]]
+            if {![::slarin::ngspice::finite $value]} {
+                error "the $name end's slope is '$value', not a number" {} {SLARIN SIZE}
+            }
+            dict set result $name [expr {double($value)}]
         } trap {SLARIN REFUSED} {} {
             dict set result $name refused
         }
@@ -672,28 +862,82 @@ proc slarin::size::feasibility {kit design folder jobs} {
     return $result
 }
 
+# The supply bench's slope from 0.95 to 1.05 VDD at tt, in percent
+proc slarin::size::tt_slope {kit folder jobs design} {
+    set deck [supply_deck $kit $design {tt tt nom nom 27}]
+    set logs [::slarin::ngspice::run $kit $folder [dict create tt $deck] $jobs]
+    set run [::slarin::ngspice::figures tt [dict get $logs tt] {f_low_mhz f_nominal_mhz f_high_mhz}]
+    expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) / double([dict get $run f_nominal_mhz]) * 100}
+}
+
 # COMMANDS
-# The evaluations of a search, given as --count. The value is scanned as decimal,
-# since Tcl would read a leading zero as octal.
-proc slarin::size::evaluation_count {value} {
-    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 2 || [scan $value %d] > 400} {
-        error "size: --count takes a whole number from 2 to 400, not '$value'" {} {SLARIN USAGE}
+# A whole number from LEAST to GREATEST given as OPTION. The value is scanned as
+# decimal, since Tcl would read a leading zero as octal.
+proc slarin::size::whole_option {option value least greatest} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < $least || [scan $value %d] > $greatest} {
+        error "size: $option takes a whole number from $least to $greatest, not '$value'" {} {SLARIN USAGE}
     }
     scan $value %d
 }
 
-# slarin size KIT CELL [-j JOBS] [--count N] [--output PATH]
+proc slarin::size::evaluation_count {value} {
+    whole_option --count $value 2 400
+}
+
+# The design file that a search or an evaluation starts from, with its wiring table
+# unless NO_WIRING
+proc slarin::size::start_design {kit cell path no_wiring} {
+    if {$path eq ""} {
+        set path [file join $::slarin::root design [dict get $kit name] $cell.tcl]
+    }
+    set design [::slarin::design::read $path]
+    if {[dict get $design kit] ne [dict get $kit name] || [dict get $design cell] ne $cell} {
+        error "design file $path is for [dict get $design kit] [dict get $design cell]" {} {SLARIN DESIGN}
+    }
+    if {$no_wiring} {
+        dict unset design wiring
+    } elseif {![dict exists $design wiring]} {
+        error "design file $path has no wiring table, so the decks would miss the extracted wiring; read it from the last extraction with slarin wiring, or give --no-wiring for the cell's first search" {} {SLARIN DESIGN}
+    }
+    return $design
+}
+
+# One line of the search's log
+proc slarin::size::log_line {index point} {
+    set levers [lmap {name path least greatest figure aim probe} [levers] {
+        list $name [format %.4g [lever_value [dict get $point design] $path]]}]
+    set mirror [format %.4g [lever_value [dict get $point design] {{parts MPX width}}]]
+    if {[dict exists $point refused]} {
+        return [format "%3d %-28s refused: %s | %s mpx %s" $index [dict get $point what] [dict get $point refused] $levers $mirror]
+    }
+    set figures [dict get $point figures]
+    set optional [lmap name {temp_error pushing kick_mv} {
+        expr {[dict exists $figures $name] ? [format %.2f [dict get $figures $name]] : "-"}
+    }]
+    format "%3d %-28s cost %.3f vdd_error %.2f at %s temp_error %s pushing %s f %.1f-%.1f floor %.1f idd %.0f swing %.1f at %s margin %.0f kick %s | %s mpx %s" \
+        $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] [dict get $figures vdd_error_at] \
+        [lindex $optional 0] [lindex $optional 1] [dict get $figures f_least] [dict get $figures f_greatest] \
+        [dict get $figures f_floor] [dict get $figures idd] [dict get $figures swing] [dict get $figures swing_at] \
+        [dict get $figures mb6_margin_mv] [lindex $optional 2] $levers $mirror
+}
+
+# slarin size KIT CELL [-j JOBS] [--design PATH] [--no-wiring] [--seed N] [--scan N]
+#     [--count N] [--output PATH]
 proc slarin::size::command {words} {
     set cell [lindex $words 1]
     if {$cell ne "ring_combined"} {
         error "size sizes ring_combined, not '$cell'" {} {SLARIN USAGE}
     }
-    lassign [::slarin::options::kit_command size [lreplace $words 1 1] [dict create --count 40]] options kit jobs
+    lassign [::slarin::options::kit_command size [lreplace $words 1 1] \
+        [dict create --count 40 --scan 36 --seed 1 --design ""] --no-wiring] options kit jobs
     set count [evaluation_count [dict get $options --count]]
+    set scan_count [whole_option --scan [dict get $options --scan] 2 40]
+    set seed [whole_option --seed [dict get $options --seed] 1 2147483646]
     set name [dict get $kit name]
     if {$name ne "sky130"} {
         error "size: only sky130 has its corners set up" {} {SLARIN USAGE}
     }
+    set design [start_design $kit $cell [dict get $options --design] [dict get $options --no-wiring]]
     set output [dict get $options --output]
     if {$output eq ""} {
         set output [file join $::slarin::root design $name $cell.tcl]
@@ -703,9 +947,11 @@ proc slarin::size::command {words} {
     file mkdir $folder
     set log [open [file join $folder search.log] w]
     set start [clock seconds]
+    set wiring [expr {[dict exists $design wiring] ? "the wiring of [dict get $design wiring run]" : "no wiring"}]
+    puts $log "start: [dict get $options --design], decks with $wiring; scan of $scan_count points, seed $seed; three descents of $count evaluations"
 
-    set design [first_guess $kit]
-    set feasible [feasibility $kit $design [file join $folder feasibility] $jobs]
+    set slope [list ::slarin::size::tt_slope $kit [file join $folder feasibility] $jobs]
+    set feasible [feasibility $slope $design]
     set ends [lmap end {weak strong} {
         set value [dict get $feasible $end]
         expr {$value eq "refused" ? "refused by the bench" : [format %+.2f%% $value]}
@@ -719,35 +965,54 @@ proc slarin::size::command {words} {
     set evaluate [list apply {{kit folder jobs design} {
         ::slarin::size::evaluate $kit $design $folder $jobs
     }} $kit [file join $folder evaluation] $jobs]
+    set scan_evaluate [list apply {{kit folder jobs design} {
+        ::slarin::size::scan_evaluate $kit $design $folder $jobs
+    }} $kit [file join $folder scan] $jobs]
     set report [list apply {{log index point} {
-        set levers [lmap {name path least greatest figure aim probe} [::slarin::size::levers] {
-            list $name [::slarin::size::lever_value [dict get $point design] $path]}]
-        if {[dict exists $point refused]} {
-            set line [format "%2d %-20s refused: %s | %s" $index [dict get $point what] [dict get $point refused] $levers]
-            puts $log $line
-            flush $log
-            puts "slarin: $line"
-            return
-        }
-        set figures [dict get $point figures]
-        set line [format "%2d %-20s cost %.3f vdd_error %.2f at %s (skewed %.2f) temp_error %.2f pushing %.2f f %.1f-%.1f floor %.1f idd %.0f swing %.0f margin %.0f kick %.1f | %s" \
-            $index [dict get $point what] [dict get $point cost] [dict get $figures vdd_error] [dict get $figures vdd_error_at] \
-            [dict get $figures skew_vdd_error] [dict get $figures temp_error] \
-            [dict get $figures pushing] [dict get $figures f_least] [dict get $figures f_greatest] [dict get $figures f_floor] [dict get $figures idd] \
-            [dict get $figures swing] [dict get $figures mb6_margin_mv] [dict get $figures kick_mv] $levers]
+        set line [::slarin::size::log_line $index $point]
         puts $log $line
         flush $log
         puts "slarin: $line"
     }} $log]
-    set points [search $evaluate $design $count "" $report]
-    set design [conclude $points $feasible]
-    set best [best $points]
-    set line "best of [llength $points]: cost [format %.3f [dict get $best cost]], status [dict get $design status], [expr {[clock seconds] - $start}] s"
+    lassign [scan_and_descend $scan_evaluate $evaluate $design [scan_levers $design] $scan_count $seed $count 3 $report] \
+        scanned descended
+    set concluded [conclude $descended $feasible]
+    dict set concluded figures evaluations [expr {[llength $scanned] + [llength $descended]}]
+    set best [best $descended]
+    set line "best of [llength $descended] descent evaluations after a scan of [llength $scanned]: [dict get $best what], cost [format %.3f [dict get $best cost]], status [dict get $concluded status], [expr {[clock seconds] - $start}] s"
     puts $log $line
     close $log
     puts "slarin: $line"
-    ::slarin::options::write_text $output [::slarin::design::text $design "bin/slarin size $name $cell --count $count (lib/slarin/size.tcl)"]
+    set given [lmap {option value} {--scan scan_count --seed seed --count count} {list $option [set $value]}]
+    if {[dict get $options --design] ne ""} {
+        lappend given [list --design [dict get $options --design]]
+    }
+    set flags [expr {[dict get $options --no-wiring] ? " --no-wiring" : ""}]
+    ::slarin::options::write_text $output [::slarin::design::text $concluded \
+        "bin/slarin size $name $cell [join [concat {*}$given]]$flags (lib/slarin/size.tcl)"]
     puts "slarin: wrote $output"
+}
+
+# slarin evaluate KIT CELL [-j JOBS] [--design PATH] [--no-wiring]
+proc slarin::size::evaluate_command {words} {
+    set cell [lindex $words 1]
+    if {$cell ne "ring_combined"} {
+        error "evaluate evaluates ring_combined, not '$cell'" {} {SLARIN USAGE}
+    }
+    lassign [::slarin::options::kit_command evaluate [lreplace $words 1 1] [dict create --design ""] --no-wiring] options kit jobs
+    if {[dict get $kit name] ne "sky130"} {
+        error "evaluate: only sky130 has its corners set up" {} {SLARIN USAGE}
+    }
+    set design [start_design $kit $cell [dict get $options --design] [dict get $options --no-wiring]]
+    set folder [file join $::slarin::root build slarin evaluate_[dict get $kit name]]
+    file delete -force $folder
+    set figures [evaluate $kit $design $folder $jobs]
+    lassign [cost $figures] value shortfall
+    puts [log_line 0 [dict create design $design figures $figures cost $value what evaluation]]
+    dict for {name figure} $figures {
+        puts [format "%-20s %s" $name [expr {[string is double -strict $figure] ? [format %.4g $figure] : $figure}]]
+    }
+    puts "status [expr {[meets $figures] ? "met" : "unmet"}]"
 }
 
 # slarin write KIT CELL [--design PATH] [--output PATH]

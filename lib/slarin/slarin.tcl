@@ -16,8 +16,14 @@ namespace eval slarin {
         prove {KIT [-j JOBS] [--fit PATH] [--output PATH]}
             "simulates one stage of each type over VDD from 0.9 to 1.1 of nominal, sets the model beside ngspice, writes doc/proof_KIT.md unless --output is given, and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches"
             {}
-        size {KIT ring_combined [-j JOBS] [--count N] [--output PATH]}
-            "searches the ring's sizes and VCTRL on ngspice runs at the corners, for N evaluations (40 unless given), and writes the best point to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit"
+        size {KIT ring_combined [-j JOBS] [--design PATH] [--no-wiring] [--seed N] [--scan N] [--count N] [--output PATH]}
+            "evaluates the start and a scan of the levers that set the skew over their ranges (N points, 36 unless given, drawn with the seed, 1 unless given) at tt, sf_cold and fs_hot, descends from the best three, each for N evaluations at every corner (40 unless given), and writes the best end to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit; starts from the design file (the committed one unless --design is given), whose wiring table the decks carry, and refuses a file without one unless --no-wiring is given for the cell's first search"
+            {}
+        evaluate {KIT ring_combined [-j JOBS] [--design PATH] [--no-wiring]}
+            "runs the search's evaluation of one design file (the committed one unless --design is given) at every corner and prints its figures"
+            {}
+        wiring {KIT ring_combined --extracted PATH --run TEXT [--design PATH]}
+            "reads the capacitance on N1, N2, N3, PBIAS, NBIAS and VCI from an extracted netlist and writes it as the wiring table of the design file (the committed one unless --design is given), naming the run TEXT"
             {}
         write {KIT ring_combined [--design PATH] [--output PATH]}
             "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice) and the xschem schematic and symbol (ring_combined.sch, ring_combined.sym)"
@@ -28,7 +34,7 @@ namespace eval slarin {
     }
 }
 
-foreach part {parameters integrate model study options kit ngspice fit prove design schematic size} {
+foreach part {parameters integrate model study options kit ngspice fit prove design wiring schematic size} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -105,6 +111,12 @@ proc slarin::main {arguments} {
             }
             write {
                 size::write_command [lrange $arguments 1 end]
+            }
+            evaluate {
+                size::evaluate_command [lrange $arguments 1 end]
+            }
+            wiring {
+                wiring::command [lrange $arguments 1 end]
             }
             default {
                 usage_error "unknown command '$command', the commands are [join [command_names] {, }]"

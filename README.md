@@ -36,7 +36,9 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `bin/slarin model` | writes doc/model_study.md, the delay model's closed forms against numerical integration and against the paper's equations |
 | `bin/slarin fit KIT` | fits the model to KIT (sky130 or sg13g2) from ngspice sweeps and writes fit/KIT.tcl |
 | `bin/slarin prove KIT` | sets the fitted model beside ngspice transients of one stage of each type over VDD from 0.9 to 1.1 of nominal, writes doc/proof_KIT.md and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches |
-| `bin/slarin size sky130 ring_combined` | searches the ring's sizes and VCTRL on ngspice runs at the corners (`make size`, 60 evaluations in about 20 minutes on seven cores, not run in CI) and writes design/sky130/ring_combined.tcl |
+| `bin/slarin size sky130 ring_combined` | scans the skew levers over their ranges (36 points at tt, sf_cold and fs_hot), descends from the best three at every corner and writes design/sky130/ring_combined.tcl (`make size`, not run in CI); its decks carry the design file's wiring table |
+| `bin/slarin evaluate sky130 ring_combined` | runs the search's evaluation of one design file at every corner and prints its figures |
+| `bin/slarin wiring sky130 ring_combined` | reads the wiring on N1, N2, N3, PBIAS, NBIAS and VCI from signoff's extracted netlist into the design file (`make wiring` after a whole `signoff run`) |
 | `bin/slarin write sky130 ring_combined` | writes the netlist of the design file to cells/sky130/ring_combined.spice, and beside it the VCTRL include and the xschem schematic and symbol (`make` writes all four into build/sky130, and signoff compares them with the committed files) |
 | `klayout -b -r rules/guard_ring.drc -rd gds=build/sky130/ring_combined.gds -rd cell=ring_combined` | runs our guard-ring rule on the built layout (tests/guard_ring.test runs it in `make check`), prints one line per bias transistor with its ring and a verdict, and exits 1 on any miss |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |

@@ -43,7 +43,9 @@ Our guard-ring rule (rules/guard_ring.drc, a KLayout DRC script) finds the bias 
 | MNX | NBIAS (gate, drain) | p+ to VSS, 0.410 um |
 | MNS | NBIAS (gate) | p+ to VSS, 0.410 um |
 
-The cell's bounding box is 730.6 um2 (about 40.5 x 18 um, from the area row of the run below) against the area row's 2500 um2. The committed design has one finger on every device. Finger counts above 1 are not drawn reliably yet: a stage transistor at two fingers fails lvs (slarin:layout:fingers).
+The cell's bounding box is 730.6 um2 (about 40.5 x 18 um, from the area row of the run below) against the area row's 2500 um2. The committed design has one finger on every device, and the script draws every transistor at the finger count of its design file. The fingers of a device are joined in poly and li on both gate contact rows, since under 0.26 um of length the generator contacts alternate fingers at alternate ends. Further drains, and the further sources of MB6 and MFF, are joined in metal 1 on a contact row, which keeps the stripes free for the joins in metal 2 however narrow the fingers are. A finger narrower than the kit allows stops the build with the part's name.
+
+tests/layout.test builds tests/cases/design_wide.tcl, with every transistor at two to four fingers, and tests/cases/design_folded.tcl, with MB5, MPX and MPS at 18/1 um in four fingers, MNS at 12/1 um in three, MP1 and MP2 at 9/0.5 um in three, C1 at 3.15 um, C2 and C3 at 7.5 um and RFF at 27 um. signoff's drc and lvs pass on both, and the folded layout's bounding box is 884.95 um2. Note that our guard-ring rule counts each finger of a folded bias device as a transistor of its own, so it fails on the folded layout until it merges the fingers.
 
 ## Figures after extraction
 
