@@ -58,13 +58,13 @@ dict create kit sky130 cell ring_combined \
     feasibility_weak             2.172
     feasibility_strong           refused
 } wiring {
-    run {signoff run signoff/slarin_sky130.toml at b15c68a}
+    run {signoff run signoff/slarin_sky130.toml at 1da022d}
     capacitance {
-        N1     9.17
-        N2     12.61
-        N3     16.14
-        PBIAS  8.41
-        NBIAS  5.15
-        VCI    32.95
+        N1     12.71
+        N2     17.85
+        N3     17.87
+        PBIAS  16.99
+        NBIAS  8.96
+        VCI    35.01
     }
 }
