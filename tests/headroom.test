@@ -7,8 +7,8 @@ source [file join [file dirname [info script]] lib spice.tcl]
 # The bias diode MB5 sets MB6's drain, and sf is where the margin is least.
 
 # MB5 widths (um) at sf; they follow the committed design and are re-picked when it changes
-set inside_width 6
-set past_width 5.8
+set inside_width 7.6
+set past_width 7.5
 
 set kit [slarin::kit::load sky130]
 set design [slarin::design::read [file join $spice::root design sky130 ring_combined.tcl]]

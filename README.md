@@ -1,6 +1,6 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners. `slarin write` writes the ring's netlist, VCTRL include and xschem schematic and symbol from the design file, and the Magic script in layout/sky130 draws its layout from the same file. The extracted ring meets every row of the specification but the supply row at sf_cold (4.87% against 4%), so sign-off ends open. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds one SKY130 design, the combined ring (ring_combined). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners, which carries the wiring of the last extraction in its decks. `slarin write` writes the ring's netlist, VCTRL include and xschem schematic and symbol from the design file, and the Magic script in layout/sky130 draws its layout from the same file. The extracted ring meets every row of ring_combined at all seven locked corners (vdd_error at most 2.86%, at sf_cold), and sign-off ends open only on the parts not built yet. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
@@ -43,7 +43,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 | `klayout -b -r rules/guard_ring.drc -rd gds=build/sky130/ring_combined.gds -rd cell=ring_combined` | runs our guard-ring rule on the built layout (tests/guard_ring.test runs it in `make check`), prints one line per bias transistor with its ring and a verdict, and exits 1 on any miss |
 | `bin/slarin --help` | lists the commands and the model's parameters with their units, defaults and bounds |
 
-Each make stage prints one line with its time, and errors print themselves. `make DESIGN=FILE LAYOUT=FOLDER FOLDER/ring_combined.gds FOLDER/ring_combined.spice` builds another design file's layout and netlist, and `signoff run signoff/slarin_sky130.toml --only drc,lvs -D netlist=FOLDER/ring_combined.spice -D layout=FOLDER/ring_combined.gds` judges them. Every option of the tool needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
+Each make stage prints one line with its time, and errors print themselves. `make DESIGN=FILE LAYOUT=FOLDER FOLDER/ring_combined.gds FOLDER/ring_combined.spice` builds another design file's layout and netlist, and `signoff run signoff/slarin_sky130.toml --only drc,lvs -D netlist=FOLDER/ring_combined.spice -D layout=FOLDER/ring_combined.gds` judges them. Every option of the tool but `--no-wiring` needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
 
 `make test` takes about 22 minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
 
