@@ -161,7 +161,7 @@ Fourth review
      - The supply bench reads the starved swing from v(xdut.n1), but under a layout fault signoff can probe only nets labelled in the top cell, and the first cut labelled PBIAS and VCI alone. The schematic names MB6's source SRS.
      - high
      - The layout drawn from the design file labels PBIAS, NBIAS, VCI, SRS, N1, N2 and N3 on metal in the top cell.
-     - layout/sky130/ring_combined.tcl and lvs in every signoff run. The mirror_widened fault that needs the N1 label is planted, but signoff does not run its supply bench on the widened copy while vdd_error fails on the clean one (U3), so the label has not yet been read under a fault.
+     - layout/sky130/ring_combined.tcl and lvs in every signoff run. Since the supply row holds on the clean ring, signoff runs the supply bench on the mirror_widened copy in every run, which reads N1 through its label (vdd_error 3.51 to 8.43% on the widened copy at be66f12).
    * - U2
      - The search held f0 at nominal VDD at 65.2 MHz with the first cut's wiring at five corners, while the supply bench stops on any plateau under 60 MHz, 0.95 VDD included. The first cut's wiring alone cost the sized ring 15.4% at tt (106.87 against 90.39 MHz), more than the 8% margin assumed.
      - medium
@@ -171,7 +171,7 @@ Fourth review
      - signoff's faults check needs the aimed row to pass on the clean copy before the patch. While vdd_error is unmet at sf_cold, the widened copy cannot turn it from pass to fail.
      - medium
      - slarin_sky130:faults:mirror_widened stays on signoff/pending with the measured figure while vdd_error is unmet, and leaves it with the row.
-     - The [[fault]] entry with tests/faults/mirror_widened.patch in every signoff run, which reports that spec:vdd_error fails on the clean copy, and the pending row with the extracted figure.
+     - The [[fault]] entry with tests/faults/mirror_widened.patch in every signoff run. The pending row went when the supply row was met after extraction, and the fault is now caught by spec:vdd_error.
    * - U4
      - A test that read a layout's devices back and compared each size with the design file would be an LVS of our own, which is what signoff's lvs judges.
      - medium

@@ -28,6 +28,8 @@ namespace eval slarin::design {
     variable ports {VDD VSS VCTRL CLK}
     # nodes whose extracted wiring the search's decks carry
     variable wired_nodes {N1 N2 N3 PBIAS NBIAS VCI}
+    # a plain decimal, as the design file's numbers must be written
+    variable number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # The sizes each kind of part holds in a design file
@@ -46,7 +48,7 @@ proc slarin::design::fields {kind} {
 # as written, so the two would differ.
 proc slarin::design::check {design {source "the design"}} {
     variable topology
-    set number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number
     foreach key {kit cell vctrl parts status} {
         if {[catch {dict exists $design $key} present] || !$present} {
             error "$source has no $key" {} {SLARIN DESIGN}
@@ -93,7 +95,7 @@ proc slarin::design::check {design {source "the design"}} {
 # The wiring table: the run it was read from, and each wired node's capacitance in fF
 proc slarin::design::check_wiring {wiring source} {
     variable wired_nodes
-    set number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number
     if {[catch {dict size $wiring}] || ![dict exists $wiring run] || ![dict exists $wiring capacitance]
             || [catch {dict size [dict get $wiring capacitance]}]} {
         error "$source: the wiring table needs a run and a capacitance for each node" {} {SLARIN DESIGN}

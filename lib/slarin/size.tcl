@@ -3,14 +3,15 @@ namespace eval slarin::size {
     variable limits {vdd_error 4.0 temp_error 6.0 pushing 3.0 idd 200.0 f_min 60.0 f_max 160.0}
     # our own bounds on the search
     variable spread_limit 2.4
-    # The starved swing on the wired decks. B1's switching point lies 36 to 47% of VDD
-    # from N1's levels at every corner and sample, so the bound keeps the starved stage's
-    # own delay, not the logic level (Sizing notes for SKY130, The swing the ring needs).
+    # The starved swing on the wired decks. N1's levels stay 33% of VDD or more from B1's
+    # switching point at every corner and sample, so the bound keeps the starved stage's
+    # share of the period, not the logic level (Sizing notes for SKY130, The swing the
+    # ring needs).
     variable swing_limit 80.0
     variable kick_limit 10.0
-    # The decks carry the wiring of the last extraction, which brought the search's f0
-    # within 0.3% of the extracted ring's, so the f0 window keeps 5% for what the
-    # lumped wiring misses.
+    # The decks carry the wiring of the last extraction, which put the search's f0 2 to
+    # 3% above the extracted ring's at tt, ss_cold and ff_hot, so the f0 window keeps 5%
+    # for what the lumped wiring misses.
     variable wiring_margin 0.05
     # aim of MB6's vds - vdsat at 0.95 VDD, the least over the corners (mV)
     variable headroom_aim 60.0

@@ -45,7 +45,7 @@ signoff is the project's sign-off. It runs the kit's DRC and LVS, extracts the l
 
 Each make stage prints one line with its time, and errors print themselves. `make DESIGN=FILE LAYOUT=FOLDER FOLDER/ring_combined.gds FOLDER/ring_combined.spice` builds another design file's layout and netlist, and `signoff run signoff/slarin_sky130.toml --only drc,lvs -D netlist=FOLDER/ring_combined.spice -D layout=FOLDER/ring_combined.gds` judges them. Every option of the tool but `--no-wiring` needs a value, and an empty one (an unset shell variable, say) is refused rather than taken as the default path. Design and fit files are data: the tool reads them in a safe interpreter that holds only `dict` and `list`, so a file that runs any other command is refused by name. KIT selects the kit (`make KIT=sky130`, the default). sky130 is the only kit built today, and any other value is refused.
 
-`make test` takes about 22 minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
+`make test` takes about 35 minutes on two cores. While signoff/pending holds rows, it ends with SIGNOFF OPEN and exits 0. The results land in build/signoff/slarin_sky130:
 
 | file | holds |
 |---|---|

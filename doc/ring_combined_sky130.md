@@ -69,4 +69,4 @@ The search's wired decks, with the wiring table read from this layout, put f0 at
 
 ## CI time
 
-`.ci/run` on a fresh clone of the commit that brought the fourth search's design, with two cores (`taskset -c 0,1`) and an empty HOME, took 22 min 23 s. The tests took 321 s, the fits and proofs of both kits 100 s, and `signoff run` 921 s, of which the benches took 762 s and the faults 159 s. The layout itself builds in about a second.
+`.ci/run` on a fresh clone of a9ad746, with two cores (`taskset -c 0,1`) and an empty HOME, took 34 min 57 s. The tests took 296 s, the fits and proofs of both kits 83 s, and `signoff run` 1718 s, of which the benches took 1442 s and the faults 275 s. The layout itself builds in about two seconds. The benches took twice as long as on attempt 4's layout (703 s), because the extracted netlist holds 52 devices, 1208 resistors and 630 capacitors against 28, 687 and 293: RFF is drawn in 20 segments and the wide devices in their fingers.
