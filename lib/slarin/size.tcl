@@ -676,9 +676,8 @@ proc slarin::size::scan_and_descend {scan_evaluate evaluate design scan_levers s
                 {*}$report $offset [dict create design [dict get $start design] what "$label start" refused $message]
             }
             continue
-        } trap {SLARIN SIZE STUCK} {message} {
-            variable stuck_points
-            set points $stuck_points
+        } trap {SLARIN SIZE STUCK} {message options} {
+            set points [dict get $options -points]
             if {$report ne ""} {
                 {*}$report [expr {$offset + [llength $points]}] \
                     [dict create design [dict get [lindex $points end] design] what "$label stopped" refused $message]
@@ -696,11 +695,10 @@ proc slarin::size::scan_and_descend {scan_evaluate evaluate design scan_levers s
     list $scanned $descended
 }
 
-# Stops a search that cannot probe a lever. The points run so far are kept for a caller
-# that goes on from another start.
+# Stops a search that cannot probe a lever. The points run so far go with the error, as
+# its -points option, for a caller that goes on from another start.
 proc slarin::size::stuck {points message} {
-    variable stuck_points $points
-    error $message {} {SLARIN SIZE STUCK}
+    return -code error -errorcode {SLARIN SIZE STUCK} -points $points $message
 }
 
 # How far each lever's figure lies from its aim

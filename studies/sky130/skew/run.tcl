@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root lib]
 package require slarin
+source [file join [file dirname $here] levels.tcl]
 
 set output [file join $root build sky130 skew]
 set jobs 4
@@ -55,30 +56,6 @@ foreach {name process res cap temp} $corners {
 file mkdir $output
 set logs [slarin::ngspice::run $kit $output $decks $jobs]
 
-# LOG
-# op figures first, then one block of figures for each supply level
-proc read_log {name log} {
-    set op [dict create]
-    set levels [dict create]
-    set level ""
-    foreach line [split $log \n] {
-        if {![regexp {^([a-z][a-z_0-9]*) = (\S+)$} [string trim $line] -> key value]} {
-            continue
-        }
-        if {$key eq "level"} {
-            set level $value
-        } elseif {$level eq ""} {
-            dict set op $key $value
-        } else {
-            dict set levels $level $key $value
-        }
-    }
-    if {[dict size $levels] != 3} {
-        error "$name: ngspice printed [dict size $levels] supply levels, not 3"
-    }
-    list $op $levels
-}
-
 # d ln x / d ln VDD between 0.95 and 1.05 VDD
 proc elasticity {levels key} {
     set low [dict get $levels 0.95 $key]
@@ -88,10 +65,6 @@ proc elasticity {levels key} {
 
 proc nominal {levels key} {
     dict get $levels 1 $key
-}
-
-proc row {cells} {
-    return "| [join $cells { | }] |"
 }
 
 set runs [dict create]
