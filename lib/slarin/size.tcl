@@ -634,9 +634,8 @@ proc slarin::size::scan_points {evaluate designs {report ""}} {
     return $points
 }
 
-# The scan's points in order of cost, earliest first among equal ones (lsort keeps
-# their order), leaving out
-# refused points
+# The scan's points in order of cost, leaving out refused points. lsort keeps equal
+# costs in the order that they were scanned.
 proc slarin::size::ranked {points} {
     set ranked [lsort -real -index 1 [lmap point $points {
         expr {[dict get $point cost] == Inf ? [continue] : [list $point [dict get $point cost]]}
