@@ -474,7 +474,7 @@ test size-design-octal {a finger count with a leading zero must fail} -body {
 
 test size-design-stranger {a part that the ring lacks must fail} -body {
     error_of {slarin::design::read [damaged {"C3   {width 6 length 6}" "C3   {width 6 length 6}\n    C4   {width 6 length 6}"}]}
-} -match glob -result {design file *: part C4 is not in the ring}
+} -match glob -result {design file *: part C4 is not in ring_combined}
 
 test size-design-status {a status other than met or unmet must fail} -body {
     error_of {slarin::design::read [damaged {"status unmet" "status fine"}]}

@@ -1,35 +1,87 @@
 namespace eval slarin::design {
-    # RING_COMBINED
-    # name, kind, then the nodes in the order of the kit's subcircuit
-    variable topology {
-        RF   res_xhigh {VCTRL VCI VSS}
-        CF   mim       {VCI VSS}
-        MB6  nfet      {PBIAS VCI SRS VSS}
-        RS   res_high  {SRS VSS VSS}
-        MB5  pfet      {PBIAS PBIAS VDD VDD}
-        RFF  res_high  {VDD FF VSS}
-        MFF  pfet      {PBIAS VSS FF VDD}
-        MPX  pfet      {NBIAS PBIAS VDD VDD}
-        MNX  nfet      {NBIAS NBIAS VSS VSS}
-        MPS  pfet      {SP PBIAS VDD VDD}
-        MPW  pfet      {N1 N3 SP VDD}
-        MNW  nfet      {N1 N3 SN VSS}
-        MNS  nfet      {SN NBIAS VSS VSS}
-        MP1  pfet      {N2 N1 VDD VDD}
-        MN1  nfet      {N2 N1 VSS VSS}
-        MP2  pfet      {N3 N2 VDD VDD}
-        MN2  nfet      {N3 N2 VSS VSS}
-        C1   mim       {N1 VSS}
-        C2   mim       {N2 VSS}
-        C3   mim       {N3 VSS}
-        MPB  pfet      {CLK N3 VDD VDD}
-        MNB  nfet      {CLK N3 VSS VSS}
+    # TOPOLOGIES
+    # For each cell: name, kind, then the nodes in the order of the kit's subcircuit
+    variable topologies {
+        ring_combined {
+            RF   res_xhigh {VCTRL VCI VSS}
+            CF   mim       {VCI VSS}
+            MB6  nfet      {PBIAS VCI SRS VSS}
+            RS   res_high  {SRS VSS VSS}
+            MB5  pfet      {PBIAS PBIAS VDD VDD}
+            RFF  res_high  {VDD FF VSS}
+            MFF  pfet      {PBIAS VSS FF VDD}
+            MPX  pfet      {NBIAS PBIAS VDD VDD}
+            MNX  nfet      {NBIAS NBIAS VSS VSS}
+            MPS  pfet      {SP PBIAS VDD VDD}
+            MPW  pfet      {N1 N3 SP VDD}
+            MNW  nfet      {N1 N3 SN VSS}
+            MNS  nfet      {SN NBIAS VSS VSS}
+            MP1  pfet      {N2 N1 VDD VDD}
+            MN1  nfet      {N2 N1 VSS VSS}
+            MP2  pfet      {N3 N2 VDD VDD}
+            MN2  nfet      {N3 N2 VSS VSS}
+            C1   mim       {N1 VSS}
+            C2   mim       {N2 VSS}
+            C3   mim       {N3 VSS}
+            MPB  pfet      {CLK N3 VDD VDD}
+            MNB  nfet      {CLK N3 VSS VSS}
+        }
+        ring_basic {
+            MP1  pfet      {N2 N1 VDD VDD}
+            MN1  nfet      {N2 N1 VSS VSS}
+            MP2  pfet      {N3 N2 VDD VDD}
+            MN2  nfet      {N3 N2 VSS VSS}
+            MP3  pfet      {N1 N3 VDD VDD}
+            MN3  nfet      {N1 N3 VSS VSS}
+            C1   mim       {N1 VSS}
+            C2   mim       {N2 VSS}
+            C3   mim       {N3 VSS}
+            MPB  pfet      {CLK N3 VDD VDD}
+            MNB  nfet      {CLK N3 VSS VSS}
+        }
     }
-    variable ports {VDD VSS VCTRL CLK}
+    variable cell_ports {
+        ring_combined {VDD VSS VCTRL CLK}
+        ring_basic    {VDD VSS CLK}
+    }
     # nodes whose extracted wiring the search's decks carry
-    variable wired_nodes {N1 N2 N3 PBIAS NBIAS VCI}
+    variable cell_wired {
+        ring_combined {N1 N2 N3 PBIAS NBIAS VCI}
+        ring_basic    {N1 N2 N3}
+    }
     # a plain decimal, as the design file's numbers must be written
     variable number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc slarin::design::cells {} {
+    variable topologies
+    dict keys $topologies
+}
+
+# A cell's table, or an error naming the cells there are
+proc slarin::design::of_cell {table cell} {
+    variable $table
+    if {![dict exists [set $table] $cell]} {
+        error "no cell '$cell', the cells are [join [cells] {, }]" {} {SLARIN DESIGN}
+    }
+    dict get [set $table] $cell
+}
+
+proc slarin::design::topology {cell} {
+    of_cell topologies $cell
+}
+
+proc slarin::design::ports {cell} {
+    of_cell cell_ports $cell
+}
+
+proc slarin::design::wired_nodes {cell} {
+    of_cell cell_wired $cell
+}
+
+# Whether the cell has a VCTRL pin and with it a bias voltage in its design
+proc slarin::design::biased {cell} {
+    expr {"VCTRL" in [ports $cell]}
 }
 
 # The sizes each kind of part holds in a design file
@@ -47,19 +99,29 @@ proc slarin::design::fields {kind} {
 # Tcl reads 0x6 as hexadecimal and 010 as octal, while the netlist carries the text
 # as written, so the two would differ.
 proc slarin::design::check {design {source "the design"}} {
-    variable topology
     variable number
-    foreach key {kit cell vctrl parts status} {
+    foreach key {kit cell parts status} {
         if {[catch {dict exists $design $key} present] || !$present} {
             error "$source has no $key" {} {SLARIN DESIGN}
         }
     }
+    set cell [dict get $design cell]
+    if {[catch {topology $cell} topology]} {
+        error "$source: $topology" {} {SLARIN DESIGN}
+    }
     if {[dict get $design status] ni {met unmet}} {
         error "$source: status is '[dict get $design status]', not met or unmet" {} {SLARIN DESIGN}
     }
-    set vctrl [dict get $design vctrl]
-    if {![regexp $number $vctrl] || ![::slarin::ngspice::finite $vctrl] || $vctrl <= 0} {
-        error "$source: vctrl is '$vctrl', not a positive number" {} {SLARIN DESIGN}
+    if {[biased $cell]} {
+        if {![dict exists $design vctrl]} {
+            error "$source has no vctrl" {} {SLARIN DESIGN}
+        }
+        set vctrl [dict get $design vctrl]
+        if {![regexp $number $vctrl] || ![::slarin::ngspice::finite $vctrl] || $vctrl <= 0} {
+            error "$source: vctrl is '$vctrl', not a positive number" {} {SLARIN DESIGN}
+        }
+    } elseif {[dict exists $design vctrl]} {
+        error "$source: $cell has no VCTRL pin, so its design holds no vctrl" {} {SLARIN DESIGN}
     }
     set parts [dict get $design parts]
     foreach {name kind nodes} $topology {
@@ -83,18 +145,17 @@ proc slarin::design::check {design {source "the design"}} {
     set names [lmap {name kind nodes} $topology {set name}]
     foreach name [dict keys $parts] {
         if {$name ni $names} {
-            error "$source: part $name is not in the ring" {} {SLARIN DESIGN}
+            error "$source: part $name is not in $cell" {} {SLARIN DESIGN}
         }
     }
     if {[dict exists $design wiring]} {
-        check_wiring [dict get $design wiring] $source
+        check_wiring [dict get $design wiring] $source [wired_nodes $cell]
     }
     return $design
 }
 
 # The wiring table: the run it was read from, and each wired node's capacitance in fF
-proc slarin::design::check_wiring {wiring source} {
-    variable wired_nodes
+proc slarin::design::check_wiring {wiring source wired_nodes} {
     variable number
     if {[catch {dict size $wiring}] || ![dict exists $wiring run] || ![dict exists $wiring capacitance]
             || [catch {dict size [dict get $wiring capacitance]}]} {
@@ -130,12 +191,18 @@ proc slarin::design::read {path} {
 # DESIGN FILE
 # FIGURES holds what the search measured, one line a name
 proc slarin::design::text {design generator} {
-    variable topology
-    set lines [list "# Generated by $generator. Do not edit." \
-        "# Sizes in um, VCTRL in V. A design whose figures miss a limit has status unmet."]
-    lappend lines "dict create kit [dict get $design kit] cell [dict get $design cell] \\" \
-        "    status [dict get $design status] vctrl [format %.4g [dict get $design vctrl]] parts \{"
-    foreach {name kind nodes} $topology {
+    set cell [dict get $design cell]
+    set lines [list "# Generated by $generator. Do not edit."]
+    if {[biased $cell]} {
+        lappend lines "# Sizes in um, VCTRL in V. A design whose figures miss a limit has status unmet." \
+            "dict create kit [dict get $design kit] cell $cell \\" \
+            "    status [dict get $design status] vctrl [format %.4g [dict get $design vctrl]] parts \{"
+    } else {
+        lappend lines "# Sizes in um. A design whose figures miss a limit has status unmet." \
+            "dict create kit [dict get $design kit] cell $cell \\" \
+            "    status [dict get $design status] parts \{"
+    }
+    foreach {name kind nodes} [topology $cell] {
         set values {}
         foreach field [fields $kind] {
             lappend values $field [format %.4g [dict get $design parts $name $field]]
@@ -162,16 +229,14 @@ proc slarin::design::text {design generator} {
 # NETLIST
 # The ring as a subcircuit of the kit's devices only
 proc slarin::design::netlist {kit design {title ""}} {
-    variable topology
-    variable ports
     check $design
     set cell [dict get $design cell]
     set lines {}
     if {$title ne ""} {
         lappend lines "* $title"
     }
-    lappend lines ".subckt $cell [join $ports { }]"
-    foreach {name kind nodes} $topology {
+    lappend lines ".subckt $cell [join [ports $cell] { }]"
+    foreach {name kind nodes} [topology $cell] {
         set part [dict get $design parts $name]
         switch -- $kind {
             nfet - pfet {

@@ -238,7 +238,9 @@ proc slarin::schematic::placement {kit design} {
     variable places
     variable port_symbols
     variable copied
-    set topology $::slarin::design::topology
+    set cell [dict get $design cell]
+    set topology [::slarin::design::topology $cell]
+    set ports [::slarin::design::ports $cell]
 
     set placed [dict create]
     foreach {name x y rotation flip} $places {
@@ -246,7 +248,7 @@ proc slarin::schematic::placement {kit design} {
     }
     set names [lmap {name kind nodes} $topology {set name}]
     foreach name [dict keys $placed] {
-        if {$name ni $names && $name ni $::slarin::design::ports} {
+        if {$name ni $names && $name ni $ports} {
             error "schematic: $name has a place but is not in the ring" {} {SLARIN SCHEMATIC}
         }
     }
@@ -256,7 +258,7 @@ proc slarin::schematic::placement {kit design} {
     set pins [dict create]
 
     # ports
-    foreach port $::slarin::design::ports {
+    foreach port $ports {
         if {![dict exists $placed $port] || ![dict exists $port_symbols $port]} {
             error "schematic: port $port has no place" {} {SLARIN SCHEMATIC}
         }
@@ -351,7 +353,7 @@ proc slarin::schematic::ends {segment} {
 # The segments of every route, split where another route ends or a label stands on
 # them, with the net that each group of joined wires reaches; refuses a drawing that
 # joins two nets, leaves a pin or a net unconnected, or lets a wire pass over a pin
-proc slarin::schematic::connect {kit placement} {
+proc slarin::schematic::connect {kit design placement} {
     variable routes
     variable labels
     variable bodies
@@ -373,7 +375,8 @@ proc slarin::schematic::connect {kit placement} {
             }
         }
     }
-    foreach {name kind nodes} $::slarin::design::topology {
+    set cell [dict get $design cell]
+    foreach {name kind nodes} [::slarin::design::topology $cell] {
         if {![dict exists $bodies $kind]} {
             continue
         }
@@ -476,7 +479,7 @@ proc slarin::schematic::connect {kit placement} {
 
     # every group named by a label or a port
     set named [dict create]
-    foreach port $::slarin::design::ports {
+    foreach port [::slarin::design::ports $cell] {
         dict set named [find $parent [lindex [dict get $pins $port] 0]] 1
     }
     set placed_labels {}
@@ -545,7 +548,7 @@ proc slarin::schematic::schematic {kit design {title ""}} {
     variable headings
     ::slarin::design::check $design
     set placement [placement $kit $design]
-    set connected [connect $kit $placement]
+    set connected [connect $kit $design $placement]
 
     set lines [list "v \{$version"]
     if {$title ne ""} {
@@ -565,7 +568,7 @@ proc slarin::schematic::schematic {kit design {title ""}} {
     set index 0
     foreach instance [dict get $placement instances] {
         lassign $instance name file x y rotation flip pairs
-        if {$name in $::slarin::design::ports} {
+        if {$name in [::slarin::design::ports [dict get $design cell]]} {
             set pairs [list name p[incr index] {*}$pairs]
         }
         lappend lines "C \{$file\} $x $y $rotation $flip \{[attributes $pairs]\}"
@@ -589,7 +592,8 @@ proc slarin::schematic::symbol {kit design {title ""}} {
     variable half_width
     variable half_height
     ::slarin::design::check $design
-    foreach port $::slarin::design::ports {
+    set ports [::slarin::design::ports [dict get $design cell]]
+    foreach port $ports {
         if {![dict exists $symbol_pins $port]} {
             error "schematic: port $port has no pin on the symbol" {} {SLARIN SCHEMATIC}
         }
@@ -607,19 +611,19 @@ proc slarin::schematic::symbol {kit design {title ""}} {
     lassign $box left top right bottom
     lappend lines "L 4 $left $top $right $top \{\}" "L 4 $right $top $right $bottom \{\}" \
         "L 4 $right $bottom $left $bottom \{\}" "L 4 $left $bottom $left $top \{\}"
-    foreach port $::slarin::design::ports {
+    foreach port $ports {
         lassign [dict get $symbol_pins $port] x y direction
         set ex [expr {$x == 0 ? 0 : ($x < 0 ? $left : $right)}]
         set ey [expr {$y == 0 ? 0 : ($y < 0 ? $top : $bottom)}]
         lappend lines "L 4 $x $y $ex $ey \{\}"
     }
-    foreach port $::slarin::design::ports {
+    foreach port $ports {
         lassign [dict get $symbol_pins $port] x y direction
         lappend lines "B 5 [number [expr {$x - 2.5}]] [number [expr {$y - 2.5}]] [number [expr {$x + 2.5}]] [number [expr {$y + 2.5}]] \{name=$port dir=$direction\}"
     }
 
     # pin names inside the outline, the cell between them and the instance name above
-    foreach port $::slarin::design::ports {
+    foreach port $ports {
         lassign [dict get $symbol_pins $port] x y direction
         if {$y < 0} {
             lappend lines "T \{$port\} $x [expr {$top + 4}] 0 0 0.2 0.2 \{hcenter=true\}"

@@ -18,7 +18,7 @@ proc slarin::wiring::value {text where} {
 # n1__label5xn0), so a node's wiring is every capacitor on any piece of it. A
 # capacitor between two wired nodes counts on both. Returns node to fF.
 proc slarin::wiring::read_extracted {path cell} {
-    set nodes $::slarin::design::wired_nodes
+    set nodes [::slarin::design::wired_nodes $cell]
     if {![file isfile $path]} {
         error "no extracted netlist at $path" {} {SLARIN WIRING}
     }
