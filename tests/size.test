@@ -485,10 +485,10 @@ test size-design-unreadable {a design file that is not a table must fail} -body 
 } -match glob -result {design file * cannot be read: *}
 
 test size-command-cell {size refuses a cell that it does not size} -body {
-    set status [catch {exec tclsh [file join $root bin slarin] size sky130 ring_basic 2>@1} output]
+    set status [catch {exec tclsh [file join $root bin slarin] size sky130 ring_other 2>@1} output]
     regsub {\nchild process exited abnormally$} $output "" output
     list $status $output
-} -result {1 {slarin: size sizes ring_combined, not 'ring_basic'}}
+} -result {1 {slarin: size sizes ring_combined or ring_basic, not 'ring_other'}}
 
 # SCAN
 test size-hypercube-seeded {the same seed draws the same points, and another seed other ones} -body {

@@ -22,6 +22,13 @@ namespace eval slarin::size {
     # what the search reads from each corner's supply bench
     variable supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua starved_swing_pct mb6_margin_mv}
     variable temperature_figures {f_m40_mhz f_27_mhz f_125_mhz temp_error_pct}
+    # the cell that the search sizes, set by its command
+    variable cell ring_combined
+}
+
+proc slarin::size::basic {} {
+    variable cell
+    expr {$cell eq "ring_basic"}
 }
 
 # CORNERS OF AN EVALUATION
@@ -87,14 +94,18 @@ proc slarin::size::bench_deck {kit design bench corner} {
     lassign $corner name process res cap temp
     set path [file join $::slarin::root benches [dict get $kit name] $bench.sp]
     set lines [split [::slarin::ngspice::read_file $path] \n]
+    set cell [dict get $design cell]
     set setting [lsearch -all -regexp $lines {^\.param vctrl\M}]
     set close [lsearch -all -exact $lines .endc]
     if {[llength $lines] < 2 || [llength $setting] != 0 || [llength $close] != 1} {
         error "the $bench bench $path is missing, sets VCTRL itself or has no single .endc" {} {SLARIN SIZE}
     }
     set header [list {*}[::slarin::kit::corner_header $kit $process $res $cap] ".temp $temp" \
-        ".param vdd = [dict get $kit vdd]" ".param vctrl = [dict get $design vctrl]" \
-        [::slarin::design::wired_netlist $kit $design]]
+        ".param vdd = [dict get $kit vdd]"]
+    if {[::slarin::design::biased $cell]} {
+        lappend header ".param vctrl = [dict get $design vctrl]"
+    }
+    lappend header [::slarin::design::wired_netlist $kit $design]
     list [lindex $lines 0] $header [lrange $lines 1 end]
 }
 
@@ -146,6 +157,9 @@ proc slarin::size::kick_deck {kit design} {
 proc slarin::size::evaluate {kit design folder jobs} {
     variable supply_figures
     variable temperature_figures
+    if {[basic]} {
+        return [basic_evaluate $kit $design $folder $jobs]
+    }
     set decks [dict create]
     foreach {name process res cap temp} [corners] {
         dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
@@ -176,6 +190,9 @@ proc slarin::size::evaluate {kit design folder jobs} {
 # The scan's evaluation: the supply bench at the scan's corners alone
 proc slarin::size::scan_evaluate {kit design folder jobs} {
     variable supply_figures
+    if {[basic]} {
+        return [basic_scan_evaluate $kit $design $folder $jobs]
+    }
     set decks [dict create]
     foreach {name process res cap temp} [scan_corners] {
         dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
@@ -322,6 +339,9 @@ proc slarin::size::cost {figures} {
     variable swing_limit
     variable kick_limit
     variable wiring_margin
+    if {[basic]} {
+        return [basic_cost $figures]
+    }
     foreach name {vdd_error temp_error pushing f_least f_greatest f_floor spread idd swing mb6_margin_mv kick_mv} {
         if {![dict exists $figures $name] || ![::slarin::ngspice::finite [dict get $figures $name]]} {
             error "the evaluation gave no number for $name" {} {SLARIN SIZE}
@@ -354,6 +374,9 @@ proc slarin::size::meets {figures} {
 # The scan measures neither temperature, pushing nor kick, so its cost is the supply
 # row's with every constraint that its corners show
 proc slarin::size::scan_cost {figures} {
+    if {[basic]} {
+        return [basic_cost $figures]
+    }
     cost [dict merge {temp_error 0 pushing 0 kick_mv 0} $figures]
 }
 
@@ -366,6 +389,9 @@ proc slarin::size::scan_cost {figures} {
 # the starved sources little current, so the starved load C1 and the sources' width
 # (MNS kept at two thirds of MPS) steer the starved swing back.
 proc slarin::size::levers {} {
+    if {[basic]} {
+        return [basic_levers]
+    }
     return {
         feedforward  {{parts RFF length}}                     5   160 balance           0.0 1.15
         degeneration {{parts RS length}}                      0.5 40  temperature_slope 0.0 1.15
@@ -383,6 +409,9 @@ proc slarin::size::levers {} {
 # skew, and RFF and VCTRL how far the feedforward and the bias cancel the slope. MPX
 # and MPS keep their ratio to MB5 in DESIGN.
 proc slarin::size::scan_levers {design} {
+    if {[basic]} {
+        return [basic_scan_levers]
+    }
     set diode [lever_value $design {{parts MB5 width}}]
     set mirror [list {parts MB5 width}]
     foreach name {MPX MPS} {
@@ -428,6 +457,9 @@ proc slarin::size::steered {figures} {
     variable limits
     variable headroom_aim
     variable swing_aim
+    if {[basic]} {
+        return [basic_steered $figures]
+    }
     set aim [expr {sqrt([dict get $limits f_min] * [dict get $limits f_max])}]
     dict create \
         balance [expr {0.5 * ([dict get $figures slope_greatest] + [dict get $figures slope_least])}] \
@@ -810,6 +842,9 @@ proc slarin::size::best {points} {
 
 # The best point as a design, with its status and figures
 proc slarin::size::conclude {points feasible} {
+    if {[basic]} {
+        return [basic_conclude $points]
+    }
     set best [best $points]
     set design [dict get $best design]
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
@@ -902,6 +937,9 @@ proc slarin::size::start_design {kit cell path no_wiring} {
 
 # One line of the search's log
 proc slarin::size::log_line {index point} {
+    if {[basic]} {
+        return [basic_log_line $index $point]
+    }
     set levers [lmap {name path least greatest figure aim probe} [levers] {
         list $name [format %.4g [lever_value [dict get $point design] $path]]}]
     set mirror [format %.4g [lever_value [dict get $point design] {{parts MPX width}}]]
@@ -922,12 +960,18 @@ proc slarin::size::log_line {index point} {
 # slarin size KIT CELL [-j JOBS] [--design PATH] [--no-wiring] [--seed N] [--scan N]
 #     [--count N] [--output PATH]
 proc slarin::size::command {words} {
-    set cell [lindex $words 1]
-    if {$cell ne "ring_combined"} {
-        error "size sizes ring_combined, not '$cell'" {} {SLARIN USAGE}
+    variable cell
+    variable target
+    variable target_run
+    set cell ring_combined
+    set name [lindex $words 1]
+    if {$name ni {ring_combined ring_basic}} {
+        error "size sizes ring_combined or ring_basic, not '$name'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command size [lreplace $words 1 1] \
-        [dict create --count 40 --scan 36 --seed 1 --design ""] --no-wiring] options kit jobs
+        [dict create --count 40 --scan 36 --seed 1 --design "" --target "" --target-run ""] --no-wiring] options kit jobs
+    set_target $name $options
+    set cell $name
     set count [evaluation_count [dict get $options --count]]
     set scan_count [whole_option --scan [dict get $options --scan] 2 40]
     set seed [whole_option --seed [dict get $options --seed] 1 2147483646]
@@ -935,6 +979,44 @@ proc slarin::size::command {words} {
     if {$name ne "sky130"} {
         error "size: only sky130 has its corners set up" {} {SLARIN USAGE}
     }
+    try {
+        size_cell $kit $options $jobs $count $scan_count $seed
+    } finally {
+        set cell ring_combined
+    }
+}
+
+# The target of ring_basic's search from OPTIONS: the f0 at tt in MHz, within the
+# specification's window, and the run that measured it. ring_combined takes neither.
+proc slarin::size::set_target {cell options} {
+    variable target
+    variable target_run
+    variable limits
+    set target ""
+    set target_run ""
+    if {$cell eq "ring_combined"} {
+        foreach option {--target --target-run} {
+            if {[dict get $options $option] ne ""} {
+                error "size: $option is for ring_basic, which is sized for ring_combined's f0" {} {SLARIN USAGE}
+            }
+        }
+        return
+    }
+    set value [dict get $options --target]
+    if {$value eq "" || [dict get $options --target-run] eq ""} {
+        error "size: ring_basic needs --target MHZ, ring_combined's f0 at tt after extraction, and --target-run naming the run that measured it" {} {SLARIN USAGE}
+    }
+    if {![regexp $::slarin::design::number $value] || $value < [dict get $limits f_min] || $value > [dict get $limits f_max]} {
+        error "size: --target takes an f0 in MHz from [dict get $limits f_min] to [dict get $limits f_max], not '$value'" {} {SLARIN USAGE}
+    }
+    set target [expr {double($value)}]
+    set target_run [dict get $options --target-run]
+}
+
+proc slarin::size::size_cell {kit options jobs count scan_count seed} {
+    variable cell
+    variable target
+    set name [dict get $kit name]
     set design [start_design $kit $cell [dict get $options --design] [dict get $options --no-wiring]]
     set output [dict get $options --output]
     if {$output eq ""} {
@@ -948,15 +1030,21 @@ proc slarin::size::command {words} {
     set wiring [expr {[dict exists $design wiring] ? "the wiring of [dict get $design wiring run]" : "no wiring"}]
     puts $log "start: [dict get $options --design], decks with $wiring; scan of $scan_count points, seed $seed; three descents of $count evaluations"
 
-    set slope [list ::slarin::size::tt_slope $kit [file join $folder feasibility] $jobs]
-    set feasible [feasibility $slope $design]
-    set ends [lmap end {weak strong} {
-        set value [dict get $feasible $end]
-        expr {$value eq "refused" ? "refused by the bench" : [format %+.2f%% $value]}
-    }]
-    set zero [dict get $feasible zero]
-    set line [format "feasibility: supply slope at tt %s with the feedforward weakest, %s strongest; a zero %s" {*}$ends \
-        [expr {$zero eq "unknown" ? "is not known" : ($zero ? "lies between" : "cannot exist")}]]
+    # the basic ring has no feedforward, so no zero of its slope to look for
+    set feasible {}
+    if {![basic]} {
+        set slope [list ::slarin::size::tt_slope $kit [file join $folder feasibility] $jobs]
+        set feasible [feasibility $slope $design]
+        set ends [lmap end {weak strong} {
+            set value [dict get $feasible $end]
+            expr {$value eq "refused" ? "refused by the bench" : [format %+.2f%% $value]}
+        }]
+        set zero [dict get $feasible zero]
+        set line [format "feasibility: supply slope at tt %s with the feedforward weakest, %s strongest; a zero %s" {*}$ends \
+            [expr {$zero eq "unknown" ? "is not known" : ($zero ? "lies between" : "cannot exist")}]]
+    } else {
+        set line "target: f0 at tt of [format %.4g $target] MHz within 5%, from [dict get $options --target-run]"
+    }
     puts $log $line
     puts "slarin: $line"
 
@@ -982,6 +1070,9 @@ proc slarin::size::command {words} {
     close $log
     puts "slarin: $line"
     set given [lmap {option value} {--scan scan_count --seed seed --count count} {list $option [set $value]}]
+    if {[basic]} {
+        lappend given [list --target [dict get $options --target]] [list --target-run [dict get $options --target-run]]
+    }
     if {[dict get $options --design] ne ""} {
         lappend given [list --design [dict get $options --design]]
     }
@@ -993,14 +1084,28 @@ proc slarin::size::command {words} {
 
 # slarin evaluate KIT CELL [-j JOBS] [--design PATH] [--no-wiring]
 proc slarin::size::evaluate_command {words} {
-    set cell [lindex $words 1]
-    if {$cell ne "ring_combined"} {
-        error "evaluate evaluates ring_combined, not '$cell'" {} {SLARIN USAGE}
+    variable cell
+    set cell ring_combined
+    set name [lindex $words 1]
+    if {$name ni {ring_combined ring_basic}} {
+        error "evaluate evaluates ring_combined or ring_basic, not '$name'" {} {SLARIN USAGE}
     }
-    lassign [::slarin::options::kit_command evaluate [lreplace $words 1 1] [dict create --design ""] --no-wiring] options kit jobs
+    lassign [::slarin::options::kit_command evaluate [lreplace $words 1 1] \
+        [dict create --design "" --target "" --target-run ""] --no-wiring] options kit jobs
     if {[dict get $kit name] ne "sky130"} {
         error "evaluate: only sky130 has its corners set up" {} {SLARIN USAGE}
     }
+    set_target $name $options
+    set cell $name
+    try {
+        evaluate_cell $kit $options $jobs
+    } finally {
+        set cell ring_combined
+    }
+}
+
+proc slarin::size::evaluate_cell {kit options jobs} {
+    variable cell
     set design [start_design $kit $cell [dict get $options --design] [dict get $options --no-wiring]]
     set folder [file join $::slarin::root build slarin evaluate_[dict get $kit name]]
     file delete -force $folder

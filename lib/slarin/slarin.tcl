@@ -16,17 +16,20 @@ namespace eval slarin {
         prove {KIT [-j JOBS] [--fit PATH] [--output PATH]}
             "simulates one stage of each type over VDD from 0.9 to 1.1 of nominal, sets the model beside ngspice, writes doc/proof_KIT.md unless --output is given, and exits 1 unless every delay is within 25% and every sign of dt/dVDD matches"
             {}
-        size {KIT ring_combined [-j JOBS] [--design PATH] [--no-wiring] [--seed N] [--scan N] [--count N] [--output PATH]}
-            "evaluates the start and a scan of the levers that set the skew over their ranges (N points, 36 unless given, drawn with the seed, 1 unless given) at tt, sf_cold and fs_hot, descends from the best three, each for N evaluations at every corner (40 unless given), and writes the best end to design/KIT/ring_combined.tcl unless --output is given, marked unmet where it misses a limit; starts from the design file (the committed one unless --design is given), whose wiring table the decks carry, and refuses a file without one unless --no-wiring is given for the cell's first search"
+        size {KIT CELL [-j JOBS] [--design PATH] [--no-wiring] [--seed N] [--scan N] [--count N] [--target MHZ --target-run TEXT] [--output PATH]}
+            "sizes CELL (ring_combined or ring_basic): evaluates the start and a scan of the cell's levers over their ranges (N points, 36 unless given, drawn with the seed, 1 unless given) at tt, sf_cold and fs_hot, descends from the best three, each for N evaluations at every corner (40 unless given), and writes the best end to design/KIT/CELL.tcl unless --output is given, marked unmet where it misses a limit; starts from the design file (the committed one unless --design is given), whose wiring table the decks carry, and refuses a file without one unless --no-wiring is given for the cell's first search. ring_combined is sized for the error rows; ring_basic for f0 at tt within 5% of --target, ring_combined's f0 at tt after extraction in the run TEXT"
             {}
-        evaluate {KIT ring_combined [-j JOBS] [--design PATH] [--no-wiring]}
+        evaluate {KIT CELL [-j JOBS] [--design PATH] [--no-wiring] [--target MHZ --target-run TEXT]}
             "runs the search's evaluation of one design file (the committed one unless --design is given) at every corner and prints its figures"
             {}
-        wiring {KIT ring_combined --extracted PATH --run TEXT [--design PATH]}
-            "reads the capacitance on N1, N2, N3, PBIAS, NBIAS and VCI from an extracted netlist and writes it as the wiring table of the design file (the committed one unless --design is given), naming the run TEXT"
+        wiring {KIT CELL --extracted PATH --run TEXT [--design PATH]}
+            "reads the capacitance on the cell's wired nodes (N1, N2, N3, and PBIAS, NBIAS and VCI on ring_combined) from an extracted netlist and writes it as the wiring table of the design file (the committed one unless --design is given), naming the run TEXT"
             {}
         write {KIT ring_combined [--design PATH] [--output PATH]}
             "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice) and the xschem schematic and symbol (ring_combined.sch, ring_combined.sym)"
+            {}
+        compare {KIT --values PATH}
+            "prints both rings' f0 and supply error at each corner of a whole signoff run's spec/values.csv, with the ratio of ring_basic's supply error to ring_combined's, and refuses rings whose f0 at tt differ by more than 5%"
             {}
         help {[COMMAND]}
             "prints this help, or the help of one command"
@@ -34,7 +37,7 @@ namespace eval slarin {
     }
 }
 
-foreach part {parameters integrate model study options kit ngspice fit prove design wiring schematic size} {
+foreach part {parameters integrate model study options kit ngspice fit prove design wiring schematic size size_basic compare} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -117,6 +120,9 @@ proc slarin::main {arguments} {
             }
             wiring {
                 wiring::command [lrange $arguments 1 end]
+            }
+            compare {
+                compare::command [lrange $arguments 1 end]
             }
             default {
                 usage_error "unknown command '$command', the commands are [join [command_names] {, }]"

@@ -77,8 +77,8 @@ proc slarin::wiring::net_of {piece} {
 # Puts the table into the design file and keeps the file's generator line.
 proc slarin::wiring::command {words} {
     set cell [lindex $words 1]
-    if {$cell ne "ring_combined"} {
-        error "wiring reads ring_combined, not '$cell'" {} {SLARIN USAGE}
+    if {$cell ni [::slarin::design::cells]} {
+        error "wiring reads [join [::slarin::design::cells] { or }], not '$cell'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command wiring [lreplace $words 1 1] \
         [dict create --design "" --extracted "" --run ""]] options kit jobs

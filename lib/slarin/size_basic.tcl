@@ -1,0 +1,239 @@
+namespace eval slarin::size {
+    # f0 at tt that ring_basic is sized for (MHz), and the run that measured it on
+    # ring_combined
+    variable target ""
+    variable target_run ""
+    # the share of the target that f0 at tt may miss by
+    variable target_tolerance 0.05
+    variable basic_supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua}
+}
+
+# RING_BASIC CORNERS
+# The locked corners alone, since the basic ring has no feedforward whose share follows
+# the skew
+proc slarin::size::basic_corners {} {
+    set corners {}
+    foreach {name process res cap temp} [corners] {
+        if {$name ni [reported_corners]} {
+            lappend corners $name $process $res $cap $temp
+        }
+    }
+    return $corners
+}
+
+# The target as a number, or an error where the command has not set it
+proc slarin::size::basic_target {} {
+    variable target
+    if {![::slarin::ngspice::finite $target] || $target <= 0} {
+        error "ring_basic is sized for ring_combined's f0 at tt, and no target is set" {} {SLARIN SIZE}
+    }
+    expr {double($target)}
+}
+
+# RING_BASIC EVALUATION
+# The cell's own decks: supply_basic at every locked corner, temperature_basic at every
+# process and step_basic at every locked corner
+proc slarin::size::basic_evaluate {kit design folder jobs} {
+    variable basic_supply_figures
+    variable temperature_figures
+    set decks [dict create]
+    foreach {name process res cap temp} [basic_corners] {
+        dict set decks $name [plain_deck $kit $design supply_basic [list $name $process $res $cap $temp]]
+    }
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set decks $name [plain_deck $kit $design temperature_basic [list $name $process $res $cap $temp]]
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set decks $name [plain_deck $kit $design step_basic [list $name $process $res $cap $temp]]
+    }
+    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
+
+    set runs [dict create]
+    foreach {name process res cap temp} [basic_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $basic_supply_figures]
+    }
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $temperature_figures]
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] pushing_pct]
+    }
+    basic_summarise $runs
+}
+
+proc slarin::size::basic_scan_evaluate {kit design folder jobs} {
+    variable basic_supply_figures
+    set decks [dict create]
+    foreach {name process res cap temp} [scan_corners] {
+        dict set decks $name [plain_deck $kit $design supply_basic [list $name $process $res $cap $temp]]
+    }
+    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
+    set runs [dict create]
+    foreach {name process res cap temp} [scan_corners] {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $basic_supply_figures]
+    }
+    basic_scan_summarise $runs
+}
+
+# Figures of the supply runs NAMES: the supply error and slopes, f0 with its floor at
+# 0.95 VDD, the current, and how far f0 at tt lies from the target in percent
+proc slarin::size::basic_supply_summary {runs names} {
+    set figures [dict create]
+    lassign [extreme max $runs $names vdd_error_pct] worst worst_at
+    dict set figures vdd_error $worst
+    dict set figures vdd_error_at $worst_at
+
+    set slopes [dict create]
+    foreach name $names {
+        set run [dict get $runs $name]
+        dict set slopes $name slope [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) \
+            / [dict get $run f_nominal_mhz] * 100}]
+    }
+    foreach {key which} {slope_least min slope_greatest max} {
+        lassign [extreme $which $slopes $names slope] value at
+        dict set figures $key $value
+        dict set figures ${key}_at $at
+    }
+    foreach {key which figure} {f_least min f_nominal_mhz f_greatest max f_nominal_mhz f_floor min f_low_mhz idd max idd_ua} {
+        lassign [extreme $which $runs $names $figure] value at
+        dict set figures $key $value
+        dict set figures ${key}_at $at
+    }
+    set f_tt [dict get $runs tt f_nominal_mhz]
+    dict set figures f_tt $f_tt
+    dict set figures target_error [expr {($f_tt / [basic_target] - 1.0) * 100}]
+    dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
+    return $figures
+}
+
+proc slarin::size::basic_summarise {runs} {
+    variable basic_supply_figures
+    variable temperature_figures
+    set wanted [dict create]
+    foreach {name process res cap temp} [basic_corners] {
+        dict set wanted $name $basic_supply_figures
+    }
+    foreach {name process res cap temp} [temperature_corners] {
+        dict set wanted $name $temperature_figures
+    }
+    foreach {name process res cap temp} [step_corners] {
+        dict set wanted $name pushing_pct
+    }
+    set runs [checked_runs $runs $wanted]
+    set figures [basic_supply_summary $runs [lmap {name process res cap temp} [basic_corners] {set name}]]
+
+    set processes [lmap {name process res cap temp} [temperature_corners] {set name}]
+    lassign [extreme max $runs $processes temp_error_pct] worst worst_at
+    dict set figures temp_error $worst
+    dict set figures temp_error_at $worst_at
+    set tt [dict get $runs temperature_tt]
+    dict set figures temperature_slope [expr {([dict get $tt f_125_mhz] - [dict get $tt f_m40_mhz]) \
+        / [dict get $tt f_27_mhz] * 100}]
+
+    set steps [lmap {name process res cap temp} [step_corners] {set name}]
+    lassign [extreme max $runs $steps pushing_pct] worst worst_at
+    dict set figures pushing $worst
+    dict set figures pushing_at $worst_at
+    return $figures
+}
+
+proc slarin::size::basic_scan_summarise {runs} {
+    variable basic_supply_figures
+    set names [lmap {name process res cap temp} [scan_corners] {set name}]
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted $name $basic_supply_figures
+    }
+    basic_supply_summary [checked_runs $runs $wanted] $names
+}
+
+# RING_BASIC COST
+# How far f0 at tt lies from the target over the tolerance, so a cost of 1 is at the
+# tolerance's edge. The supply, temperature and pushing figures are recorded and judge
+# nothing, since the basic ring has no lever for them. The f0 window (with the wiring
+# margin) and the current row add their shortfall as for ring_combined.
+proc slarin::size::basic_cost {figures} {
+    variable limits
+    variable wiring_margin
+    variable target_tolerance
+    foreach name {f_tt f_least f_greatest f_floor idd} {
+        if {![dict exists $figures $name] || ![::slarin::ngspice::finite [dict get $figures $name]]} {
+            error "the evaluation gave no number for $name" {} {SLARIN SIZE}
+        }
+    }
+    set cost [expr {abs([dict get $figures f_tt] / [basic_target] - 1.0) / $target_tolerance}]
+    set low [expr {[dict get $limits f_min] * (1.0 + $wiring_margin)}]
+    set high [expr {[dict get $limits f_max] * (1.0 - $wiring_margin)}]
+    set shortfall [expr {max(0.0, 1.0 - [dict get $figures f_least] / $low)
+        + max(0.0, 1.0 - [dict get $figures f_floor] / $low)
+        + max(0.0, [dict get $figures f_greatest] / $high - 1.0)
+        + max(0.0, [dict get $figures idd] / [dict get $limits idd] - 1.0)}]
+    list [expr {$cost + 10.0 * $shortfall}] $shortfall
+}
+
+# RING_BASIC LEVERS
+# The descent moves the three loads together onto the target. The scan spreads the
+# stages' pull-up and pull-down widths and their length as well, and the descents
+# start from its best points.
+proc slarin::size::basic_levers {} {
+    return {
+        load {{parts C1 width} {parts C1 length} {parts C2 width} {parts C2 length} {parts C3 width} {parts C3 length}}
+            2 15 target 0.0 1.1
+    }
+}
+
+proc slarin::size::basic_scan_levers {} {
+    list \
+        pullup   {{parts MP1 width} {parts MP2 width} {parts MP3 width}} 1    12  log \
+        pulldown {{parts MN1 width} {parts MN2 width} {parts MN3 width}} 0.42 6   log \
+        length   {{parts MP1 length} {parts MN1 length} {parts MP2 length} {parts MN2 length}
+                  {parts MP3 length} {parts MN3 length}}                 0.15 1   linear \
+        load     {{parts C1 width} {parts C1 length} {parts C2 width} {parts C2 length}
+                  {parts C3 width} {parts C3 length}}                    2    15  log
+}
+
+proc slarin::size::basic_steered {figures} {
+    dict create target [expr {([dict get $figures f_tt] / [basic_target] - 1.0) * 100}]
+}
+
+# The best point as a design, with its figures and the target it was sized for
+proc slarin::size::basic_conclude {points} {
+    variable target_run
+    set best [best $points]
+    set design [dict get $best design]
+    lassign [basic_cost [dict get $best figures]] cost shortfall
+    dict set design status [expr {$cost <= 1.0 && $shortfall == 0.0 ? "met" : "unmet"}]
+    set figures [dict create target_f0 [format %.4g [basic_target]] target_run $target_run]
+    foreach key {f_tt target_error vdd_error vdd_error_at temp_error temp_error_at pushing pushing_at
+            f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at spread idd idd_at
+            slope_least slope_least_at slope_greatest slope_greatest_at temperature_slope} {
+        if {![dict exists $best figures $key]} {
+            error "the best point has no figure $key" {} {SLARIN SIZE}
+        }
+        set value [dict get $best figures $key]
+        dict set figures $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]
+    }
+    dict set figures cost [format %.4g [dict get $best cost]]
+    dict set figures evaluations [llength $points]
+    dict set design figures $figures
+    return $design
+}
+
+proc slarin::size::basic_log_line {index point} {
+    set design [dict get $point design]
+    set levers [list pullup [format %.4g [lever_value $design {{parts MP1 width}}]] \
+        pulldown [format %.4g [lever_value $design {{parts MN1 width}}]] \
+        length [format %.4g [lever_value $design {{parts MP1 length}}]] \
+        load [format %.4g [lever_value $design {{parts C1 width}}]]]
+    if {[dict exists $point refused]} {
+        return [format "%3d %-28s refused: %s | %s" $index [dict get $point what] [dict get $point refused] $levers]
+    }
+    set figures [dict get $point figures]
+    set optional [lmap name {temp_error pushing} {
+        expr {[dict exists $figures $name] ? [format %.2f [dict get $figures $name]] : "-"}
+    }]
+    format "%3d %-28s cost %.3f f_tt %.2f (%+.2f%%) vdd_error %.2f at %s temp_error %s pushing %s f %.1f-%.1f floor %.1f idd %.0f | %s" \
+        $index [dict get $point what] [dict get $point cost] [dict get $figures f_tt] [dict get $figures target_error] \
+        [dict get $figures vdd_error] [dict get $figures vdd_error_at] {*}$optional \
+        [dict get $figures f_least] [dict get $figures f_greatest] [dict get $figures f_floor] [dict get $figures idd] $levers
+}
