@@ -20,6 +20,7 @@ FITTED = sky130 sg13g2
 # Recipes are not echoed. Each stage prints its own time, and errors print themselves.
 all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice \
 	build/$(KIT)/ring_combined.sch build/$(KIT)/ring_combined.sym build/doc/model_study.md \
+	build/$(KIT)/ring_basic.spice build/$(KIT)/ring_basic.sch build/$(KIT)/ring_basic.sym \
 	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
 
 build/doc/model_study.md: $(TOOL)
@@ -58,6 +59,10 @@ prove:
 # design file. signoff compares them with the committed cells/sky130 files.
 $(LAYOUT)/ring_combined.spice $(LAYOUT)/ring_combined_vctrl.spice $(LAYOUT)/ring_combined.sch $(LAYOUT)/ring_combined.sym &: $(DESIGN) $(TOOL)
 	@tclsh bin/slarin write sky130 ring_combined --design $(DESIGN) --output $(LAYOUT)/ring_combined.spice >/dev/null
+
+# ring_basic has no VCTRL pin, so no include
+$(LAYOUT)/ring_basic.spice $(LAYOUT)/ring_basic.sch $(LAYOUT)/ring_basic.sym &: design/sky130/ring_basic.tcl $(TOOL)
+	@tclsh bin/slarin write sky130 ring_basic --design $< --output $(LAYOUT)/ring_basic.spice >/dev/null
 
 # Magic exits 0 even where the script stops half way, so the GDS itself is checked.
 $(LAYOUT)/ring_combined.gds: layout/sky130/ring_combined.tcl $(DESIGN) $(TOOL)

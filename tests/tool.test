@@ -101,6 +101,25 @@ test tool-empty-write {write refuses an empty --output and an empty --design} -b
     list [slarin_command write sky130 ring_combined --output ""] [slarin_command write sky130 ring_combined --design ""]
 } -result {{1 {slarin: write: --output is given an empty value}} {1 {slarin: write: --design is given an empty value}}}
 
+# WRITE
+test tool-write-unknown-cell {write refuses a cell that is not one of the tool's, and writes nothing} -body {
+    set output [file join $scratch nocell nocell.spice]
+    list [slarin_command write sky130 nocell --output $output] [file exists [file dirname $output]]
+} -result {{1 {slarin: write: no cell 'nocell', the cells are ring_combined, ring_basic}} 0}
+
+test tool-write-no-cell {write without a cell is refused} -body {
+    list [slarin_command write sky130] [slarin_command write]
+} -result {{1 {slarin: write takes a kit and a cell (ring_combined, ring_basic)}} {1 {slarin: write takes a kit and a cell (ring_combined, ring_basic)}}}
+
+test tool-write-other-cell {write refuses a design file of the other cell, both ways round} -body {
+    lmap {cell file} {ring_basic ring_combined ring_combined ring_basic} {
+        set design [file join $root design sky130 $file.tcl]
+        set output [file join $scratch other $cell.spice]
+        list [slarin_command write sky130 $cell --design $design --output $output] [file exists $output]
+    }
+} -result [list [list [list 1 "slarin: design file [file join $root design sky130 ring_combined.tcl] is for sky130 ring_combined"] 0] \
+    [list [list 1 "slarin: design file [file join $root design sky130 ring_basic.tcl] is for sky130 ring_basic"] 0]]
+
 test tool-size-flag-twice {a flag given twice is refused} -body {
     slarin_command size sky130 ring_combined --no-wiring --no-wiring
 } -result {1 {slarin: size: --no-wiring given twice}}

@@ -3,37 +3,56 @@ namespace eval slarin::schematic {
     variable version "xschem version=3.4.7 file_version=1.2"
 
     # PLACEMENT
-    # part or port, x, y, rotation, flip, in xschem's units with y downwards. The bias
-    # is on the left, then the starved stage, the two basic stages and the output
-    # inverter, each stage's load to the right of its output. VDD runs along y = -480
-    # and VSS along y = 480, and the ring's nodes along y = 0.
+    # For each cell: part or port, x, y, rotation, flip, in xschem's units with y
+    # downwards. ring_combined has the bias on the left, then the starved stage, the two
+    # basic stages and the output inverter. ring_basic has its three stages in a row
+    # and the output inverter. Each stage's load is to the right of its output. VDD
+    # runs along y = -480 and VSS along y = 480, and the ring's nodes along y = 0.
     variable places {
-        VDD   0    -480 0 1
-        VSS   0     480 0 1
-        VCTRL 0    -300 0 0
-        CLK   2200    0 0 0
-        RF    160  -240 0 0
-        CF    160     0 0 0
-        MB5   400  -330 0 0
-        MB6   400  -180 0 0
-        RS    420     0 0 0
-        RFF   640  -400 0 0
-        MFF   620  -300 0 0
-        MPX   840  -180 0 0
-        MNX   840   180 0 0
-        MPS   1080 -330 0 0
-        MPW   1080 -180 0 0
-        MNW   1080  180 0 0
-        MNS   1080  330 0 0
-        C1    1250   60 0 0
-        MP1   1400 -180 0 0
-        MN1   1400  180 0 0
-        C2    1570   60 0 0
-        MP2   1720 -180 0 0
-        MN2   1720  180 0 0
-        C3    1890   60 0 0
-        MPB   2040 -180 0 0
-        MNB   2040  180 0 0
+        ring_combined {
+            VDD   0    -480 0 1
+            VSS   0     480 0 1
+            VCTRL 0    -300 0 0
+            CLK   2200    0 0 0
+            RF    160  -240 0 0
+            CF    160     0 0 0
+            MB5   400  -330 0 0
+            MB6   400  -180 0 0
+            RS    420     0 0 0
+            RFF   640  -400 0 0
+            MFF   620  -300 0 0
+            MPX   840  -180 0 0
+            MNX   840   180 0 0
+            MPS   1080 -330 0 0
+            MPW   1080 -180 0 0
+            MNW   1080  180 0 0
+            MNS   1080  330 0 0
+            C1    1250   60 0 0
+            MP1   1400 -180 0 0
+            MN1   1400  180 0 0
+            C2    1570   60 0 0
+            MP2   1720 -180 0 0
+            MN2   1720  180 0 0
+            C3    1890   60 0 0
+            MPB   2040 -180 0 0
+            MNB   2040  180 0 0
+        }
+        ring_basic {
+            VDD   0    -480 0 1
+            VSS   0     480 0 1
+            CLK   1440    0 0 0
+            MP1   240  -180 0 0
+            MN1   240   180 0 0
+            C2    410    60 0 0
+            MP2   560  -180 0 0
+            MN2   560   180 0 0
+            C3    730    60 0 0
+            MP3   880  -180 0 0
+            MN3   880   180 0 0
+            C1    1050   60 0 0
+            MPB   1280 -180 0 0
+            MNB   1280  180 0 0
+        }
     }
 
     # xschem's own port symbols, each with its one pin at its origin
@@ -54,98 +73,162 @@ namespace eval slarin::schematic {
     # (MB5.G-20). Pins are the kit symbols' own. Routes meet only at their ends, where
     # xschem joins them, and a wire never passes over a pin.
     variable routes {
-        {VDD {MPB.S VDD}}
-        {VSS {MNB.S VSS}}
-        {RFF.P {RFF.P VDD}}
-        {MB5.S {MB5.S VDD}}
-        {MPX.S {MPX.S VDD}}
-        {MPS.S {MPS.S VDD}}
-        {MP1.S {MP1.S VDD}}
-        {MP2.S {MP2.S VDD}}
-        {MPB.S {MPB.S VDD}}
-        {CF.c1 {CF.c1 VSS}}
-        {RS.M {RS.M VSS}}
-        {MNX.S {MNX.S VSS}}
-        {MNS.S {MNS.S VSS}}
-        {C1.c1 {C1.c1 VSS}}
-        {MN1.S {MN1.S VSS}}
-        {C2.c1 {C2.c1 VSS}}
-        {MN2.S {MN2.S VSS}}
-        {C3.c1 {C3.c1 VSS}}
-        {MNB.S {MNB.S VSS}}
+        ring_combined {
+            {VDD {MPB.S VDD}}
+            {VSS {MNB.S VSS}}
+            {RFF.P {RFF.P VDD}}
+            {MB5.S {MB5.S VDD}}
+            {MPX.S {MPX.S VDD}}
+            {MPS.S {MPS.S VDD}}
+            {MP1.S {MP1.S VDD}}
+            {MP2.S {MP2.S VDD}}
+            {MPB.S {MPB.S VDD}}
+            {CF.c1 {CF.c1 VSS}}
+            {RS.M {RS.M VSS}}
+            {MNX.S {MNX.S VSS}}
+            {MNS.S {MNS.S VSS}}
+            {C1.c1 {C1.c1 VSS}}
+            {MN1.S {MN1.S VSS}}
+            {C2.c1 {C2.c1 VSS}}
+            {MN2.S {MN2.S VSS}}
+            {C3.c1 {C3.c1 VSS}}
+            {MNB.S {MNB.S VSS}}
 
-        {VCTRL {RF.P VCTRL} RF.P}
-        {RF.M CF.c0}
-        {{RF.M MB6.G} MB6.G}
+            {VCTRL {RF.P VCTRL} RF.P}
+            {RF.M CF.c0}
+            {{RF.M MB6.G} MB6.G}
 
-        {MB5.D MB6.D}
-        {MB5.G {MB5.G-20 MB5.G} {MB5.G-20 MB5.D+60} {MB5.D MB5.D+60}}
-        {{MB5.D MB5.D+60} {MPX.G-20 MB5.D+60} {MPX.G-20 MPX.G} MPX.G}
-        {MFF.D {MFF.D MB5.D+60}}
-        {MB6.S RS.P}
-        {RFF.M MFF.S}
-        {MFF.G {MFF.G-20 MFF.G}}
-        {MPX.D MNX.D}
-        {MNX.G {MNX.G-20 MNX.G} {MNX.G-20 MNX.D-30} {MNX.D MNX.D-30}}
+            {MB5.D MB6.D}
+            {MB5.G {MB5.G-20 MB5.G} {MB5.G-20 MB5.D+60} {MB5.D MB5.D+60}}
+            {{MB5.D MB5.D+60} {MPX.G-20 MB5.D+60} {MPX.G-20 MPX.G} MPX.G}
+            {MFF.D {MFF.D MB5.D+60}}
+            {MB6.S RS.P}
+            {RFF.M MFF.S}
+            {MFF.G {MFF.G-20 MFF.G}}
+            {MPX.D MNX.D}
+            {MNX.G {MNX.G-20 MNX.G} {MNX.G-20 MNX.D-30} {MNX.D MNX.D-30}}
 
-        {MPS.G {MPS.G-20 MPS.G}}
-        {MPS.D MPW.S}
-        {MPW.G {MPW.G-20 MPW.G} {MNW.G-20 MNW.G} MNW.G}
-        {MPW.D MNW.D}
-        {MNW.S MNS.D}
-        {MNS.G {MNS.G-20 MNS.G}}
-        {{MPW.D 0} {MP1.G-20 0}}
-        {C1.c0 {C1.c0 0}}
+            {MPS.G {MPS.G-20 MPS.G}}
+            {MPS.D MPW.S}
+            {MPW.G {MPW.G-20 MPW.G} {MNW.G-20 MNW.G} MNW.G}
+            {MPW.D MNW.D}
+            {MNW.S MNS.D}
+            {MNS.G {MNS.G-20 MNS.G}}
+            {{MPW.D 0} {MP1.G-20 0}}
+            {C1.c0 {C1.c0 0}}
 
-        {MP1.G {MP1.G-20 MP1.G} {MN1.G-20 MN1.G} MN1.G}
-        {MP1.D MN1.D}
-        {{MP1.D 0} {MP2.G-20 0}}
-        {C2.c0 {C2.c0 0}}
+            {MP1.G {MP1.G-20 MP1.G} {MN1.G-20 MN1.G} MN1.G}
+            {MP1.D MN1.D}
+            {{MP1.D 0} {MP2.G-20 0}}
+            {C2.c0 {C2.c0 0}}
 
-        {MP2.G {MP2.G-20 MP2.G} {MN2.G-20 MN2.G} MN2.G}
-        {MP2.D MN2.D}
-        {{MP2.D 0} {MPB.G-20 0}}
-        {C3.c0 {C3.c0 0}}
+            {MP2.G {MP2.G-20 MP2.G} {MN2.G-20 MN2.G} MN2.G}
+            {MP2.D MN2.D}
+            {{MP2.D 0} {MPB.G-20 0}}
+            {C3.c0 {C3.c0 0}}
 
-        {MPB.G {MPB.G-20 MPB.G} {MNB.G-20 MNB.G} MNB.G}
-        {MPB.D MNB.D}
-        {{MPB.D 0} CLK}
+            {MPB.G {MPB.G-20 MPB.G} {MNB.G-20 MNB.G} MNB.G}
+            {MPB.D MNB.D}
+            {{MPB.D 0} CLK}
+        }
+        ring_basic {
+            {VDD {MPB.S VDD}}
+            {VSS {MNB.S VSS}}
+            {MP1.S {MP1.S VDD}}
+            {MP2.S {MP2.S VDD}}
+            {MP3.S {MP3.S VDD}}
+            {MPB.S {MPB.S VDD}}
+            {MN1.S {MN1.S VSS}}
+            {C2.c1 {C2.c1 VSS}}
+            {MN2.S {MN2.S VSS}}
+            {C3.c1 {C3.c1 VSS}}
+            {MN3.S {MN3.S VSS}}
+            {C1.c1 {C1.c1 VSS}}
+            {MNB.S {MNB.S VSS}}
+
+            {MP1.G {MP1.G-20 MP1.G} {MN1.G-20 MN1.G} MN1.G}
+            {MP1.D MN1.D}
+            {{MP1.D 0} {MP2.G-20 0}}
+            {C2.c0 {C2.c0 0}}
+
+            {MP2.G {MP2.G-20 MP2.G} {MN2.G-20 MN2.G} MN2.G}
+            {MP2.D MN2.D}
+            {{MP2.D 0} {MP3.G-20 0}}
+            {C3.c0 {C3.c0 0}}
+
+            {MP3.G {MP3.G-20 MP3.G} {MN3.G-20 MN3.G} MN3.G}
+            {MP3.D MN3.D}
+            {{MP3.D 0} {C1.c0+40 0}}
+            {C1.c0 {C1.c0 0}}
+
+            {MPB.G {MPB.G-20 MPB.G} {MNB.G-20 MNB.G} MNB.G}
+            {MPB.D MNB.D}
+            {{MPB.D 0} CLK}
+        }
     }
 
     # NET LABELS
-    # point and the side of its text. Each label takes the net of the pins that its
-    # wire reaches, and every net carries at least one, so that xschem names it. The
-    # text is centred on the wire's height, so no wire may leave on the text's side.
+    # For each cell: point and the side of its text. Each label takes the net of the
+    # pins that its wire reaches, and every net carries at least one, so that xschem
+    # names it. The text is centred on the wire's height, so no wire may leave on the
+    # text's side. Both rings are closed by a label at the first stage's input.
     variable labels {
-        {RF.M MB6.G}            left
-        {MB6.S MB6.S+60}        right
-        {MPX.G-20 MPX.G}        left
-        {RFF.M RFF.M+20}        right
-        {MFF.G-20 MFF.G}        left
-        {MPX.D 0}               right
-        {MPS.G-20 MPS.G}        left
-        {MPS.D MPS.D+40}        right
-        {MPW.G-20 0}            left
-        {MNW.S MNW.S+50}        right
-        {MNS.G-20 MNS.G}        left
-        {MP1.G-20 0}            right
-        {MP2.G-20 0}            right
-        {MPB.G-20 0}            right
+        ring_combined {
+            {RF.M MB6.G}            left
+            {MB6.S MB6.S+60}        right
+            {MPX.G-20 MPX.G}        left
+            {RFF.M RFF.M+20}        right
+            {MFF.G-20 MFF.G}        left
+            {MPX.D 0}               right
+            {MPS.G-20 MPS.G}        left
+            {MPS.D MPS.D+40}        right
+            {MPW.G-20 0}            left
+            {MNW.S MNW.S+50}        right
+            {MNS.G-20 MNS.G}        left
+            {MP1.G-20 0}            right
+            {MP2.G-20 0}            right
+            {MPB.G-20 0}            right
+        }
+        ring_basic {
+            {MP1.G-20 0}            left
+            {MP2.G-20 0}            right
+            {MP3.G-20 0}            right
+            {C1.c0+40 0}            right
+            {MPB.G-20 0}            left
+        }
     }
 
     # headings over the sections, at x and a text
     variable headings {
-        80   "VCTRL filter and bias"
-        1040 "starved stage"
-        1480 "basic stages"
-        2000 "output"
+        ring_combined {
+            80   "VCTRL filter and bias"
+            1040 "starved stage"
+            1480 "basic stages"
+            2000 "output"
+        }
+        ring_basic {
+            480  "basic stages"
+            1240 "output"
+        }
     }
 
     # CELL SYMBOL
-    # port, pin position and direction
-    variable symbol_pins {VDD {0 -70 inout} VSS {0 70 inout} VCTRL {-100 0 in} CLK {100 0 out}}
+    # For each cell: port, pin position and direction
+    variable symbol_pins {
+        ring_combined {VDD {0 -70 inout} VSS {0 70 inout} VCTRL {-100 0 in} CLK {100 0 out}}
+        ring_basic    {VDD {0 -70 inout} VSS {0 70 inout} CLK {100 0 out}}
+    }
     variable half_width 80
     variable half_height 50
+}
+
+# A cell's part of one of the drawing's tables, or an error naming the cells drawn
+proc slarin::schematic::of_cell {table cell} {
+    variable $table
+    if {![dict exists [set $table] $cell]} {
+        error "schematic: no drawing of '$cell', the cells drawn are [join [dict keys [set $table]] {, }]" {} {SLARIN SCHEMATIC}
+    }
+    dict get [set $table] $cell
 }
 
 # KIT SYMBOLS
@@ -235,10 +318,10 @@ proc slarin::schematic::number {value} {
 # Everything placed: instances (part or port, symbol, x, y, rotation, flip, attributes)
 # and pins (PART.PIN or port to point and net)
 proc slarin::schematic::placement {kit design} {
-    variable places
     variable port_symbols
     variable copied
     set cell [dict get $design cell]
+    set places [of_cell places $cell]
     set topology [::slarin::design::topology $cell]
     set ports [::slarin::design::ports $cell]
 
@@ -354,9 +437,10 @@ proc slarin::schematic::ends {segment} {
 # them, with the net that each group of joined wires reaches; refuses a drawing that
 # joins two nets, leaves a pin or a net unconnected, or lets a wire pass over a pin
 proc slarin::schematic::connect {kit design placement} {
-    variable routes
-    variable labels
     variable bodies
+    set cell [dict get $design cell]
+    set routes [of_cell routes $cell]
+    set labels [of_cell labels $cell]
     set pins [dict get $placement pins]
 
     # routes, with a stub from every body to its label
@@ -375,7 +459,6 @@ proc slarin::schematic::connect {kit design placement} {
             }
         }
     }
-    set cell [dict get $design cell]
     foreach {name kind nodes} [::slarin::design::topology $cell] {
         if {![dict exists $bodies $kind]} {
             continue
@@ -545,7 +628,6 @@ proc slarin::schematic::escape {text} {
 proc slarin::schematic::schematic {kit design {title ""}} {
     variable version
     variable label_symbol
-    variable headings
     ::slarin::design::check $design
     set placement [placement $kit $design]
     set connected [connect $kit $design $placement]
@@ -558,7 +640,7 @@ proc slarin::schematic::schematic {kit design {title ""}} {
     if {$title ne ""} {
         lappend lines "T \{[escape $title]\} 0 -640 0 0 0.4 0.4 \{\}"
     }
-    foreach {x heading} $headings {
+    foreach {x heading} [of_cell headings [dict get $design cell]] {
         lappend lines "T \{[escape $heading]\} $x -560 0 0 0.5 0.5 \{\}"
     }
     foreach wire [dict get $connected wires] {
@@ -588,11 +670,12 @@ proc slarin::schematic::schematic {kit design {title ""}} {
 # schematic beside it
 proc slarin::schematic::symbol {kit design {title ""}} {
     variable version
-    variable symbol_pins
     variable half_width
     variable half_height
     ::slarin::design::check $design
-    set ports [::slarin::design::ports [dict get $design cell]]
+    set cell [dict get $design cell]
+    set ports [::slarin::design::ports $cell]
+    set symbol_pins [of_cell symbol_pins $cell]
     foreach port $ports {
         if {![dict exists $symbol_pins $port]} {
             error "schematic: port $port has no pin on the symbol" {} {SLARIN SCHEMATIC}

@@ -25,8 +25,8 @@ namespace eval slarin {
         wiring {KIT ring_combined --extracted PATH --run TEXT [--design PATH]}
             "reads the capacitance on N1, N2, N3, PBIAS, NBIAS and VCI from an extracted netlist and writes it as the wiring table of the design file (the committed one unless --design is given), naming the run TEXT"
             {}
-        write {KIT ring_combined [--design PATH] [--output PATH]}
-            "writes the ring's netlist from its design file, to cells/KIT/ring_combined.spice unless --output is given, and beside it the VCTRL include that the benches read (ring_combined_vctrl.spice) and the xschem schematic and symbol (ring_combined.sch, ring_combined.sym)"
+        write {KIT CELL [--design PATH] [--output PATH]}
+            "writes the netlist of CELL (ring_combined, ring_basic) from its design file, to cells/KIT/CELL.spice unless --output is given, and beside it the xschem schematic and symbol (CELL.sch, CELL.sym) and, for ring_combined, the VCTRL include that the benches read (ring_combined_vctrl.spice)"
             {}
         help {[COMMAND]}
             "prints this help, or the help of one command"
@@ -34,7 +34,7 @@ namespace eval slarin {
     }
 }
 
-foreach part {parameters integrate model study options kit ngspice fit prove design wiring schematic size} {
+foreach part {parameters integrate model study options kit ngspice fit prove design wiring schematic size write} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -110,7 +110,7 @@ proc slarin::main {arguments} {
                 size::command [lrange $arguments 1 end]
             }
             write {
-                size::write_command [lrange $arguments 1 end]
+                write::command [lrange $arguments 1 end]
             }
             evaluate {
                 size::evaluate_command [lrange $arguments 1 end]
