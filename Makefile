@@ -36,16 +36,21 @@ build/doc/proof_%.md: fit/%.tcl $(TOOL)
 	@TIMEFORMAT='proof $*: %1R s'; time tclsh bin/slarin prove $* --output $@ >/dev/null
 
 # SIZING
-# The search runs outside CI. It starts from the first search's best point under the
-# swing bound (Sizing notes for SKY130, Attempts).
+# The search runs outside CI. ring_combined starts from the first search's best point
+# under the swing bound (Sizing notes for SKY130, Attempts). ring_basic is sized for
+# ring_combined's f0 at tt after extraction, in the run that the target names.
+CELL ?= ring_combined
+SIZE_ring_combined = --scan 36 --seed 2 --count 24 --design studies/sky130/size/attempt6_start.tcl
+SIZE_ring_basic = --scan 24 --seed 1 --count 8 --target 95.95 \
+	--target-run "signoff run signoff/slarin_sky130.toml at be66f12" --design studies/sky130/size/basic_start.tcl
 size:
-	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 ring_combined --scan 36 --seed 2 --count 24 \
-		--design studies/sky130/size/attempt6_start.tcl
+	$(if $(SIZE_$(CELL)),,$(error no sizing for CELL=$(CELL)))
+	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 $(CELL) $(SIZE_$(CELL))
 
 # The wiring table of the committed design file, read from the last whole signoff run's
 # extraction of its layout
 wiring:
-	@tclsh bin/slarin wiring sky130 ring_combined --extracted build/signoff/slarin_sky130/netlists/ring_combined.spice \
+	@tclsh bin/slarin wiring sky130 $(CELL) --extracted build/signoff/slarin_sky130/netlists/$(CELL).spice \
 		--run "signoff run signoff/slarin_sky130.toml at $$(git rev-parse --short HEAD)"
 
 # the committed fits and proofs, after a change to the model, the fit or a kit table

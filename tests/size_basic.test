@@ -157,4 +157,8 @@ test size-basic-unknown-cell {a cell that the tool does not size is refused by n
     basic_error_of {slarin::size::command {sky130 ring_other}}
 } -result {size sizes ring_combined or ring_basic, not 'ring_other'}
 
+test size-basic-generator-words {an option's value that holds a space is quoted in the generator line} -body {
+    slarin::size::shell_words {--seed 1 --target-run {signoff run at be66f12}}
+} -result {--seed 1 --target-run "signoff run at be66f12"}
+
 cleanupTests

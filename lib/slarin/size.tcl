@@ -1078,8 +1078,13 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed} {
     }
     set flags [expr {[dict get $options --no-wiring] ? " --no-wiring" : ""}]
     ::slarin::options::write_text $output [::slarin::design::text $concluded \
-        "bin/slarin size $name $cell [join [concat {*}$given]]$flags (lib/slarin/size.tcl)"]
+        "bin/slarin size $name $cell [shell_words [concat {*}$given]]$flags (lib/slarin/size.tcl)"]
     puts "slarin: wrote $output"
+}
+
+# WORDS as a shell would take them, with a word that holds a space in double quotes
+proc slarin::size::shell_words {words} {
+    join [lmap word $words {expr {[string match "* *" $word] ? "\"$word\"" : $word}}]
 }
 
 # slarin evaluate KIT CELL [-j JOBS] [--design PATH] [--no-wiring]
