@@ -2,10 +2,13 @@ SHELL = /bin/bash
 KIT ?= sky130
 KITS = sky130
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# DESIGN and LAYOUT build another design file's netlist and layout into another folder
+# DESIGN and LAYOUT build another design file's netlist and layout into another folder,
+# and BASIC_DESIGN another design of ring_basic
 DESIGN ?= design/sky130/ring_combined.tcl
+BASIC_DESIGN ?= design/sky130/ring_basic.tcl
 LAYOUT ?= build/sky130
-MAGICLOG = $(LAYOUT)/ring_combined.magic.log
+LAYOUTS = ring_combined ring_basic
+DRAWING = layout/draw.tcl layout/sky130/kit.tcl
 
 ifeq ($(filter $(KIT),$(KITS)),)
 $(error KIT=$(KIT) is not built, the kits built today are $(KITS))
@@ -18,7 +21,7 @@ TOOL = bin/slarin $(wildcard lib/slarin/*.tcl lib/slarin/kits/*.tcl)
 FITTED = sky130 sg13g2
 
 # Recipes are not echoed. Each stage prints its own time, and errors print themselves.
-all: build/$(KIT)/ring_combined.gds build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice \
+all: $(LAYOUTS:%=build/$(KIT)/%.gds) build/$(KIT)/ring_combined.spice build/$(KIT)/ring_combined_vctrl.spice \
 	build/$(KIT)/ring_combined.sch build/$(KIT)/ring_combined.sym build/doc/model_study.md \
 	$(FITTED:%=build/fit/%.tcl) $(FITTED:%=build/doc/proof_%.md)
 
@@ -59,15 +62,23 @@ prove:
 $(LAYOUT)/ring_combined.spice $(LAYOUT)/ring_combined_vctrl.spice $(LAYOUT)/ring_combined.sch $(LAYOUT)/ring_combined.sym &: $(DESIGN) $(TOOL)
 	@tclsh bin/slarin write sky130 ring_combined --design $(DESIGN) --output $(LAYOUT)/ring_combined.spice >/dev/null
 
+# LAYOUTS
+# Each cell's placement script draws it from its design file with the drawing library
+# and the kit table.
+$(LAYOUT)/ring_combined.gds: $(DESIGN)
+$(LAYOUT)/ring_combined.gds: CELL_DESIGN = $(DESIGN)
+$(LAYOUT)/ring_basic.gds: $(BASIC_DESIGN)
+$(LAYOUT)/ring_basic.gds: CELL_DESIGN = $(BASIC_DESIGN)
+
 # Magic exits 0 even where the script stops half way, so the GDS itself is checked.
-$(LAYOUT)/ring_combined.gds: layout/sky130/ring_combined.tcl $(DESIGN) $(TOOL)
+$(LAYOUT)/%.gds: layout/sky130/%.tcl $(DRAWING) $(TOOL)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: the kit has no Magic startup file $(MAGICRC)"; exit 1; }
 	@mkdir -p $(@D)
 	@rm -f $@
-	@TIMEFORMAT='layout: %1R s'; time env SLARIN_DESIGN=$(DESIGN) SLARIN_LAYOUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(MAGICLOG) 2>&1 \
-		|| { echo "make: Magic failed, the end of $(MAGICLOG) follows"; tail -n 20 $(MAGICLOG); exit 1; }
-	@test -s $@ || { echo "make: Magic wrote no $@, the end of $(MAGICLOG) follows"; tail -n 20 $(MAGICLOG); exit 1; }
+	@TIMEFORMAT='layout $*: %1R s'; time env SLARIN_DESIGN=$(CELL_DESIGN) SLARIN_LAYOUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.magic.log 2>&1 \
+		|| { echo "make: Magic failed, the end of $(@D)/$*.magic.log follows"; tail -n 20 $(@D)/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "make: Magic wrote no $@, the end of $(@D)/$*.magic.log follows"; tail -n 20 $(@D)/$*.magic.log; exit 1; }
 
 # TESTS, THEN THE SIGN-OFF
 test: check signoff

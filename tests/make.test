@@ -79,6 +79,6 @@ test make-quiet {a whole build prints one time line for each stage and nothing e
     lassign [run_make $folder] code lines
     list $code [lsort [lmap line $lines {regsub {[0-9]+\.[0-9] s$} $line "N s"}]] \
         [expr {[file size [file join $folder $gds]] > 0}]
-} -result {0 {{fit sg13g2: N s} {fit sky130: N s} {layout: N s} {model study: N s} {proof sg13g2: N s} {proof sky130: N s}} 1}
+} -result {0 {{fit sg13g2: N s} {fit sky130: N s} {layout ring_basic: N s} {layout ring_combined: N s} {model study: N s} {proof sg13g2: N s} {proof sky130: N s}} 1}
 
 cleanupTests
