@@ -160,31 +160,11 @@ proc slarin::size::evaluate {kit design folder jobs} {
     if {[basic]} {
         return [basic_evaluate $kit $design $folder $jobs]
     }
-    set decks [dict create]
-    foreach {name process res cap temp} [corners] {
-        dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
-    }
-    foreach {name process res cap temp} [temperature_corners] {
-        dict set decks $name [plain_deck $kit $design temperature [list $name $process $res $cap $temp]]
-    }
-    foreach {name process res cap temp} [step_corners] {
-        dict set decks $name [plain_deck $kit $design step [list $name $process $res $cap $temp]]
-    }
-    dict set decks kick [kick_deck $kit $design]
-    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
-
-    set runs [dict create]
-    foreach {name process res cap temp} [corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $supply_figures]
-    }
-    foreach {name process res cap temp} [temperature_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $temperature_figures]
-    }
-    foreach {name process res cap temp} [step_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] pushing_pct]
-    }
-    dict set runs kick [::slarin::ngspice::figures kick [dict get $logs kick] kick_mv]
-    summarise $runs
+    summarise [run_plan $kit $design $folder $jobs [list \
+        ::slarin::size::supply_deck [corners] $supply_figures \
+        {::slarin::size::bench_of temperature} [temperature_corners] $temperature_figures \
+        {::slarin::size::bench_of step} [step_corners] pushing_pct \
+        ::slarin::size::kick_of {kick tt nom nom 27} kick_mv]]
 }
 
 # The scan's evaluation: the supply bench at the scan's corners alone
@@ -193,16 +173,35 @@ proc slarin::size::scan_evaluate {kit design folder jobs} {
     if {[basic]} {
         return [basic_scan_evaluate $kit $design $folder $jobs]
     }
+    scan_summarise [run_plan $kit $design $folder $jobs [list ::slarin::size::supply_deck [scan_corners] $supply_figures]]
+}
+
+# PLAN holds, for each group of runs, the command prefix that makes a deck from the
+# kit, the design and a corner, the group's corners, and the figures that each run
+# must print. Returns each run's figures.
+proc slarin::size::run_plan {kit design folder jobs plan} {
     set decks [dict create]
-    foreach {name process res cap temp} [scan_corners] {
-        dict set decks $name [supply_deck $kit $design [list $name $process $res $cap $temp]]
+    set wanted [dict create]
+    foreach {deck corners figures} $plan {
+        foreach {name process res cap temp} $corners {
+            dict set decks $name [{*}$deck $kit $design [list $name $process $res $cap $temp]]
+            dict set wanted $name $figures
+        }
     }
     set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
     set runs [dict create]
-    foreach {name process res cap temp} [scan_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $supply_figures]
+    dict for {name figures} $wanted {
+        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $figures]
     }
-    scan_summarise $runs
+    return $runs
+}
+
+proc slarin::size::bench_of {bench kit design corner} {
+    plain_deck $kit $design $bench $corner
+}
+
+proc slarin::size::kick_of {kit design corner} {
+    kick_deck $kit $design
 }
 
 # Every figure of every run that WANTED (run to names) lists, as a real so that a
@@ -284,10 +283,15 @@ proc slarin::size::summarise {runs} {
     set runs [checked_runs $runs $wanted]
     set every [lmap {name process res cap temp} [corners] {set name}]
     set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
-    set figures [supply_summary $runs $every $judged]
+    set figures [dict merge [supply_summary $runs $every $judged] [temperature_step_summary $runs]]
+    dict set figures kick_mv [dict get $runs kick kick_mv]
+    return $figures
+}
 
-    # the temperature bench's error at each process, and the slope at tt from -40 to
-    # 125 C
+# The temperature bench's error at each process, the slope at tt from -40 to 125 C,
+# and the worst pushing of the step bench
+proc slarin::size::temperature_step_summary {runs} {
+    set figures [dict create]
     set processes [lmap {name process res cap temp} [temperature_corners] {set name}]
     lassign [extreme max $runs $processes temp_error_pct] worst worst_at
     dict set figures temp_error $worst
@@ -300,7 +304,6 @@ proc slarin::size::summarise {runs} {
     lassign [extreme max $runs $steps pushing_pct] worst worst_at
     dict set figures pushing $worst
     dict set figures pushing_at $worst_at
-    dict set figures kick_mv [dict get $runs kick kick_mv]
     return $figures
 }
 

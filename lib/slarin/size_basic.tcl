@@ -36,43 +36,16 @@ proc slarin::size::basic_target {} {
 proc slarin::size::basic_evaluate {kit design folder jobs} {
     variable basic_supply_figures
     variable temperature_figures
-    set decks [dict create]
-    foreach {name process res cap temp} [basic_corners] {
-        dict set decks $name [plain_deck $kit $design supply_basic [list $name $process $res $cap $temp]]
-    }
-    foreach {name process res cap temp} [temperature_corners] {
-        dict set decks $name [plain_deck $kit $design temperature_basic [list $name $process $res $cap $temp]]
-    }
-    foreach {name process res cap temp} [step_corners] {
-        dict set decks $name [plain_deck $kit $design step_basic [list $name $process $res $cap $temp]]
-    }
-    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
-
-    set runs [dict create]
-    foreach {name process res cap temp} [basic_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $basic_supply_figures]
-    }
-    foreach {name process res cap temp} [temperature_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $temperature_figures]
-    }
-    foreach {name process res cap temp} [step_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] pushing_pct]
-    }
-    basic_summarise $runs
+    basic_summarise [run_plan $kit $design $folder $jobs [list \
+        {::slarin::size::bench_of supply_basic} [basic_corners] $basic_supply_figures \
+        {::slarin::size::bench_of temperature_basic} [temperature_corners] $temperature_figures \
+        {::slarin::size::bench_of step_basic} [step_corners] pushing_pct]]
 }
 
 proc slarin::size::basic_scan_evaluate {kit design folder jobs} {
     variable basic_supply_figures
-    set decks [dict create]
-    foreach {name process res cap temp} [scan_corners] {
-        dict set decks $name [plain_deck $kit $design supply_basic [list $name $process $res $cap $temp]]
-    }
-    set logs [::slarin::ngspice::run $kit $folder $decks $jobs]
-    set runs [dict create]
-    foreach {name process res cap temp} [scan_corners] {
-        dict set runs $name [::slarin::ngspice::figures $name [dict get $logs $name] $basic_supply_figures]
-    }
-    basic_scan_summarise $runs
+    basic_scan_summarise [run_plan $kit $design $folder $jobs [list \
+        {::slarin::size::bench_of supply_basic} [scan_corners] $basic_supply_figures]]
 }
 
 # Figures of the supply runs NAMES: the supply error and slopes, f0 with its floor at
@@ -120,21 +93,8 @@ proc slarin::size::basic_summarise {runs} {
         dict set wanted $name pushing_pct
     }
     set runs [checked_runs $runs $wanted]
-    set figures [basic_supply_summary $runs [lmap {name process res cap temp} [basic_corners] {set name}]]
-
-    set processes [lmap {name process res cap temp} [temperature_corners] {set name}]
-    lassign [extreme max $runs $processes temp_error_pct] worst worst_at
-    dict set figures temp_error $worst
-    dict set figures temp_error_at $worst_at
-    set tt [dict get $runs temperature_tt]
-    dict set figures temperature_slope [expr {([dict get $tt f_125_mhz] - [dict get $tt f_m40_mhz]) \
-        / [dict get $tt f_27_mhz] * 100}]
-
-    set steps [lmap {name process res cap temp} [step_corners] {set name}]
-    lassign [extreme max $runs $steps pushing_pct] worst worst_at
-    dict set figures pushing $worst
-    dict set figures pushing_at $worst_at
-    return $figures
+    dict merge [basic_supply_summary $runs [lmap {name process res cap temp} [basic_corners] {set name}]] \
+        [temperature_step_summary $runs]
 }
 
 proc slarin::size::basic_scan_summarise {runs} {
