@@ -226,40 +226,48 @@ proc slarin::size::checked_runs {runs wanted} {
 
 # Figures of the supply runs NAMES, of which JUDGED count towards the rows
 proc slarin::size::supply_summary {runs names judged} {
-    set figures [dict create]
+    set figures [judged_supply_summary $runs $judged]
     set reported [lmap name $names {expr {$name in $judged ? [continue] : $name}}]
-    lassign [extreme max $runs $judged vdd_error_pct] worst worst_at
-    dict set figures vdd_error $worst
-    dict set figures vdd_error_at $worst_at
     if {[llength $reported] > 0} {
         lassign [extreme max $runs $reported vdd_error_pct] worst worst_at
         dict set figures skew_vdd_error $worst
         dict set figures skew_vdd_error_at $worst_at
     }
+    dict set figures supply_slope [expr {([dict get $runs tt f_high_mhz] - [dict get $runs tt f_low_mhz]) \
+        / [dict get $runs tt f_nominal_mhz] * 100}]
 
-    # supply slopes from 0.95 to 1.05 VDD at the judged corners
+    # the swing and MB6 headroom over every corner
+    foreach {key figure} {swing starved_swing_pct mb6_margin_mv mb6_margin_mv} {
+        lassign [extreme min $runs $names $figure] value at
+        dict set figures $key $value
+        dict set figures [string map {_mv ""} $key]_at $at
+    }
+    return $figures
+}
+
+# The supply error, the supply slopes from 0.95 to 1.05 VDD, f0 and its floor at 0.95
+# VDD and the current, each with the run of the judged runs NAMES that has it
+proc slarin::size::judged_supply_summary {runs names} {
+    set figures [dict create]
+    lassign [extreme max $runs $names vdd_error_pct] worst worst_at
+    dict set figures vdd_error $worst
+    dict set figures vdd_error_at $worst_at
+
     set slopes [dict create]
-    foreach name $judged {
+    foreach name $names {
         set run [dict get $runs $name]
         dict set slopes $name slope [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) \
             / [dict get $run f_nominal_mhz] * 100}]
     }
     foreach {key which} {slope_least min slope_greatest max} {
-        lassign [extreme $which $slopes $judged slope] value at
+        lassign [extreme $which $slopes $names slope] value at
         dict set figures $key $value
         dict set figures ${key}_at $at
     }
-    dict set figures supply_slope [dict get $slopes tt slope]
-
-    # f0 and its floor at 0.95 VDD and the current over the judged corners, and the
-    # swing and MB6 headroom over every corner
-    foreach {key which group figure} [list \
-            f_least min $judged f_nominal_mhz f_greatest max $judged f_nominal_mhz \
-            f_floor min $judged f_low_mhz idd max $judged idd_ua \
-            swing min $names starved_swing_pct mb6_margin_mv min $names mb6_margin_mv] {
-        lassign [extreme $which $runs $group $figure] value at
+    foreach {key which figure} {f_least min f_nominal_mhz f_greatest max f_nominal_mhz f_floor min f_low_mhz idd max idd_ua} {
+        lassign [extreme $which $runs $names $figure] value at
         dict set figures $key $value
-        dict set figures [string map {_mv ""} $key]_at $at
+        dict set figures ${key}_at $at
     }
     dict set figures f_tt [dict get $runs tt f_nominal_mhz]
     dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]

@@ -48,34 +48,11 @@ proc slarin::size::basic_scan_evaluate {kit design folder jobs} {
         {::slarin::size::bench_of supply_basic} [scan_corners] $basic_supply_figures]]
 }
 
-# Figures of the supply runs NAMES: the supply error and slopes, f0 with its floor at
-# 0.95 VDD, the current, and how far f0 at tt lies from the target in percent
+# Figures of the supply runs NAMES, with how far f0 at tt lies from the target in
+# percent
 proc slarin::size::basic_supply_summary {runs names} {
-    set figures [dict create]
-    lassign [extreme max $runs $names vdd_error_pct] worst worst_at
-    dict set figures vdd_error $worst
-    dict set figures vdd_error_at $worst_at
-
-    set slopes [dict create]
-    foreach name $names {
-        set run [dict get $runs $name]
-        dict set slopes $name slope [expr {([dict get $run f_high_mhz] - [dict get $run f_low_mhz]) \
-            / [dict get $run f_nominal_mhz] * 100}]
-    }
-    foreach {key which} {slope_least min slope_greatest max} {
-        lassign [extreme $which $slopes $names slope] value at
-        dict set figures $key $value
-        dict set figures ${key}_at $at
-    }
-    foreach {key which figure} {f_least min f_nominal_mhz f_greatest max f_nominal_mhz f_floor min f_low_mhz idd max idd_ua} {
-        lassign [extreme $which $runs $names $figure] value at
-        dict set figures $key $value
-        dict set figures ${key}_at $at
-    }
-    set f_tt [dict get $runs tt f_nominal_mhz]
-    dict set figures f_tt $f_tt
-    dict set figures target_error [expr {($f_tt / [basic_target] - 1.0) * 100}]
-    dict set figures spread [expr {[dict get $figures f_greatest] / [dict get $figures f_least]}]
+    set figures [judged_supply_summary $runs $names]
+    dict set figures target_error [expr {([dict get $figures f_tt] / [basic_target] - 1.0) * 100}]
     return $figures
 }
 
