@@ -157,6 +157,14 @@ test size-basic-unknown-cell {a cell that the tool does not size is refused by n
     basic_error_of {slarin::size::command {sky130 ring_other}}
 } -result {size sizes ring_combined or ring_basic, not 'ring_other'}
 
+test size-grid {transistor lengths and finger widths keep to the generator's 0.01 um grid, and a MIM does not} -body {
+    set design [slarin::design::read [file join $root design sky130 ring_basic.tcl]]
+    set design [slarin::size::set_lever $design {{parts MP1 length} {parts MN1 width} {parts MP2 width} {parts C1 width}} 0.3348]
+    set design [slarin::size::set_lever $design {{parts MP3 width}} 9.788]
+    list [dict get $design parts MP1 length] [dict get $design parts MN1 width] [dict get $design parts MP2 width] \
+        [dict get $design parts C1 width] [dict get $design parts MP3 width] [dict get $design parts MP3 fingers]
+} -result {0.33 0.33 0.33 0.3348 9.78 2}
+
 test size-basic-generator-words {an option's value that holds a space is quoted in the generator line} -body {
     slarin::size::shell_words {--seed 1 --target-run {signoff run at be66f12}}
 } -result {--seed 1 --target-run "signoff run at be66f12"}

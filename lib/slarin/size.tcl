@@ -19,6 +19,8 @@ namespace eval slarin::size {
     variable swing_aim 83.0
     # widest finger that the layout is given (um)
     variable finger_width 5.0
+    # the grid of the kit's transistor generators (um)
+    variable grid 0.01
     # what the search reads from each corner's supply bench
     variable supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua starved_swing_pct mb6_margin_mv}
     variable temperature_figures {f_m40_mhz f_27_mhz f_125_mhz temp_error_pct}
@@ -441,21 +443,28 @@ proc slarin::size::lever_value {design paths} {
 
 # A place that ends in a number is set to the lever's value times that number. A
 # transistor's width is folded into as many fingers as keep each one within the
-# widest finger.
+# widest finger. Its length and the width of each finger are kept on the generator's
+# grid, which would otherwise round them (0.3348 um drawn as 0.33 um fails LVS).
 proc slarin::size::set_lever {design paths value} {
     variable finger_width
+    variable grid
     foreach path $paths {
         set factor 1.0
         if {[string is double -strict [lindex $path end]]} {
             set factor [lindex $path end]
             set path [lrange $path 0 end-1]
         }
-        set width [format %.4g [expr {$value * $factor}]]
-        dict set design {*}$path $width
+        set size [expr {$value * $factor}]
         set part [lrange $path 0 end-1]
-        if {[lindex $path end] eq "width" && [dict exists $design {*}$part fingers]} {
-            dict set design {*}$part fingers [expr {max(1, int(ceil($width / $finger_width - 1e-9)))}]
+        set field [lindex $path end]
+        if {[dict exists $design {*}$part fingers] && $field eq "width"} {
+            set fingers [expr {max(1, int(ceil([format %.4g $size] / $finger_width - 1e-9)))}]
+            dict set design {*}$part fingers $fingers
+            set size [expr {$fingers * max(1, round($size / $fingers / $grid)) * $grid}]
+        } elseif {[dict exists $design {*}$part fingers] && $field eq "length"} {
+            set size [expr {max(1, round($size / $grid)) * $grid}]
         }
+        dict set design {*}$path [format %.4g $size]
     }
     return $design
 }
