@@ -7,9 +7,15 @@ set supply [file join $spice::root benches sky130 supply.sp]
 set temperature [file join $spice::root benches sky130 temperature.sp]
 set step [file join $spice::root benches sky130 step.sp]
 set ripple [file join $spice::root benches sky130 ripple.sp]
+set long_form [file join $spice::root benches sky130 long.spice]
+set short_form [file join $spice::root benches sky130 short.spice]
 
-proc stub {parameters {file stub_ring.sp}} {
-    set header [list ".param vdd = 1.8" ".param vctrl = 0.95" ".include [file join $spice::root tests cases $file]"]
+# The stand-in ring with the long form's cycle counts, which the hand values below assume
+proc stub {parameters {file stub_ring.sp} {form ""}} {
+    if {$form eq ""} {
+        set form $::long_form
+    }
+    set header [list ".param vdd = 1.8" ".param vctrl = 0.95" ".include [file join $spice::root tests cases $file]" ".include $form"]
     foreach {name value} $parameters {
         lappend header ".param $name = $value"
     }
@@ -22,6 +28,13 @@ proc refused {result figure} {
     set message ""
     regexp -line {^(?:startup|supply|temperature|step|ripple): .*$} [dict get $result log] message
     list [dict get $result status] [dict exists $result figures $figure] $message
+}
+
+# A copy of a bench whose shared measuring lines have each pair of MAP applied
+proc measure_variant {name bench map} {
+    set measure [spice::variant $name-measure.spice [file join $spice::root benches sky130 ${bench}_measure.spice] $map]
+    spice::deck_variant $name [file join $spice::root benches sky130 $bench.sp] \
+        [list "\$ROOT/benches/sky130/${bench}_measure.spice" $measure]
 }
 
 # STARTUP BENCH
@@ -68,7 +81,7 @@ test startup-stuck {a CLK that never moves must fail} -body {
 # With a slope s, the plateau at (1 + d) VDD runs at fnom (1 + s d).
 test supply-quiet {the bench prints its figures and not each plateau's measurements} -body {
     set log [dict get [spice::run supply-quiet $supply [stub {}]] log]
-    list [regexp -line {^(first|middle|tenth|supply_avg|starved_high|starved_low) } $log] \
+    list [regexp -line {^(first|middle|final|supply_avg|starved_high|starved_low) } $log] \
         [regexp -line {^vdd_error_pct = } $log]
 } -result {0 1}
 
@@ -156,13 +169,13 @@ test temperature-read-back {each point reports the temperature that it ran at} -
 
 test temperature-quiet {the bench prints its figures and not each point's measurements} -body {
     set log [dict get [spice::run temperature-quiet $temperature [temperature_stub {tempco_hot 1e-3}]] log]
-    list [regexp -line {^(first|middle|tenth) } $log] [regexp -line {^temp_error_pct = } $log]
+    list [regexp -line {^(first|middle|final) } $log] [regexp -line {^temp_error_pct = } $log]
 } -result {0 1}
 
 # The fault of the first plan: the temperature set before the reset, which restores the
 # header's 27 C
 test temperature-set-before-reset {a deck that sets the temperature before each reset must fail} -body {
-    set deck [spice::deck_variant temperature-set-before-reset $temperature {
+    set deck [measure_variant temperature-set-before-reset temperature {
         "  reset\n  let setting = asked\[index\]\n  option temp = $&setting\n"
         "  let setting = asked\[index\]\n  option temp = $&setting\n  reset\n"
     }]
@@ -171,14 +184,14 @@ test temperature-set-before-reset {a deck that sets the temperature before each 
 } -result {1 0 {temperature: the point asked for at -40 C ran at 27 C}}
 
 test temperature-read-back-past {a point 0.02 C away from the one asked for must fail} -body {
-    set deck [spice::deck_variant temperature-read-back-past $temperature {
+    set deck [measure_variant temperature-read-back-past temperature {
         "  option temp = $&setting\n" "  let shifted = setting + 0.02\n  option temp = $&shifted\n"
     }]
     refused [spice::run temperature-read-back-past $deck [temperature_stub {tempco_hot 1e-3}]] temp_error_pct
 } -result {1 0 {temperature: the point asked for at -40 C ran at -39.98 C}}
 
 test temperature-read-back-inside {a point 0.005 C away from the one asked for passes} -body {
-    set deck [spice::deck_variant temperature-read-back-inside $temperature {
+    set deck [measure_variant temperature-read-back-inside temperature {
         "  option temp = $&setting\n" "  let shifted = setting + 0.005\n  option temp = $&shifted\n"
     }]
     lassign [spice::figures [spice::run temperature-read-back-inside $deck [temperature_stub {tempco_hot 1e-3}]] temp_error_pct] error
@@ -369,16 +382,16 @@ test step-stops-late {a CLK that stops 1.58 periods before the end must fail} -b
 # end at 566.7 ns. The stand-in ring's CLK rises at 7.5 ns and every 10 ns after, so
 # the first full cycle with the chain toggling starts at 237.5 ns. The chain is the
 # stand-in of tests/cases/stub_inverters.sp in place of the kit's cells.
-proc ripple_run {name parameters {chain_current 2m} {map {}}} {
+proc ripple_run {name parameters {chain_current 2m} {map {}} {form ""}} {
     set kit {.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
     set cells ".include [file join $spice::root tests cases stub_inverters.sp]\n.param chain_current = $chain_current"
     set deck [spice::deck_variant $name $::ripple [list $kit $cells {*}$map]]
-    return [spice::run $name $deck [ripple_stub $parameters]]
+    return [spice::run $name $deck [ripple_stub $parameters $form]]
 }
 
 # Gear integration, since trapezoidal rings on rail nodes that hold no capacitance
-proc ripple_stub {parameters} {
-    return [list {*}[stub $parameters stub_ring_step.sp] ".options method=gear"]
+proc ripple_stub {parameters {form ""}} {
+    return [list {*}[stub $parameters stub_ring_step.sp $form] ".options method=gear"]
 }
 
 test ripple-quiet {the bench prints its figures and not each edge or rail extreme} -body {
@@ -453,11 +466,207 @@ test ripple-chain-inside {a chain clock of 0.95 V counts as toggling} -body {
     spice::near $vdd [expr {42 * 0.95 / 1.8}] 0.5
 } -result 1
 
+# RING_BASIC'S DECKS
+# The stand-ins as ring_basic, without the VCTRL pin. The basic decks use no VCTRL, so
+# their header sets none.
+proc basic_stub {parameters {file stub_ring.sp}} {
+    set ring [spice::variant basic_$file [file join $spice::root tests cases $file] [list \
+        ".subckt ring_combined VDD VSS VCTRL CLK" ".subckt ring_basic VDD VSS CLK" \
+        "rctrl vctrl vss 1g\n" "" ".ends ring_combined" ".ends ring_basic"]]
+    set header [list ".param vdd = 1.8" ".include $ring" ".include $::long_form"]
+    foreach {name value} $parameters {
+        lappend header ".param $name = $value"
+    }
+    return $header
+}
+
+proc basic_deck {bench} {
+    file join $spice::root benches sky130 ${bench}_basic.sp
+}
+
+test basic-startup {startup_basic gives startup's figures on the same stand-in} -body {
+    lassign [spice::figures [spice::run basic-startup [basic_deck startup] [basic_stub {}]] {f0_mhz startup_ns}] f0 startup_ns
+    lassign [spice::figures [spice::run basic-startup-combined $startup [stub {}]] {f0_mhz startup_ns}] combined_f0 combined_startup
+    list [spice::near $f0 100 0.02] [spice::near $f0 $combined_f0 1e-4] [spice::near $startup_ns $combined_startup 0.01]
+} -result {1 1 1}
+
+test basic-supply {supply_basic prints the error, the current and the plateau frequencies} -body {
+    set result [spice::run basic-supply [basic_deck supply] [basic_stub {slope_low 1 slope_high 0.5}]]
+    lassign [spice::figures $result {vdd_error_pct idd_ua f_low_mhz f_nominal_mhz f_high_mhz starved_swing_pct}] error idd low nominal high swing
+    list [spice::near $error 5 0.02] [spice::near $idd 100 0.1] [spice::near $low 95 0.05] [spice::near $nominal 100 0.05] \
+        [spice::near $high 102.5 0.05] [spice::near $swing 90 0.1]
+} -result {1 1 1 1 1 1}
+
+test basic-temperature {temperature_basic prints the error and each point as it ran} -body {
+    set result [spice::run basic-temperature [basic_deck temperature] [basic_stub {tempco_cold -1e-3 tempco_hot 0.5e-3} stub_ring_temperature.sp]]
+    lassign [spice::figures $result {temp_error_pct f_m40_mhz f_125_mhz}] error cold hot
+    list [spice::near $error 6.7 0.01] [spice::near $cold 106.7 0.01] [spice::near $hot 104.9 0.01] \
+        [spice::figures $result {used_m40_c used_0_c used_27_c used_85_c used_125_c}]
+} -result {1 1 1 {-40 0 27 85 125}}
+
+test basic-step {step_basic prints the pushing on VDD and on VSS and the settling} -body {
+    set result [spice::run basic-step [basic_deck step] [basic_stub {slope 1 ground_slope -2 tau_ground 100n} stub_ring_step.sp]]
+    lassign [spice::figures $result {pushing_pct ground_pushing_pct settle_ns}] pushing ground settle
+    list [spice::near $pushing 2.778 0.01] [spice::near $ground 9.975 0.01] [spice::near $settle 4.2 0.2]
+} -result {1 1 1}
+
+# N1 is the starved node of ring_combined and an ordinary one of ring_basic, and the
+# shared lines read it in both.
+test basic-no-n1 {supply_basic on a ring without N1 must fail} -body {
+    refused [spice::run basic-no-n1 [basic_deck supply] [basic_stub {} stub_ring_no_n1.sp]] vdd_error_pct
+} -result {1 0 {supply: current or starved node not measured in plateau 0}}
+
+test basic-stuck {startup_basic with a CLK that never moves must fail} -body {
+    refused [spice::run basic-stuck [basic_deck startup] [basic_stub {} stub_ring_stuck.sp]] f0_mhz
+} -result {1 0 {startup: only 0 rising edges on CLK, too few to judge settling}}
+
+# SHARED PARTS
+# signoff copies a deck into a run folder of its own, so the shared parts are named from
+# $ROOT, which signoff and these runs read as the project's folder.
+test decks-shared {each pair of decks takes the same sources and measuring lines, and measures nothing itself} -body {
+    set problems {}
+    foreach bench {startup supply temperature step} {
+        set wanted [list ".include \$ROOT/benches/sky130/${bench}_sources.spice" .control \
+            ".include \$ROOT/benches/sky130/${bench}_measure.spice" .endc .end]
+        foreach deck [list $bench.sp ${bench}_basic.sp] {
+            set lines [split [read_file [file join $spice::root benches sky130 $deck]] \n]
+            set kept [lsearch -all -inline -regexp $lines {^\.(include|control|endc|end)\M}]
+            if {$kept ne $wanted} {
+                lappend problems "$deck: $kept"
+            }
+            if {[llength [lsearch -all -regexp $lines {^\s*(meas|let|echo|tran|op)\M}]] > 0} {
+                lappend problems "$deck measures on its own"
+            }
+        }
+    }
+    return $problems
+} -result {}
+
+test shared-part-missing {a deck whose shared part is missing must fail} -body {
+    set deck [spice::deck_variant shared-part-missing $startup {startup_measure.spice startup_absent.spice}]
+    set result [spice::run shared-part-missing $deck [stub {}]]
+    list {*}[refused $result f0_mhz] [regexp {Could not find include file \S*startup_absent.spice} [dict get $result log]]
+} -result {1 0 {} 1}
+
+# FORMS
+proc form_parameters {path} {
+    lmap {- name} [regexp -all -inline -line {^\.param\s+(\w+)\s*=} [read_file $path]] {set name}
+}
+
+test forms-same-names {both forms set the same parameters, and no deck or shared part sets one} -body {
+    set names [lsort [form_parameters $long_form]]
+    set setting {}
+    foreach file [glob [file join $spice::root benches sky130 *.sp] [file join $spice::root benches sky130 *_*.spice]] {
+        foreach name [form_parameters $file] {
+            if {$name in $names} {
+                lappend setting "[file tail $file] $name"
+            }
+        }
+    }
+    list [expr {$names eq [lsort [form_parameters $short_form]]}] [llength $names] $setting
+} -result {1 18 {}}
+
+# Each parameter is taken out of the long form in turn. The run must stop before any
+# figure, with ngspice naming the parameter.
+test form-each-missing {a form without any one of its parameters stops the bench that uses it} -body {
+    set text [read_file $long_form]
+    set wrong {}
+    foreach name [form_parameters $long_form] {
+        regexp -line "^\\.param $name = .*\$" $text line
+        set form [spice::variant form-without-$name.spice $long_form [list "$line\n" ""]]
+        set bench [lindex [split $name _] 0]
+        switch -- $bench {
+            ripple {set result [ripple_run form-without-$name {} 2m {} $form]}
+            default {set result [spice::run form-without-$name [set ::$bench] [stub {} stub_ring.sp $form]]}
+        }
+        set outcome [list [dict get $result status] [dict size [dict get $result figures]] \
+            [regexp "Undefined parameter \\\[$name\\\]" [dict get $result log]]]
+        if {$outcome ne {1 0 1}} {
+            lappend wrong "$name: $outcome"
+        }
+    }
+    return $wrong
+} -result {}
+
+test form-none {a bench run without a form must fail} -body {
+    set header [lrange [stub {}] 0 2]
+    set result [spice::run form-none $supply $header]
+    list [dict get $result status] [dict size [dict get $result figures]] [regexp {Undefined parameter \[\w+\]} [dict get $result log]]
+} -result {1 0 1}
+
+# SHORT FORM
+# The run of the start-up bench is 100 ns of ramp and 333 ns more. The supply bench's
+# 200 ps step puts the stand-in's error 0.04 points high, and the temperature bench
+# measures 6 cycles at each point.
+test short-startup {the short form's start-up gives the stand-in's frequency} -body {
+    lassign [spice::figures [spice::run short-startup $startup [stub {} stub_ring.sp $short_form]] {f0_mhz startup_ns}] f0 startup_ns
+    list [spice::near $f0 100 0.05] [expr {$startup_ns > 50 && $startup_ns < 100}]
+} -result {1 1}
+
+test short-startup-few-edges {20 rising edges in the short form's run must fail} -body {
+    refused [spice::run short-startup-few-edges $startup [stub {fnom 53e6} stub_ring.sp $short_form]] f0_mhz
+} -result {1 0 {startup: only 20 rising edges on CLK, too few to judge settling}}
+
+test short-startup-enough-edges {a 54 MHz ring has enough edges in the short form's run} -body {
+    lassign [spice::figures [spice::run short-startup-enough-edges $startup [stub {fnom 54e6} stub_ring.sp $short_form]] f0_mhz] f0
+    spice::near $f0 54 0.05
+} -result 1
+
+test short-supply {the short form's supply error against the hand value} -body {
+    lassign [spice::figures [spice::run short-supply $supply [stub {slope_low 1 slope_high 0.5} stub_ring.sp $short_form]] {vdd_error_pct f_nominal_mhz}] error nominal
+    list [spice::near $error 5 0.06] [spice::near $nominal 100 0.05]
+} -result {1 1}
+
+test short-temperature {the short form's temperature error against the hand value} -body {
+    set result [spice::run short-temperature $temperature [stub {tempco_cold -1e-3 tempco_hot 0.5e-3} stub_ring_temperature.sp $short_form]]
+    lassign [spice::figures $result {temp_error_pct f_m40_mhz f_125_mhz}] error cold hot
+    list [spice::near $error 6.7 0.01] [spice::near $cold 106.7 0.02] [spice::near $hot 104.9 0.02]
+} -result {1 1 1}
+
+test short-temperature-slow-limit {a 59 MHz ring is slower than the short form's points allow and must fail} -body {
+    refused [spice::run short-temperature-slow-limit $temperature [stub {fnom 59e6 tempco_hot 1e-3} stub_ring_temperature.sp $short_form]] temp_error_pct
+} -result {1 0 {temperature: the ring is slower than the run allows at -40 C}}
+
+test short-temperature-slow-inside {a 61 MHz ring fits the short form's points} -body {
+    lassign [spice::figures [spice::run short-temperature-slow-inside $temperature [stub {fnom 61e6 tempco_hot 1e-3} stub_ring_temperature.sp $short_form]] f_27_mhz] room
+    spice::near $room 61 0.01
+} -result 1
+
+# Each short point is measured from 90 ns over 6 cycles, with its middle edge at 120 ns.
+test short-temperature-unsettled {a 0.6% jump at the middle edge of the short form's points must fail} -body {
+    refused [spice::run short-temperature-unsettled $temperature [stub {fstep 0.006 tstep 119n tempco_hot 1e-3} stub_ring_temperature.sp $short_form]] temp_error_pct
+} -result {1 0 {temperature: the ring has not settled at -40 C}}
+
+test short-temperature-settled-enough {a 0.4% jump at the middle edge of the short form's points passes} -body {
+    lassign [spice::figures [spice::run short-temperature-settled-enough $temperature [stub {fstep 0.004 tstep 119n tempco_hot 1e-3} stub_ring_temperature.sp $short_form]] temp_error_pct] error
+    spice::near $error 9.8 0.05
+} -result 1
+
+test short-step {the short form's pushing against the hand value} -body {
+    lassign [spice::figures [spice::run short-step $step [stub {slope 1} stub_ring_step.sp $short_form]] {pushing_pct settle_ns}] pushing settle
+    list [spice::near $pushing 2.778 0.01] [spice::near $settle 4.2 0.2]
+} -result {1 1}
+
+test short-ripple {the short form's rail ripple against the hand value} -body {
+    lassign [spice::figures [ripple_run short-ripple {} 2m {} $short_form] {vdd_ripple_mv vss_ripple_mv ripple_error_pct}] vdd vss error
+    list [spice::near $vdd 42 0.5] [spice::near $vss 42 0.5] [expr {$error < 0.01}]
+} -result {1 1 1}
+
+test short-ripple-slow-limit {a 59 MHz ring is slower than the short form's ripple run allows and must fail} -body {
+    refused [ripple_run short-ripple-slow-limit {fnom 59e6} 2m {} $short_form] ripple_error_pct
+} -result {1 0 {ripple: the ring is slower than the run allows}}
+
+test short-ripple-slow-inside {a 61 MHz ring fits the short form's ripple run} -body {
+    lassign [spice::figures [ripple_run short-ripple-slow-inside {fnom 61e6} 2m {} $short_form] f_idle_mhz] idle
+    spice::near $idle 61 0.01
+} -result 1
+
 # ONE BIAS POINT
 # VCTRL is a design value, repeated in each deck that runs the ring.
-test vctrl-same {no bench or plain deck sets VCTRL, and the include holds the design's value} -body {
+test vctrl-same {no bench, shared bench part or plain deck sets VCTRL, and the include holds the design's value} -body {
     set setting {}
     foreach deck [list {*}[glob [file join $spice::root benches sky130 *.sp]] \
+            {*}[glob [file join $spice::root benches sky130 *.spice]] \
             {*}[glob [file join $spice::root tests cases ring_*.sp]]] {
         if {[regexp -line {^\.param vctrl\M} [read_file $deck]]} {
             lappend setting [file tail $deck]

@@ -3,16 +3,17 @@ ring_combined frequency while a chain of the kit's inverters toggles on the same
 * through 1 Ohm and 1 nH. VCTRL's source sits on the true ground. The chain is idle for
 * the reference and then toggles from its own clock, whose frequency is unrelated to
 * the ring's, so that its edges sweep through the ring's phase.
-* The run lengths are cycles of the slowest allowed ring (60 MHz): 8 to settle after
-* the initial condition, 6 for the reference and 20 with the chain toggling.
+* The run lengths are cycles of the slowest allowed ring (60 MHz): ripple_settle_cycles
+* to settle after the initial condition, ripple_reference_cycles for the reference and
+* ripple_active_cycles with the chain toggling.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fslow = 60e6
 .param fchain = 47e6
 .param chain_edge = 100p
-.param settle = {8 / fslow}
-.param active = {settle + 6 / fslow}
-.param stop = {active + 20 / fslow}
+.param settle = {ripple_settle_cycles / fslow}
+.param active = {settle + ripple_reference_cycles / fslow}
+.param stop = {active + ripple_active_cycles / fslow}
 
 xdut vdd vss vctrl clk ring_combined
 vsupply supply 0 {vdd}
@@ -32,21 +33,32 @@ xchain2 chain1 vss vss vdd vdd chain2 sky130_fd_sc_hd__inv_2
 xchain3 chain2 vss vss vdd vdd chain3 sky130_fd_sc_hd__inv_4
 xchain4 chain3 vss vss vdd vdd chain4 sky130_fd_sc_hd__inv_8
 
-* TIMES FOR THE CONTROL BLOCK
+* TIMES AND COUNTS FOR THE CONTROL BLOCK
 bsettle t_settle 0 v = {settle}
 bactive t_active 0 v = {active}
 bstop t_stop 0 v = {stop}
 bslow f_slow 0 v = {fslow}
+breference n_reference 0 v = {ripple_reference_cycles}
+bactive_cycles n_active 0 v = {ripple_active_cycles}
+btime_step t_step 0 v = {ripple_time_step_ps}
 
 .control
 op
 let stop = v(t_stop)
 set stop = "$&stop"
-tran 50p $stop 0 50p
+* Read-back nodes are not exactly whole, so counts are rounded. The time step goes to
+* tran in ps with its unit, since a step in seconds differs from 50p in its last bit
+* and moves the time points.
+let step_ps = floor(v(t_step) + 0.5)
+set time_step = "$&step_ps"
+set unit = p
+tran $time_step$unit $stop 0 $time_step$unit
 let settle = v(t_settle)[0]
 let active = v(t_active)[0]
 let stop = v(t_stop)[0]
 let fslow = v(f_slow)[0]
+let reference_cycles = floor(v(n_reference)[0] + 0.5)
+let active_cycles = floor(v(n_active)[0] + 0.5)
 let vmid = v(supply)[0] / 2
 
 * RISING EDGES OF CLK
@@ -88,7 +100,7 @@ while k lt count - 1
   end
   let k = k + 1
 end
-if cycles lt 5
+if cycles lt reference_cycles - 1
   echo "ripple: CLK runs only $&cycles full cycles with the chain idle"
   quit 1
 end
@@ -115,7 +127,7 @@ while k lt count - 1
   end
   let k = k + 1
 end
-if cycles lt 10
+if cycles lt active_cycles / 2
   echo "ripple: CLK runs only $&cycles full cycles with the chain toggling"
   quit 1
 end

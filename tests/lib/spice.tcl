@@ -7,8 +7,9 @@ namespace eval spice {
     variable scratch [file join $root build tests]
 }
 
-# Lines that put the SKY130 models, a ring netlist (the committed one by default) and
-# the design's VCTRL include ahead of a bench, as signoff does. CORNER is a process section of the kit's combined library (tt,
+# Lines that put the SKY130 models, a ring netlist (the committed one by default), the
+# design's VCTRL include and the long form's cycle counts ahead of a bench, as signoff
+# does. CORNER is a process section of the kit's combined library (tt,
 # ss, ff), or a list of process, resistor and capacitor corner (ss high high), which
 # is built from the same files as the library's sections, with the resistor and
 # capacitor parameters of that corner.
@@ -29,7 +30,8 @@ proc spice::sky130_header {corner vdd {temp 27} {netlist ""}} {
         error "sky130 corner: '$corner' is neither a section nor process, res and cap"
     }
     set vctrl [file join $root cells sky130 ring_combined_vctrl.spice]
-    return [concat $lines [list ".temp $temp" ".param vdd = $vdd" ".include $netlist" ".include $vctrl"]]
+    set form [file join $root benches sky130 long.spice]
+    return [concat $lines [list ".temp $temp" ".param vdd = $vdd" ".include $netlist" ".include $vctrl" ".include $form"]]
 }
 
 # A copy of the committed ring netlist with each pair of MAP applied, written under NAME
@@ -67,11 +69,13 @@ proc spice::spiceinit {} {
 # Returns a dict: status (ngspice's exit code), figures (name to last value), log.
 proc spice::run {name deck header} {
     variable scratch
+    variable root
     set folder [file join $scratch $name]
     file delete -force $folder
     file mkdir $folder
 
-    set lines [split [read_file $deck] \n]
+    # signoff reads $ROOT in a deck as the project's folder, and so do these runs
+    set lines [split [string map [list {$ROOT} $root] [read_file $deck]] \n]
     set text [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
     write_file [file join $folder deck.sp] $text
     write_file [file join $folder .spiceinit] [spiceinit]

@@ -77,7 +77,7 @@ tests/schematic.test netlists the written schematic with xschem in batch mode, a
 
 ## Rerunning a bench
 
-The decks in benches/ cannot run on their own. `ngspice -b benches/sky130/startup.sp` stops with "no simulations run", because signoff supplies the models, the temperature, vdd and the cells. To run a bench on the schematic at one corner and see all that it prints:
+The decks in benches/ cannot run on their own. `ngspice -b benches/sky130/startup.sp` stops with "Cannot read environmental variable ROOT", because signoff supplies the project's folder for the parts that the decks share, the models, the temperature, vdd, the cycle counts and the cells. To run a bench on the schematic at one corner and see all that it prints:
 
     signoff sim signoff/slarin_sky130.toml startup --corner tt --schematic
 
@@ -107,3 +107,112 @@ The benches take VCTRL from cells/sky130/ring_combined_vctrl.spice, which `slari
 | doc | the design review, the ring's figures after extraction (ring_combined_sky130.md), the sizing notes, the model study and each kit's fit and proof |
 
 `tclsh tests/all.tcl` runs every test file, and `tclsh tests/all.tcl model.test` runs one. It prints a line for each file and fails if a file cannot be sourced, if a name matches no file or if no case runs. A failing case listed in tests/misses is reported but does not fail the run. A listed miss that passes fails any run, and one that does not run fails a run of every file (a run of some files leaves the other files' misses out).
+
+## CI
+
+`.ci/run` runs `make test` on a fresh clone and fails on SIGNOFF FAIL or ERROR. CI must end within 60 minutes on two cores, and we hold the projection for both kits under 45.
+
+### Long and short form
+
+Every bench takes its cycle counts and the time step of its transient from a form, which signoff includes ahead of the deck: benches/sky130/long.spice for the datasheet and benches/sky130/short.spice for CI. The `form` entry of [vars] in signoff/slarin_sky130.toml selects it, so
+
+    signoff run signoff/slarin_sky130.toml -D form=long
+
+is the datasheet's run, and `-D form=long` works the same way for `signoff sim`. No deck sets a count or a step itself. A deck run without a form, or with a form that lacks one of its parameters, stops with ngspice's "Undefined parameter" before it prints a figure. The long form holds the counts that the decks held before the split and their 50 ps step, and it gives the same figures as those decks. All five benches at tt on the schematic printed the same digits before and after the split, and on the extracted ring at tt, ss_cold, sf_cold and ff_hot every figure of the table in doc/ring_combined_sky130.md (Figures after extraction) comes out to its printed digits.
+
+| parameter | long | short |
+|---|---|---|
+| startup_run_cycles, startup_measured_cycles | 40, 10 | 20, 10 |
+| startup_time_step_ps | 50 | 200 |
+| supply_settle_cycles, supply_measured_cycles | 5, 10 | 5, 10 |
+| supply_time_step_ps | 50 | 200 |
+| temperature_settle_cycles, temperature_measured_cycles | 8, 10 | 5, 6 |
+| temperature_time_step_ps | 50 | 100 |
+| step_settle_cycles, step_reference_cycles, step_level_cycles, step_ground_cycles | 8, 6, 15, 36 | 8, 6, 15, 36 |
+| step_time_step_ps | 50 | 100 |
+| ripple_settle_cycles, ripple_reference_cycles, ripple_active_cycles | 8, 6, 20 | 6, 5, 12 |
+| ripple_time_step_ps | 50 | 100 |
+
+Counts are cycles of the slowest allowed ring (60 MHz). Cutting cycles alone could not bring the projection under 45 minutes (table below), so the short form also takes a coarser time step. Three cuts were tried and not made, because each moved a figure past its tolerance or swamped it (studies/sky130/ci_time/cut_a.spice and step200.spice):
+
+- Supply settling and measured cycles of 3 and 6 moved vdd_error at sf_cold from 2.86 to 2.55%. The plateau at 0.95 VDD follows the start-up ramp and its frequency is still falling while it is measured, so its figure follows the window (f_low_mhz at sf_cold rose by 0.34%).
+- Step settling and reference cycles of 6 and 5 moved pushing at ff_hot from 0.685 to 0.896%.
+- A 200 ps step in the ripple bench raised ripple_error at the four corners from between 0.017 and 0.035% to between 0.135 and 0.284%, which is the step's own noise.
+
+### Run time of one bench
+
+One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic has no layout yet, so its runs are on its wired schematic.
+
+| bench | long (s) | short (s) | ring_combined wired, long (s) | ring_combined wired, short (s) |
+|---|---|---|---|---|
+| startup | 28.6 | 6.6 | 2.5 | 1.2 |
+| supply | 51.8 | 17.0 | 3.5 | 1.8 |
+| temperature | 54.2 | 21.4 | 4.2 | 2.1 |
+| step | 46.4 | 26.3 | 4.2 | 4.0 |
+| ripple | 33.8 | 17.2 | 6.0 | 3.8 |
+| startup_basic (wired) | 1.4 | 1.0 | | |
+| supply_basic (wired) | 2.0 | 1.1 | | |
+| temperature_basic (wired) | 2.1 | 1.3 | | |
+| step_basic (wired) | 1.9 | 1.6 | | |
+
+The extracted ring_combined runs 11 to 15 times as long as its wired schematic in the long form and 5.5 to 10 times in the short form, except ripple (5.6 and 4.5 times), whose runs also read the kit's cell library.
+
+### Projected CI time on two cores
+
+`tclsh studies/sky130/ci_time/project.tcl long short` counts the runs of each ring from signoff/slarin_sky130.limits.toml and the [[fault]] entries, and scales the last fresh-clone CI on two cores (37 min 20 s: tests 316.5 s, fits and proofs 81 s, spec 1562 s, faults 278 s). Each ring runs startup and supply 27 times (seven corners and 20 mismatch samples), temperature 3 times, step and ripple 7 times, and each basic bench 7 times. The mirror_widened fault runs supply at seven corners again. The corners and samples of that CI took 1.08 times the core time of as many runs at tt, so the long column of ring_combined is that CI's own figure, and the same factor is used for the short form. ring_basic's extracted time is estimated from its wired time by ring_combined's ratio in each bench, and every SG13G2 run is taken as 1.5 times SKY130's.
+
+| stage | long (s) | short (s) |
+|---|---|---|
+| tests, fits and proofs | 398 | 398 |
+| SKY130 ring_combined | 1562 | 543 |
+| SKY130 ring_basic (estimated) | 354 | 150 |
+| SKY130 faults | 278 | 147 |
+| SG13G2, 1.5 times SKY130 | 3291 | 1259 |
+| total | 5882 (98 min) | 2495 (41 min 35 s) |
+
+SG13G2's own tests, DRC and LVS are not in the projection.
+
+In the short form every [[fault]] is still caught (`signoff run build/ci_time/basic.toml --only faults`, where run.sh writes build/ci_time/basic.toml as the project's configuration with ring_basic on its wired schematic). The mirror_widened ring gives vdd_error from 3.41 to 8.29% over the seven corners, against 3.51 to 8.43% in the long form (doc/ring_combined_sky130.md), and is over 4% at six of them.
+
+The study's other forms, timed and projected the same way (studies/sky130/ci_time/FORM.spice):
+
+| form | what it cuts | projected CI time | compared at the four corners |
+|---|---|---|---|
+| cut_a | counts only (startup 20, supply 3 and 6, temperature 5 and 6, step 6, 5, 10 and 28, ripple 6, 5 and 12), 50 ps | 71 min 09 s | vdd_error at sf_cold moved by -0.31 points, pushing at ff_hot by +0.21 points |
+| cut_b | counts only, deeper than cut_a, 50 ps | 56 min 20 s | not compared, since cut_a already failed |
+| step100 | 100 ps in every bench, long counts | 60 min 29 s | within every tolerance |
+| step200 | 200 ps in every bench, long counts | 44 min 15 s | within the three tolerances, ripple_error 0.13 to 0.28% against 0.017 to 0.035% |
+| short | as in the table above | 41 min 35 s | within every tolerance |
+
+### Short form against long form
+
+Each cell holds the long form's figure, the short form's figure and the difference, in points for percentages and in percent for the rest. The runs are `studies/sky130/ci_time/run.sh --cores 4,5 --corners tt,ss_cold,sf_cold,ff_hot --output build/ci_time/compare --forms "long short"`, and the tables come from `tclsh studies/sky130/ci_time/table.tcl --output build/ci_time/compare --grid FIGURES short`. Our tolerances are 0.2 points for vdd_error and pushing and 0.5% for f0.
+
+ring_combined, extracted:
+
+| figure | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| startup.f0_mhz | 95.95, 95.88 (-0.071%) | 79.53, 79.63 (+0.128%) | 114.1, 113.8 (-0.253%) | 117.3, 117.1 (-0.164%) |
+| supply.vdd_error_pct | 1.323, 1.297 (-0.026) | 1.523, 1.507 (-0.016) | 1.092, 1.044 (-0.048) | 2.86, 2.859 (-0.001) |
+| step.pushing_pct | 0.8757, 0.8687 (-0.007) | 1.078, 1.064 (-0.014) | 0.6846, 0.6843 (-0.000) | 1.582, 1.581 (-0.001) |
+| temperature.temp_error_pct | 0.6923, 0.6889 (-0.003) | 0.4012, 0.4258 (+0.025) | 1.324, 1.304 (-0.020) | 1.925, 1.911 (-0.014) |
+| supply.idd_ua | 135.3, 135.2 (-0.051%) | 116, 116 (-0.013%) | 156.9, 156.9 (-0.030%) | 155.6, 155.6 (+0.032%) |
+| step.ground_pushing_pct | 12.08, 12.04 (-0.039) | 14.93, 14.93 (-0.000) | 9.513, 9.465 (-0.047) | 12.43, 12.47 (+0.041) |
+| step.settle_ns | 10.09, 10.19 (+0.973%) | 11.27, 11.28 (+0.028%) | 4.895, 5.02 (+2.543%) | 7.771, 7.973 (+2.598%) |
+| startup.startup_ns | 168.2, 147.7 (-12.191%) | 193.2, 168.4 (-12.855%) | 145.7, 137.1 (-5.852%) | 158.2, 158.4 (+0.111%) |
+| ripple.ripple_error_pct | 0.02024, 0.03521 (+0.015) | 0.0226, 0.02332 (+0.001) | 0.01745, 0.05132 (+0.034) | 0.03472, 0.03669 (+0.002) |
+
+ring_basic, wired schematic:
+
+| figure | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| startup_basic.f0_mhz | 95.17, 95.11 (-0.063%) | 83.95, 83.91 (-0.039%) | 107.3, 107.2 (-0.103%) | 109.5, 109.5 (-0.062%) |
+| supply_basic.vdd_error_pct | 11.5, 11.48 (-0.015) | 14.08, 14.07 (-0.011) | 9.158, 9.137 (-0.021) | 14.85, 14.83 (-0.023) |
+| step_basic.pushing_pct | 6.357, 6.36 (+0.003) | 7.776, 7.776 (+0.000) | 5.063, 5.066 (+0.003) | 8.192, 8.192 (+0.001) |
+| temperature_basic.temp_error_pct | 7.494, 7.497 (+0.004) | 7.507, 7.511 (+0.004) | 7.475, 7.479 (+0.003) | 6.392, 6.397 (+0.006) |
+| supply_basic.idd_ua | 138.6, 138.6 (-0.018%) | 138, 138 (-0.020%) | 140.1, 140.1 (+0.004%) | 145.9, 145.9 (-0.044%) |
+| step_basic.ground_pushing_pct | 0.03108, 0.01005 (-0.021) | 0.02949, 0.005876 (-0.024) | 0.05115, 0.01395 (-0.037) | 0.02519, 0.01216 (-0.013) |
+| step_basic.settle_ns | 8.382, 8.414 (+0.391%) | 12.27, 12.3 (+0.280%) | 8.875, 8.931 (+0.639%) | 4.176, 4.209 (+0.781%) |
+| startup_basic.startup_ns | 108.5, 108.5 (+0.005%) | 117.7, 117.7 (+0.003%) | 97.88, 97.88 (+0.003%) | 112.5, 112.5 (+0.004%) |
+
+The start-up time moves by up to 13%, because the 1% band is drawn about the last 10 cycles of a shorter run, while the bias is still drifting. No row limits it. The ripple bench's ripple_error, a stretch row with no limit, reads up to three times its long-form value with the 100 ps step (0.051 against 0.017% at ff_hot), so the datasheet's figure is the long form's.
