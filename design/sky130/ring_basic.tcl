@@ -2,43 +2,43 @@
 # Sizes in um. A design whose figures miss a limit has status unmet.
 dict create kit sky130 cell ring_basic \
     status met parts {
-    MP1  {width 1.541 length 0.3348 fingers 1}
-    MN1  {width 2.379 length 0.3348 fingers 1}
-    MP2  {width 1.541 length 0.3348 fingers 1}
-    MN2  {width 2.379 length 0.3348 fingers 1}
-    MP3  {width 1.541 length 0.3348 fingers 1}
-    MN3  {width 2.379 length 0.3348 fingers 1}
-    C1   {width 9.865 length 9.865}
-    C2   {width 9.865 length 9.865}
-    C3   {width 9.865 length 9.865}
+    MP1  {width 7.78 length 0.78 fingers 2}
+    MN1  {width 0.59 length 0.78 fingers 1}
+    MP2  {width 7.78 length 0.78 fingers 2}
+    MN2  {width 0.59 length 0.78 fingers 1}
+    MP3  {width 7.78 length 0.78 fingers 2}
+    MN3  {width 0.59 length 0.78 fingers 1}
+    C1   {width 5.704 length 5.704}
+    C2   {width 5.704 length 5.704}
+    C3   {width 5.704 length 5.704}
     MPB  {width 0.84 length 0.15 fingers 1}
     MNB  {width 0.42 length 0.15 fingers 1}
 } figures {
     target_f0                    95.95
     target_run                   {signoff run signoff/slarin_sky130.toml at be66f12}
-    f_tt                         95.95
-    target_error                 0.001146
-    vdd_error                    17.24
+    f_tt                         95.96
+    target_error                 0.006149
+    vdd_error                    12.56
     vdd_error_at                 sf_cold
-    temp_error                   5.583
-    temp_error_at                temperature_sf
-    pushing                      9.515
-    pushing_at                   step_sf_cold
-    f_least                      76.09
-    f_least_at                   ss_cold
-    f_greatest                   122.9
-    f_greatest_at                ff_hot
-    f_floor                      63.78
-    f_floor_at                   ss_cold
-    spread                       1.615
-    idd                          153.1
-    idd_at                       ff_hot
-    slope_least                  19.24
-    slope_least_at               fs_hot
-    slope_greatest               34.29
+    temp_error                   13.26
+    temp_error_at                temperature_fs
+    pushing                      6.955
+    pushing_at                   step_ss_cold
+    f_least                      70.25
+    f_least_at                   ss_hot
+    f_greatest                   129.9
+    f_greatest_at                ff_cold
+    f_floor                      63.66
+    f_floor_at                   ss_hot
+    spread                       1.85
+    idd                          99.94
+    idd_at                       ff_cold
+    slope_least                  17.32
+    slope_least_at               ff_hot
+    slope_greatest               24.59
     slope_greatest_at            sf_cold
-    temperature_slope            4.817
-    cost                         0.0002293
+    temperature_slope            -24.3
+    cost                         0.00123
     evaluations                  49
 } wiring {
     run {borrowed from ring_combined, signoff run signoff/slarin_sky130.toml at 1da022d}

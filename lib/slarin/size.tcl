@@ -21,6 +21,8 @@ namespace eval slarin::size {
     variable finger_width 5.0
     # the grid of the kit's transistor generators (um)
     variable grid 0.01
+    # the benches' run lengths, as the datasheet runs them
+    variable form long
     # what the search reads from each corner's supply bench
     variable supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua starved_swing_pct mb6_margin_mv}
     variable temperature_figures {f_m40_mhz f_27_mhz f_125_mhz temp_error_pct}
@@ -93,9 +95,10 @@ proc slarin::size::scan_corners {} {
 # its title line, the design's VCTRL, which signoff takes from its include, and the
 # netlist with the design's wiring
 proc slarin::size::bench_deck {kit design bench corner} {
+    variable form
     lassign $corner name process res cap temp
     set path [file join $::slarin::root benches [dict get $kit name] $bench.sp]
-    set lines [split [::slarin::ngspice::read_file $path] \n]
+    set lines [split [string map [list {$ROOT} $::slarin::root] [::slarin::ngspice::read_file $path]] \n]
     set cell [dict get $design cell]
     set setting [lsearch -all -regexp $lines {^\.param vctrl\M}]
     set close [lsearch -all -exact $lines .endc]
@@ -103,7 +106,8 @@ proc slarin::size::bench_deck {kit design bench corner} {
         error "the $bench bench $path is missing, sets VCTRL itself or has no single .endc" {} {SLARIN SIZE}
     }
     set header [list {*}[::slarin::kit::corner_header $kit $process $res $cap] ".temp $temp" \
-        ".param vdd = [dict get $kit vdd]"]
+        ".param vdd = [dict get $kit vdd]" \
+        ".include [file join $::slarin::root benches [dict get $kit name] $form.spice]"]
     if {[::slarin::design::biased $cell]} {
         lappend header ".param vctrl = [dict get $design vctrl]"
     }
