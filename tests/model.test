@@ -325,7 +325,7 @@ test command-past-limit {VDD under Vth on the command line fails and names the p
 test command-unknown {an unknown parameter or command fails} -body {
     list [slarin_command model --output [file join $root build tests unknown.md] width=3] \
         [slarin_command shape]
-} -result {{1 {slarin: unknown parameter width (the parameters are load, vdd, vth, k, alpha, beta, source_current, shared_charge)}} {1 {slarin: unknown command 'shape', the commands are model, fit, prove, size, evaluate, wiring, write, help (see slarin --help)}}}
+} -result {{1 {slarin: unknown parameter width (the parameters are load, vdd, vth, k, alpha, beta, source_current, shared_charge)}} {1 {slarin: unknown command 'shape', the commands are model, fit, prove, size, evaluate, wiring, write, compare, help (see slarin --help)}}}
 
 # Help goes to stdout, so anything on stderr fails the exec.
 proc help_of {args} {
@@ -363,7 +363,7 @@ test command-model-help {model --help and help model give the model's usage and 
 
 test command-no-command {no command fails in one line} -body {
     slarin_command
-} -result {1 {slarin: no command given, the commands are model, fit, prove, size, evaluate, wiring, write, help (see slarin --help)}}
+} -result {1 {slarin: no command given, the commands are model, fit, prove, size, evaluate, wiring, write, compare, help (see slarin --help)}}
 
 test command-unknown-parameter {an unknown parameter's error lists the valid names} -body {
     slarin_command model --output [file join $root build tests unknown.md] kit=nokit

@@ -153,6 +153,13 @@ test size-basic-options {ring_basic needs its target and the run, within the win
     set slarin::size::target ""
 } -result {{size: ring_basic needs --target MHZ, ring_combined's f0 at tt after extraction, and --target-run naming the run that measured it} {size: --target takes an f0 in MHz from 60.0 to 160.0, not '59.9'} {size: --target takes an f0 in MHz from 60.0 to 160.0, not '160.1'} {size: --target takes an f0 in MHz from 60.0 to 160.0, not '9x'} {size: --target is for ring_basic, which is sized for ring_combined's f0} {no error}}
 
+test size-descents-range {the count of descents runs from 1 to one more than the scan's points} -body {
+    lmap value {0 38 x} {
+        catch {exec tclsh [file join $root bin slarin] size sky130 ring_combined --scan 36 --descents $value 2>@1} output
+        lindex [split $output \n] 0
+    }
+} -result {{slarin: size: --descents takes a whole number from 1 to 37, not '0'} {slarin: size: --descents takes a whole number from 1 to 37, not '38'} {slarin: size: --descents takes a whole number from 1 to 37, not 'x'}}
+
 test size-basic-unknown-cell {a cell that the tool does not size is refused by name} -body {
     basic_error_of {slarin::size::command {sky130 ring_other}}
 } -result {size sizes ring_combined or ring_basic, not 'ring_other'}

@@ -993,18 +993,19 @@ proc slarin::size::command {words} {
         error "size sizes ring_combined or ring_basic, not '$name'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command size [lreplace $words 1 1] \
-        [dict create --count 40 --scan 36 --seed 1 --design "" --target "" --target-run ""] --no-wiring] options kit jobs
+        [dict create --count 40 --scan 36 --seed 1 --descents 3 --design "" --target "" --target-run ""] --no-wiring] options kit jobs
     set_target $name $options
     set cell $name
     set count [evaluation_count [dict get $options --count]]
     set scan_count [whole_option --scan [dict get $options --scan] 2 40]
     set seed [whole_option --seed [dict get $options --seed] 1 2147483646]
+    set descents [whole_option --descents [dict get $options --descents] 1 [expr {$scan_count + 1}]]
     set name [dict get $kit name]
     if {$name ne "sky130"} {
         error "size: only sky130 has its corners set up" {} {SLARIN USAGE}
     }
     try {
-        size_cell $kit $options $jobs $count $scan_count $seed
+        size_cell $kit $options $jobs $count $scan_count $seed $descents
     } finally {
         set cell ring_combined
     }
@@ -1037,7 +1038,7 @@ proc slarin::size::set_target {cell options} {
     set target_run [dict get $options --target-run]
 }
 
-proc slarin::size::size_cell {kit options jobs count scan_count seed} {
+proc slarin::size::size_cell {kit options jobs count scan_count seed descents} {
     variable cell
     variable target
     set name [dict get $kit name]
@@ -1052,7 +1053,7 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed} {
     set log [open [file join $folder search.log] w]
     set start [clock seconds]
     set wiring [expr {[dict exists $design wiring] ? "the wiring of [dict get $design wiring run]" : "no wiring"}]
-    puts $log "start: [dict get $options --design], decks with $wiring; scan of $scan_count points, seed $seed; three descents of $count evaluations"
+    puts $log "start: [dict get $options --design], decks with $wiring; scan of $scan_count points, seed $seed; $descents descents of $count evaluations"
 
     # the basic ring has no feedforward, so no zero of its slope to look for
     set feasible {}
@@ -1084,7 +1085,7 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed} {
         flush $log
         puts "slarin: $line"
     }} $log]
-    lassign [scan_and_descend $scan_evaluate $evaluate $design [scan_levers $design] $scan_count $seed $count 3 $report] \
+    lassign [scan_and_descend $scan_evaluate $evaluate $design [scan_levers $design] $scan_count $seed $count $descents $report] \
         scanned descended
     set concluded [conclude $descended $feasible]
     dict set concluded figures evaluations [expr {[llength $scanned] + [llength $descended]}]
@@ -1094,6 +1095,9 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed} {
     close $log
     puts "slarin: $line"
     set given [lmap {option value} {--scan scan_count --seed seed --count count} {list $option [set $value]}]
+    if {$descents != 3} {
+        lappend given [list --descents $descents]
+    }
     if {[basic]} {
         lappend given [list --target [dict get $options --target]] [list --target-run [dict get $options --target-run]]
     }
