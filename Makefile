@@ -44,10 +44,11 @@ build/doc/proof_%.md: fit/%.tcl $(TOOL)
 # ring_combined's f0 at tt after extraction, in the run that the target names.
 CELL ?= ring_combined
 SIZE_ring_combined = --scan 36 --seed 2 --count 24 --design studies/sky130/size/attempt6_start.tcl
-# Its second search starts from the first one's end with the wiring of its own layout
-# (Sizing notes for SKY130, ring_basic), and keeps the stages that the first chose.
-SIZE_ring_basic = --scan 2 --seed 1 --descents 1 --count 8 --target 95.95 \
-	--target-run "signoff run signoff/slarin_sky130.toml at be66f12" --design studies/sky130/size/basic_second_start.tcl
+# Its third search starts from the second one's end with the wiring of that layout, and
+# aims above the target by the 5.23% that extraction took off f0 at tt (90.745 MHz
+# extracted against 95.75 MHz on the wired decks, Figures of ring_basic in its notes).
+SIZE_ring_basic = --scan 2 --seed 1 --descents 1 --count 8 --target 95.95 --offset 5.23 \
+	--target-run "signoff run signoff/slarin_sky130.toml at be66f12" --design studies/sky130/size/basic_third_start.tcl
 size:
 	$(if $(SIZE_$(CELL)),,$(error no sizing for CELL=$(CELL)))
 	@TIMEFORMAT='size: %1R s'; time tclsh bin/slarin size sky130 $(CELL) $(SIZE_$(CELL))

@@ -142,7 +142,7 @@ test size-basic-search {the descent moves the loads onto the target} -body {
 } -result {1 1}
 
 test size-basic-options {ring_basic needs its target and the run, within the window, and ring_combined refuses them} -body {
-    set given {--count 40 --scan 36 --seed 1 --design "" --target "" --target-run ""}
+    set given {--count 40 --scan 36 --seed 1 --design "" --target "" --target-run "" --offset 0}
     list [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --target 95.95]}] \
         [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --target 59.9 --target-run x]}] \
         [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --target 160.1 --target-run x]}] \
@@ -159,6 +159,33 @@ test size-descents-range {the count of descents runs from 1 to one more than the
         lindex [split $output \n] 0
     }
 } -result {{slarin: size: --descents takes a whole number from 1 to 37, not '0'} {slarin: size: --descents takes a whole number from 1 to 37, not '38'} {slarin: size: --descents takes a whole number from 1 to 37, not 'x'}}
+
+# 96 MHz with an offset of 4% is an aim of 100 MHz on the wired decks
+test size-basic-offset {the wired decks aim above the target by the extraction's offset, by hand} -body {
+    set given {--count 40 --scan 36 --seed 1 --design "" --target 96 --target-run x --offset 4}
+    slarin::size::set_target ring_basic $given
+    set slarin::size::cell ring_basic
+    try {
+        list [format %.4g [slarin::size::basic_aim]] [slarin::size::meets [basic_figures 104.9]] \
+            [slarin::size::meets [basic_figures 105.1]] [format %.3f [dict get [slarin::size::steered [basic_figures 100]] target]]
+    } finally {
+        set slarin::size::cell ring_combined
+    }
+} -cleanup {
+    set slarin::size::target ""
+    set slarin::size::offset 0.0
+} -result {100 1 0 0.000}
+
+test size-basic-offset-refused {an offset of 20% or more, a garbled one, or one given to ring_combined is refused} -body {
+    set given {--count 40 --scan 36 --seed 1 --design "" --target 96 --target-run x --offset 0}
+    list [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --offset 20]}] \
+        [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --offset 19.9]}] \
+        [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --offset -1]}] \
+        [basic_error_of {slarin::size::set_target ring_combined [dict replace $given --target "" --target-run "" --offset 5]}]
+} -cleanup {
+    set slarin::size::target ""
+    set slarin::size::offset 0.0
+} -result {{size: --offset takes the percent by which extraction lowered f0 at tt, from 0 to under 20, not '20'} {no error} {size: --offset takes the percent by which extraction lowered f0 at tt, from 0 to under 20, not '-1'} {size: --offset is for ring_basic, which is sized for ring_combined's f0}}
 
 test size-basic-unknown-cell {a cell that the tool does not size is refused by name} -body {
     basic_error_of {slarin::size::command {sky130 ring_other}}

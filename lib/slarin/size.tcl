@@ -993,7 +993,7 @@ proc slarin::size::command {words} {
         error "size sizes ring_combined or ring_basic, not '$name'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command size [lreplace $words 1 1] \
-        [dict create --count 40 --scan 36 --seed 1 --descents 3 --design "" --target "" --target-run ""] --no-wiring] options kit jobs
+        [dict create --count 40 --scan 36 --seed 1 --descents 3 --design "" --target "" --target-run "" --offset 0] --no-wiring] options kit jobs
     set_target $name $options
     set cell $name
     set count [evaluation_count [dict get $options --count]]
@@ -1016,12 +1016,14 @@ proc slarin::size::command {words} {
 proc slarin::size::set_target {cell options} {
     variable target
     variable target_run
+    variable offset
     variable limits
     set target ""
     set target_run ""
+    set offset 0.0
     if {$cell eq "ring_combined"} {
-        foreach option {--target --target-run} {
-            if {[dict get $options $option] ne ""} {
+        foreach option {--target --target-run --offset} {
+            if {[dict get $options $option] ni {"" 0}} {
                 error "size: $option is for ring_basic, which is sized for ring_combined's f0" {} {SLARIN USAGE}
             }
         }
@@ -1036,6 +1038,11 @@ proc slarin::size::set_target {cell options} {
     }
     set target [expr {double($value)}]
     set target_run [dict get $options --target-run]
+    set value [dict get $options --offset]
+    if {![regexp $::slarin::design::number $value] || $value >= 20} {
+        error "size: --offset takes the percent by which extraction lowered f0 at tt, from 0 to under 20, not '$value'" {} {SLARIN USAGE}
+    }
+    set offset [expr {double($value)}]
 }
 
 proc slarin::size::size_cell {kit options jobs count scan_count seed descents} {
@@ -1068,7 +1075,7 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed descents} {
         set line [format "feasibility: supply slope at tt %s with the feedforward weakest, %s strongest; a zero %s" {*}$ends \
             [expr {$zero eq "unknown" ? "is not known" : ($zero ? "lies between" : "cannot exist")}]]
     } else {
-        set line "target: f0 at tt of [format %.4g $target] MHz within 5%, from [dict get $options --target-run]"
+        set line "target: f0 at tt of [format %.4g $target] MHz within 5%, from [dict get $options --target-run]; the wired decks aim at [format %.4g [basic_aim]] MHz, since extraction lowered f0 at tt by [dict get $options --offset]%"
     }
     puts $log $line
     puts "slarin: $line"
@@ -1100,6 +1107,9 @@ proc slarin::size::size_cell {kit options jobs count scan_count seed descents} {
     }
     if {[basic]} {
         lappend given [list --target [dict get $options --target]] [list --target-run [dict get $options --target-run]]
+        if {[dict get $options --offset] != 0} {
+            lappend given [list --offset [dict get $options --offset]]
+        }
     }
     if {[dict get $options --design] ne ""} {
         lappend given [list --design [dict get $options --design]]
@@ -1124,7 +1134,7 @@ proc slarin::size::evaluate_command {words} {
         error "evaluate evaluates ring_combined or ring_basic, not '$name'" {} {SLARIN USAGE}
     }
     lassign [::slarin::options::kit_command evaluate [lreplace $words 1 1] \
-        [dict create --design "" --target "" --target-run ""] --no-wiring] options kit jobs
+        [dict create --design "" --target "" --target-run "" --offset 0] --no-wiring] options kit jobs
     if {[dict get $kit name] ne "sky130"} {
         error "evaluate: only sky130 has its corners set up" {} {SLARIN USAGE}
     }

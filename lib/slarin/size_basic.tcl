@@ -3,6 +3,9 @@ namespace eval slarin::size {
     # ring_combined
     variable target ""
     variable target_run ""
+    # how far the extracted ring's f0 at tt lay below the wired decks' at the last
+    # extraction, in percent
+    variable offset 0.0
     # the share of the target that f0 at tt may miss by
     variable target_tolerance 0.05
     variable basic_supply_figures {f_low_mhz f_nominal_mhz f_high_mhz vdd_error_pct idd_ua}
@@ -30,6 +33,14 @@ proc slarin::size::basic_target {} {
     expr {double($target)}
 }
 
+# What the wired decks must give at tt for the extracted ring to meet the target. The
+# lumped wiring leaves out part of what extraction adds, so the aim lies above the
+# target by the offset that the last extraction showed.
+proc slarin::size::basic_aim {} {
+    variable offset
+    expr {[basic_target] / (1.0 - $offset / 100.0)}
+}
+
 # RING_BASIC EVALUATION
 # The cell's own decks: supply_basic at every locked corner, temperature_basic at every
 # process and step_basic at every locked corner
@@ -52,7 +63,7 @@ proc slarin::size::basic_scan_evaluate {kit design folder jobs} {
 # percent
 proc slarin::size::basic_supply_summary {runs names} {
     set figures [judged_supply_summary $runs $names]
-    dict set figures target_error [expr {([dict get $figures f_tt] / [basic_target] - 1.0) * 100}]
+    dict set figures target_error [expr {([dict get $figures f_tt] / [basic_aim] - 1.0) * 100}]
     return $figures
 }
 
@@ -85,7 +96,7 @@ proc slarin::size::basic_scan_summarise {runs} {
 }
 
 # RING_BASIC COST
-# How far f0 at tt lies from the target over the tolerance, so a cost of 1 is at the
+# How far f0 at tt lies from the aim over the tolerance, so a cost of 1 is at the
 # tolerance's edge. The supply, temperature and pushing figures are recorded and judge
 # nothing, since the basic ring has no lever for them. The f0 window (with the wiring
 # margin) and the current row add their shortfall as for ring_combined.
@@ -98,7 +109,7 @@ proc slarin::size::basic_cost {figures} {
             error "the evaluation gave no number for $name" {} {SLARIN SIZE}
         }
     }
-    set cost [expr {abs([dict get $figures f_tt] / [basic_target] - 1.0) / $target_tolerance}]
+    set cost [expr {abs([dict get $figures f_tt] / [basic_aim] - 1.0) / $target_tolerance}]
     set low [expr {[dict get $limits f_min] * (1.0 + $wiring_margin)}]
     set high [expr {[dict get $limits f_max] * (1.0 - $wiring_margin)}]
     set shortfall [expr {max(0.0, 1.0 - [dict get $figures f_least] / $low)
@@ -130,17 +141,19 @@ proc slarin::size::basic_scan_levers {} {
 }
 
 proc slarin::size::basic_steered {figures} {
-    dict create target [expr {([dict get $figures f_tt] / [basic_target] - 1.0) * 100}]
+    dict create target [expr {([dict get $figures f_tt] / [basic_aim] - 1.0) * 100}]
 }
 
 # The best point as a design, with its figures and the target it was sized for
 proc slarin::size::basic_conclude {points} {
     variable target_run
+    variable offset
     set best [best $points]
     set design [dict get $best design]
     lassign [basic_cost [dict get $best figures]] cost shortfall
     dict set design status [expr {$cost <= 1.0 && $shortfall == 0.0 ? "met" : "unmet"}]
-    set figures [dict create target_f0 [format %.4g [basic_target]] target_run $target_run]
+    set figures [dict create target_f0 [format %.4g [basic_target]] target_run $target_run \
+        extraction_offset [format %.4g $offset] aim_f0 [format %.4g [basic_aim]]]
     foreach key {f_tt target_error vdd_error vdd_error_at temp_error temp_error_at pushing pushing_at
             f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at spread idd idd_at
             slope_least slope_least_at slope_greatest slope_greatest_at temperature_slope} {
