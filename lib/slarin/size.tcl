@@ -283,10 +283,22 @@ proc slarin::size::judged_supply_summary {runs names} {
 # Figures of the whole evaluation from each run's figures (name to dict)
 proc slarin::size::summarise {runs} {
     variable supply_figures
+    set wanted [dict merge [evaluation_figures [corners] $supply_figures] {kick kick_mv}]
+    set runs [checked_runs $runs $wanted]
+    set every [lmap {name process res cap temp} [corners] {set name}]
+    set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
+    set figures [dict merge [supply_summary $runs $every $judged] [temperature_step_summary $runs]]
+    dict set figures kick_mv [dict get $runs kick kick_mv]
+    return $figures
+}
+
+# The figures that each run of an evaluation must give: the supply bench's FIGURES at
+# CORNERS, and the temperature and step benches' own
+proc slarin::size::evaluation_figures {corners figures} {
     variable temperature_figures
-    set wanted [dict create kick kick_mv]
-    foreach {name process res cap temp} [corners] {
-        dict set wanted $name $supply_figures
+    set wanted [dict create]
+    foreach {name process res cap temp} $corners {
+        dict set wanted $name $figures
     }
     foreach {name process res cap temp} [temperature_corners] {
         dict set wanted $name $temperature_figures
@@ -294,12 +306,7 @@ proc slarin::size::summarise {runs} {
     foreach {name process res cap temp} [step_corners] {
         dict set wanted $name pushing_pct
     }
-    set runs [checked_runs $runs $wanted]
-    set every [lmap {name process res cap temp} [corners] {set name}]
-    set judged [lmap name $every {expr {$name in [reported_corners] ? [continue] : $name}}]
-    set figures [dict merge [supply_summary $runs $every $judged] [temperature_step_summary $runs]]
-    dict set figures kick_mv [dict get $runs kick kick_mv]
-    return $figures
+    return $wanted
 }
 
 # The temperature bench's error at each process, the slope at tt from -40 to 125 C,

@@ -69,18 +69,7 @@ proc slarin::size::basic_supply_summary {runs names} {
 
 proc slarin::size::basic_summarise {runs} {
     variable basic_supply_figures
-    variable temperature_figures
-    set wanted [dict create]
-    foreach {name process res cap temp} [basic_corners] {
-        dict set wanted $name $basic_supply_figures
-    }
-    foreach {name process res cap temp} [temperature_corners] {
-        dict set wanted $name $temperature_figures
-    }
-    foreach {name process res cap temp} [step_corners] {
-        dict set wanted $name pushing_pct
-    }
-    set runs [checked_runs $runs $wanted]
+    set runs [checked_runs $runs [evaluation_figures [basic_corners] $basic_supply_figures]]
     dict merge [basic_supply_summary $runs [lmap {name process res cap temp} [basic_corners] {set name}]] \
         [temperature_step_summary $runs]
 }
