@@ -146,7 +146,7 @@ Counts are cycles of the slowest allowed ring (60 MHz). Cutting cycles alone cou
 
 ### Run time of one bench
 
-One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic has no layout yet, so its runs are on its wired schematic.
+One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic runs on the extracted netlist of its layout at 5906780 (`run.sh --cores 7 --benches "startup_basic supply_basic temperature_basic step_basic"`).
 
 | bench | long (s) | short (s) | ring_combined wired, long (s) | ring_combined wired, short (s) |
 |---|---|---|---|---|
@@ -155,25 +155,25 @@ One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh`
 | temperature | 54.2 | 21.4 | 4.2 | 2.1 |
 | step | 46.4 | 26.3 | 4.2 | 4.0 |
 | ripple | 33.8 | 17.2 | 6.0 | 3.8 |
-| startup_basic (wired) | 1.4 | 1.0 | | |
-| supply_basic (wired) | 2.0 | 1.1 | | |
-| temperature_basic (wired) | 2.1 | 1.3 | | |
-| step_basic (wired) | 1.9 | 1.6 | | |
+| startup_basic | 3.8 | 1.8 | | |
+| supply_basic | 5.6 | 2.6 | | |
+| temperature_basic | 6.1 | 3.0 | | |
+| step_basic | 5.6 | 3.6 | | |
 
 The extracted ring_combined runs 11 to 15 times as long as its wired schematic in the long form and 5.5 to 10 times in the short form, except ripple (5.6 and 4.5 times), whose runs also read the kit's cell library.
 
 ### Projected CI time on two cores
 
-`tclsh studies/sky130/ci_time/project.tcl long short` counts the runs of each ring from signoff/slarin_sky130.limits.toml and the [[fault]] entries, and scales the last fresh-clone CI on two cores (37 min 20 s: tests 316.5 s, fits and proofs 81 s, spec 1562 s, faults 278 s). Each ring runs startup and supply 27 times (seven corners and 20 mismatch samples), temperature 3 times, step and ripple 7 times, and each basic bench 7 times. The mirror_widened fault runs supply at seven corners again. The corners and samples of that CI took 1.08 times the core time of as many runs at tt, so the long column of ring_combined is that CI's own figure, and the same factor is used for the short form. ring_basic's extracted time is estimated from its wired time by ring_combined's ratio in each bench, and every SG13G2 run is taken as 1.5 times SKY130's.
+`tclsh studies/sky130/ci_time/project.tcl long short` counts the runs of each ring from signoff/slarin_sky130.limits.toml and the [[fault]] entries, and scales the last fresh-clone CI on two cores (37 min 20 s: tests 316.5 s, fits and proofs 81 s, spec 1562 s, faults 278 s). Each ring runs startup and supply 27 times (seven corners and 20 mismatch samples), temperature 3 times, step and ripple 7 times, and each basic bench 7 times. The mirror_widened fault runs supply at seven corners again. The corners and samples of that CI took 1.08 times the core time of as many runs at tt, so the long column of ring_combined is that CI's own figure, and the same factor is used for the short form. ring_basic's runs are its measured extracted ones, and every SG13G2 run is taken as 1.5 times SKY130's.
 
 | stage | long (s) | short (s) |
 |---|---|---|
 | tests, fits and proofs | 398 | 398 |
 | SKY130 ring_combined | 1562 | 543 |
-| SKY130 ring_basic (estimated) | 354 | 150 |
+| SKY130 ring_basic | 80 | 42 |
 | SKY130 faults | 278 | 147 |
-| SG13G2, 1.5 times SKY130 | 3291 | 1259 |
-| total | 5882 (98 min) | 2495 (41 min 35 s) |
+| SG13G2, 1.5 times SKY130 | 2880 | 1096 |
+| total | 5197 (86 min 36 s) | 2225 (37 min 04 s) |
 
 SG13G2's own tests, DRC and LVS are not in the projection.
 
@@ -187,7 +187,7 @@ The study's other forms, timed and projected the same way (studies/sky130/ci_tim
 | cut_b | counts only, deeper than cut_a, 50 ps | 56 min 20 s | not compared, since cut_a already failed |
 | step100 | 100 ps in every bench, long counts | 60 min 29 s | within every tolerance |
 | step200 | 200 ps in every bench, long counts | 44 min 15 s | within the three tolerances, ripple_error 0.13 to 0.28% against 0.017 to 0.035% |
-| short | as in the table above | 41 min 35 s | within every tolerance |
+| short | as in the table above | 41 min 35 s with ring_basic's estimated times, 37 min 04 s with its measured ones | within every tolerance |
 
 ### Short form against long form
 
@@ -207,17 +207,16 @@ ring_combined, extracted:
 | startup.startup_ns | 168.2, 147.7 (-12.191%) | 193.2, 168.4 (-12.855%) | 145.7, 137.1 (-5.852%) | 158.2, 158.4 (+0.111%) |
 | ripple.ripple_error_pct | 0.02024, 0.03521 (+0.015) | 0.0226, 0.02332 (+0.001) | 0.01745, 0.05132 (+0.034) | 0.03472, 0.03669 (+0.002) |
 
-ring_basic, wired schematic:
+ring_basic, extracted, from the two whole `signoff run`s at 5906780, with `-D form=long` and with the short form. values.csv holds only the figures that rows read, so step_basic's ground_pushing_pct and settle_ns are not in it:
 
 | figure | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| startup_basic.f0_mhz | 95.17, 95.11 (-0.063%) | 83.95, 83.91 (-0.039%) | 107.3, 107.2 (-0.103%) | 109.5, 109.5 (-0.062%) |
-| supply_basic.vdd_error_pct | 11.5, 11.48 (-0.015) | 14.08, 14.07 (-0.011) | 9.158, 9.137 (-0.021) | 14.85, 14.83 (-0.023) |
-| step_basic.pushing_pct | 6.357, 6.36 (+0.003) | 7.776, 7.776 (+0.000) | 5.063, 5.066 (+0.003) | 8.192, 8.192 (+0.001) |
-| temperature_basic.temp_error_pct | 7.494, 7.497 (+0.004) | 7.507, 7.511 (+0.004) | 7.475, 7.479 (+0.003) | 6.392, 6.397 (+0.006) |
-| supply_basic.idd_ua | 138.6, 138.6 (-0.018%) | 138, 138 (-0.020%) | 140.1, 140.1 (+0.004%) | 145.9, 145.9 (-0.044%) |
-| step_basic.ground_pushing_pct | 0.03108, 0.01005 (-0.021) | 0.02949, 0.005876 (-0.024) | 0.05115, 0.01395 (-0.037) | 0.02519, 0.01216 (-0.013) |
-| step_basic.settle_ns | 8.382, 8.414 (+0.391%) | 12.27, 12.3 (+0.280%) | 8.875, 8.931 (+0.639%) | 4.176, 4.209 (+0.781%) |
-| startup_basic.startup_ns | 108.5, 108.5 (+0.005%) | 117.7, 117.7 (+0.003%) | 97.88, 97.88 (+0.003%) | 112.5, 112.5 (+0.004%) |
+| startup_basic.f0_mhz | 96.22, 96.15 (-0.076%) | 89, 88.96 (-0.049%) | 102.5, 102.5 (-0.092%) | 115.3, 115.3 (-0.054%) |
+| supply_basic.vdd_error_pct | 10.46, 10.44 (-0.018) | 12.21, 12.2 (-0.007) | 8.655, 8.636 (-0.018) | 12.39, 12.38 (-0.012) |
+| step_basic.pushing_pct | 5.781, 5.781 (+0.000) | 6.818, 6.813 (-0.006) | 4.786, 4.788 (+0.002) | 6.816, 6.813 (-0.002) |
+| temperature_basic.temp_error_pct | 11.67, 11.67 (-0.004) | 11.68, 11.68 (-0.002) | 11.67, 11.66 (-0.008) | 10.77, 10.77 (-0.002) |
+| supply_basic.idd_ua | 76.52, 76.52 (-0.002%) | 76.82, 76.77 (-0.062%) | 77.17, 77.2 (+0.041%) | 85.66, 85.59 (-0.083%) |
+
+An earlier comparison on the wired schematic of the provisional ring_basic design gave differences as small.
 
 The start-up time moves by up to 13%, because the 1% band is drawn about the last 10 cycles of a shorter run, while the bias is still drifting. No row limits it. The ripple bench's ripple_error, a stretch row with no limit, reads up to three times its long-form value with the 100 ps step (0.051 against 0.017% at ff_hot), so the datasheet's figure is the long form's.

@@ -24,7 +24,7 @@ The signed-off ring_combined is the sized design of design/sky130/ring_combined.
 
 ## Layout
 
-The script reads the design file with the tool's own reader inside Magic and draws every part with the kit's generators (magic::gencell), at the design's sizes. One table of rule values, the kit's ruleset merged with the cell's own spacings, sets every spacing, via and track pitch. Each device is placed by its generated bounding box, and its contacts are read back from the generated cell.
+The script reads the design file with the tool's own reader inside Magic and draws every part with the kit's generators (magic::gencell), at the design's sizes. It places the parts with the drawing library (layout/draw.tcl), which ring_basic's script shares, and the kit table (layout/sky130/kit.tcl), whose rule values, the kit's ruleset merged with the cells' own spacings, set every spacing, via and track pitch. Each device is placed by its generated bounding box, and its contacts are read back from the generated cell.
 
 - One NMOS row and one PMOS row share the VSS and VDD strips. The bias sits at one end, MB6, MNX and MNS in a closed p+ ring on VSS and MFF, MB5, MPX and MPS in a closed n+ ring in n-well on VDD, and the inverter stages follow, each NMOS under its PMOS. Every transistor is drawn with `guard 0`, so the only tap rings are the two shared ones.
 - The resistors stand in a poly row. One taller than the row is split into equal segments in series, RFF into an even number of at least two (RF 2 x 8.5, RS 1 x 3.749, RFF 20 x 8 um), and lvs merges them.
