@@ -101,12 +101,12 @@ The benches take VCTRL from cells/sky130/ring_combined_vctrl.spice, which `slari
 | bin, lib/slarin | the tool, with one table for each kit in lib/slarin/kits |
 | fit | the fitted model of each kit, written by `slarin fit` |
 | design/sky130 | each sized ring's design file, written by `slarin size` |
-| studies/sky130 | decks and runners behind the sizing notes, run by hand |
+| studies/sky130 | decks, runners and search logs behind the sizing notes, and the timing study of the CI section (ci_time), run by hand |
 | cells/sky130 | each ring's netlist, xschem schematic and symbol, and ring_combined's VCTRL include, written from the design files |
 | layout | the drawing library (draw.tcl) that every cell's script sources |
 | layout/sky130 | SKY130's table of layers, generators and rule values (kit.tcl), and one Magic Tcl placement script a cell, which draws the design file with the kit's generators |
 | rules | our own KLayout DRC scripts, such as the guard-ring rule that tests/guard_ring.test runs on the built layout |
-| benches/sky130 | ngspice testbenches that signoff runs |
+| benches/sky130 | ngspice testbenches that signoff runs, one deck a bench and cell, with each bench's sources and measuring lines in includes that both cells' decks share, and the long and short forms |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest files, our own inputs in tests/cases, planted faults in tests/faults and the list of known misses |
 | doc | the design review, each ring's figures after extraction (ring_combined_sky130.md, ring_basic_sky130.md), the sizing notes, the model study and each kit's fit and proof |
