@@ -205,3 +205,13 @@ Fifth review
      - high
      - The design file holds a wiring table read from signoff's extracted netlist by `slarin wiring`, and every deck of the search carries it as capacitors to VSS, so the swing bound is judged on the wired decks. The bound itself is 80%, from the analysis in the Sizing notes for SKY130 (The swing the ring needs). The locked starved_swing stretch row prints the swing after extraction at every corner.
      - tests/size.test (size-wiring-read against a hand sum, size-wiring-decks, size-wiring-refused, size-command-no-wiring), tests/tool.test (tool-wiring-command), and the starved_swing row of every signoff run.
+   * - V4
+     - CI time was projected from schematic runs, while an extracted run is about seven times slower. With ring_basic and both SG13G2 rings at the benches' full lengths CI would take 48 to 68 minutes on two cores.
+     - high
+     - The benches take their cycle counts and time steps from a form that signoff includes (benches/sky130/short.spice in CI, long.spice for the datasheet, one `-D form=long` away). Projections use extracted run times at tt on one core. Every cut was compared once with the long form at tt, ss_cold, sf_cold and ff_hot, and a cut past 0.2 points of vdd_error or pushing or 0.5% of f0 was not made.
+     - The README's CI section (the run times, the projection with SG13G2 and the short form against the long form), and tests/benches.test (the form cases, each parameter removed in turn).
+   * - V5
+     - ring_basic's first search has no extraction of its own, so it lands off the combined ring's f0 after layout, and nothing compared the two rings' f0.
+     - medium
+     - The first search borrows ring_combined's wiring on N1 to N3, and ring_basic is sized again from the wiring of its own layout, with its wired decks aimed above the target by what its last extraction took off f0 at tt. `slarin compare` refuses a comparison where the two rings' f0 at tt differ by more than 5%.
+     - tests/compare.test (compare-f0-tolerance at 4.9 and 5.1%), tests/size_basic.test (size-basic-offset), and SKY130 ring_basic (Sizing, Figures after extraction).
