@@ -141,6 +141,18 @@ test size-basic-search {the descent moves the loads onto the target} -body {
     list [expr {abs([dict get $best design parts C3 length] - 9.0) < 0.2}] [expr {[dict get $best cost] < 0.1}]
 } -result {1 1}
 
+test size-basic-conclude {the best point's design carries the target, the aim and its figures, met within 5%} -body {
+    set design [slarin::design::read [file join $root design sky130 ring_basic.tcl]]
+    set figures [as_basic {slarin::size::basic_summarise [basic_runs {tt f_nominal_mhz 96.5}]}]
+    set near [dict create design $design figures $figures cost 0.1 what near]
+    set far [dict create design $design figures [dict replace $figures f_tt 110] cost 2.9 what far]
+    as_basic {
+        set concluded [slarin::size::conclude [list $far $near] {}]
+    }
+    list [dict get $concluded status] [dict get $concluded figures target_f0] [dict get $concluded figures aim_f0] \
+        [dict get $concluded figures f_tt] [dict get $concluded figures evaluations]
+} -result {met 96 96 96.5 2}
+
 test size-basic-options {ring_basic needs its target and the run, within the window, and ring_combined refuses them} -body {
     set given {--count 40 --scan 36 --seed 1 --design "" --target "" --target-run "" --offset 0}
     list [basic_error_of {slarin::size::set_target ring_basic [dict replace $given --target 95.95]}] \

@@ -879,11 +879,23 @@ proc slarin::size::conclude {points feasible} {
     set best [best $points]
     set design [dict get $best design]
     dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
+    set figures [recorded $best [llength $points] {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at
+        temp_error temp_error_at pushing pushing_at f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at
+        f_tt spread idd idd_at swing swing_at mb6_margin_mv mb6_margin_at kick_mv slope_least slope_least_at
+        slope_greatest slope_greatest_at temperature_slope}]
+    foreach name {weak strong} {
+        set value [dict get $feasible $name]
+        dict set figures feasibility_$name [expr {$value eq "refused" ? $value : [format %.4g $value]}]
+    }
+    dict set design figures $figures
+    return $design
+}
+
+# The figures KEYS of the best point to four digits, then its cost and the count of
+# evaluations
+proc slarin::size::recorded {best count keys} {
     set figures [dict create]
-    foreach key {vdd_error vdd_error_at skew_vdd_error skew_vdd_error_at temp_error temp_error_at pushing pushing_at
-            f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at f_tt spread idd idd_at swing swing_at
-            mb6_margin_mv mb6_margin_at kick_mv slope_least slope_least_at slope_greatest slope_greatest_at
-            temperature_slope} {
+    foreach key $keys {
         if {![dict exists $best figures $key]} {
             error "the best point has no figure $key" {} {SLARIN SIZE}
         }
@@ -891,13 +903,8 @@ proc slarin::size::conclude {points feasible} {
         dict set figures $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]
     }
     dict set figures cost [format %.4g [dict get $best cost]]
-    dict set figures evaluations [llength $points]
-    foreach name {weak strong} {
-        set value [dict get $feasible $name]
-        dict set figures feasibility_$name [expr {$value eq "refused" ? $value : [format %.4g $value]}]
-    }
-    dict set design figures $figures
-    return $design
+    dict set figures evaluations $count
+    return $figures
 }
 
 # FEASIBILITY

@@ -139,22 +139,13 @@ proc slarin::size::basic_conclude {points} {
     variable offset
     set best [best $points]
     set design [dict get $best design]
-    lassign [basic_cost [dict get $best figures]] cost shortfall
-    dict set design status [expr {$cost <= 1.0 && $shortfall == 0.0 ? "met" : "unmet"}]
+    dict set design status [expr {[meets [dict get $best figures]] ? "met" : "unmet"}]
     set figures [dict create target_f0 [format %.4g [basic_target]] target_run $target_run \
         extraction_offset [format %.4g $offset] aim_f0 [format %.4g [basic_aim]]]
-    foreach key {f_tt target_error vdd_error vdd_error_at temp_error temp_error_at pushing pushing_at
-            f_least f_least_at f_greatest f_greatest_at f_floor f_floor_at spread idd idd_at
-            slope_least slope_least_at slope_greatest slope_greatest_at temperature_slope} {
-        if {![dict exists $best figures $key]} {
-            error "the best point has no figure $key" {} {SLARIN SIZE}
-        }
-        set value [dict get $best figures $key]
-        dict set figures $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]
-    }
-    dict set figures cost [format %.4g [dict get $best cost]]
-    dict set figures evaluations [llength $points]
-    dict set design figures $figures
+    dict set design figures [dict merge $figures [recorded $best [llength $points] {f_tt target_error
+        vdd_error vdd_error_at temp_error temp_error_at pushing pushing_at f_least f_least_at f_greatest
+        f_greatest_at f_floor f_floor_at spread idd idd_at slope_least slope_least_at slope_greatest
+        slope_greatest_at temperature_slope}]]
     return $design
 }
 
