@@ -32,7 +32,7 @@ The ring was sized three times. Each search's log is kept in studies/sky130/size
 | second (basic_second_search.txt) | the first one's end | 10.48, 10.91, 14.68, from its own layout at d161f80 | 95.94 | 90.69 (short form) and 90.745 (long form), at d141a70 |
 | third (basic_third_search.txt) | the second one's end | 10.71, 11.17, 14.95, from the second's layout at d141a70 | 101.2 | 96.22 (long form) and 96.15 (short form), at 5906780 |
 
-The first search scanned 24 points and descended from the best three. Most of the scan lay far from the target: 8 points were refused (rings too fast for the supply bench to settle or too slow for its plateaus) and only 3 came within 10% of the target. Each of the three descents ended within 0.01% of the target, on three stage sizings whose wired decks gave vdd_error of 14.9, 17.2 and 12.6% at sf_cold and temp_error of 8.5, 5.6 and 13.3%. The cost reads only f0, so the end with the least cost was kept (pull-up 7.78 / 0.78 um in two fingers, pull-down 0.59 / 0.78 um, loads 5.704 um). The second and third searches start from that end and move the loads alone (`--scan 2 --descents 1`).
+The first search scanned 24 points and descended from the best three. Most of the scan lay far from the target: 7 of its 24 points were refused (rings too fast for the supply bench to settle or too slow for its plateaus), and of the 25 with the start only 3 came within 10% of the target. Each of the three descents ended within 0.01% of the target, on three stage sizings whose wired decks gave vdd_error of 14.9, 17.2 and 12.6% at sf_cold and temp_error of 8.5, 5.6 and 13.3%. The cost reads only f0, so the end with the least cost was kept (pull-up 7.78 / 0.78 um in two fingers, pull-down 0.59 / 0.78 um, loads 5.704 um). The second and third searches start from that end and move the loads alone (`--scan 2 --descents 1`).
 
 The second search met the target on its wired decks with the ring's own wiring, but the extracted ring ran 5.23% slower at tt (90.745 MHz against 95.75 MHz on the wired decks with the new table), past the 5% that the comparison allows. Lumped capacitance to VSS on N1 to N3 leaves this much out on ring_basic, while on ring_combined it put the wired decks 2 to 3% above the extracted ring (SKY130 ring_combined). The third search therefore aims its wired decks 5.23% above the target (`--offset 5.23`, 101.2 MHz), which shrank the loads from 5.878 to 5.591 um. `make size CELL=ring_basic` reruns the third search.
 
@@ -75,6 +75,7 @@ f0 at tt differs by +0.28%, inside the 5% that the comparison allows. The compen
 ## Not met and not done
 
 - ring_basic's rows are stretch rows and gate nothing. basic_vdd_error, basic_temp_error and basic_pushing miss the specification's limits at every corner, which is what the comparison shows.
-- The extraction offset of 5.23% was measured at tt only. Whether it differs at the other corners was not looked at, and where the lumped wiring falls short was not traced (coupling between N1, N2 and N3 and the drawn junctions are the first suspects).
+- The extraction offset of 5.23% was measured at tt only, and whether it differs at the other corners was not looked at. Where the lumped wiring falls short is not traced. Two suspects were ruled small. The extracted coupling between N1, N2 and N3 is 1.0 to 1.25 fF a pair, against 5.6 to 8.4 fF to VSS. The drawn junctions are missing from the tool's netlist (below), but giving each transistor the junctions of the kit's xschem symbol moved f0 at tt by 0.8% in a quick ring run (101.0 against 100.2 MHz), not 5%.
+- The netlist that `slarin write` and the search's decks use gives no transistor its junction areas and perimeters, so SKY130's models take them as zero, as they do for ring_combined. The architecture asks for them. The quick run above puts the effect near 1% of f0 on ring_basic.
 - The first search's scan spent most of its points far from the target, since the levers' ranges are wide against what a 96 MHz ring allows. A scan centred on the model's first guess would spend fewer.
 - The kept stages have a pull-up 13 times as wide as the pull-down at the same length, and the search chose them among three that met the target by a difference of cost in the fourth digit. The other two gave 14.9 and 17.2% of vdd_error at sf_cold on the wired decks against 12.6%, so the ratio of the two rings' supply errors depends on that choice as well, and the kept one gives the least ratio of the three.
