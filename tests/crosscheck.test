@@ -46,6 +46,30 @@ test crosscheck-swing {starved swing within 1 point of the plain runs} -body {
     expr {abs($swing - $least) < 1}
 } -result 1
 
+# The bench's first plateau follows its ramp, which kicks the VCTRL filter. A plateau
+# read before the filter has settled reads f high, and the error at 0.95 VDD low. The
+# hold deck reads both supplies after the filter has settled, at the form's time step,
+# and the signed error at 0.95 VDD must agree within 0.05 points in both forms.
+set bench_supply_short [spice::run crosscheck-supply-short [file join $spice::root benches sky130 supply.sp] \
+    [string map [list long.spice short.spice] $header]]
+set hold_deck [file join $spice::root tests cases ring_supply_hold.sp]
+set hold_long [spice::run crosscheck-supply-hold $hold_deck $header]
+set hold_short [spice::run crosscheck-supply-hold-short $hold_deck [string map [list long.spice short.spice] $header]]
+
+proc low_error_gap {bench hold} {
+    lassign [spice::figures $bench {f_low_mhz f_nominal_mhz}] low nominal
+    lassign [spice::figures $hold {hold_low_mhz hold_nominal_mhz}] hold_low hold_nominal
+    expr {(1 - $low / $nominal) * 100 - (1 - $hold_low / $hold_nominal) * 100}
+}
+
+test crosscheck-supply-settled-long {the long form's error at 0.95 VDD within 0.05 points of the held run} -body {
+    expr {abs([low_error_gap $bench_supply $hold_long]) < 0.05}
+} -result 1
+
+test crosscheck-supply-settled-short {the short form's error at 0.95 VDD within 0.05 points of the held run} -body {
+    expr {abs([low_error_gap $bench_supply_short $hold_short]) < 0.05}
+} -result 1
+
 # The ring follows the ramp, so it settles where VDD is within 1%/S of its final value,
 # S being the log slope of f against VDD. The settling edge can come up to two periods
 # before that point, because a period is judged from its first edge.
