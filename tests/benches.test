@@ -124,19 +124,39 @@ test supply-slow-inside {a 61 MHz ring fits the plateaus} -body {
     spice::near $nominal 61 0.05
 } -result 1
 
-# Plateau 2 is measured from 717 ns, for 10 cycles at 100 MHz.
+# Plateau 2's windows open at 1467 ns. Its first edge after them is skipped, so at 100 MHz
+# the cycles from 1520 ns are compared with those from 1620 ns, which are read.
 test supply-unsettled {a 1% jump inside the measured cycles must fail} -body {
-    refused [spice::run supply-unsettled $supply [stub {fstep 0.01 tstep 770n}]] vdd_error_pct
+    refused [spice::run supply-unsettled $supply [stub {fstep 0.01 tstep 1670n}]] vdd_error_pct
 } -result {1 0 {supply: the ring has not settled in plateau 2}}
 
-test supply-settled-enough {a 0.3% jump inside the measured cycles passes} -body {
-    lassign [spice::figures [spice::run supply-settled-enough $supply [stub {fstep 0.003 tstep 770n}]] f_nominal_mhz] nominal
-    expr {$nominal > 100 && $nominal < 100.3}
+test supply-unsettled-past {a 0.06% jump between the compared cycles must fail} -body {
+    refused [spice::run supply-unsettled-past $supply [stub {fstep 0.0006 tstep 1620n}]] vdd_error_pct
+} -result {1 0 {supply: the ring has not settled in plateau 2}}
+
+test supply-settled-inside {a 0.04% jump between the compared cycles passes, and the later cycles are read} -body {
+    lassign [spice::figures [spice::run supply-settled-inside $supply [stub {fstep 0.0004 tstep 1620n}]] f_nominal_mhz] nominal
+    spice::near $nominal 100.04 0.005
 } -result 1
+
+test supply-drift {a drift of 0.1% across the measured cycles must fail} -body {
+    refused [spice::run supply-drift $supply [stub {fdrift 1e4}]] vdd_error_pct
+} -result {1 0 {supply: the ring has not settled in plateau 0}}
+
+# The ring's VCTRL filter after the ramp, as a frequency 4.5% high at 0 that decays.
+# At 100 ns the bench reads 95 MHz at 0.95 VDD within 0.01%, and at 200 ns it refuses.
+test supply-kick-settled {a kick that decays in 100 ns has settled when plateau 0 is read} -body {
+    lassign [spice::figures [spice::run supply-kick-settled $supply [stub {slope_low 1 fdecay 0.045 tdecay 100n}]] f_low_mhz] low
+    spice::near $low 95 0.0095
+} -result 1
+
+test supply-kick-slow {a kick that decays in 200 ns must fail} -body {
+    refused [spice::run supply-kick-slow $supply [stub {slope_low 1 fdecay 0.045 tdecay 200n}]] vdd_error_pct
+} -result {1 0 {supply: the ring has not settled in plateau 0}}
 
 test supply-stuck {a CLK that never moves must fail} -body {
     refused [spice::run supply-stuck $supply [stub {} stub_ring_stuck.sp]] vdd_error_pct
-} -result {1 0 {supply: CLK does not run 10 cycles in plateau 0}}
+} -result {1 0 {supply: CLK does not run 20 cycles in plateau 0}}
 
 test supply-no-starved-node {a ring without the starved node n1 must fail} -body {
     refused [spice::run supply-no-starved-node $supply [stub {} stub_ring_no_n1.sp]] vdd_error_pct
@@ -564,7 +584,7 @@ test forms-same-names {both forms set the same parameters, and no deck or shared
         }
     }
     list [expr {$names eq [lsort [form_parameters $short_form]]}] [llength $names] $setting
-} -result {1 18 {}}
+} -result {1 19 {}}
 
 # Each parameter is taken out of the long form in turn. The run must stop before any
 # figure, with ngspice naming the parameter.

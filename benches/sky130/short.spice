@@ -8,9 +8,10 @@
 .param startup_time_step_ps = 200
 
 * SUPPLY
+.param supply_start_cycles = 30
 .param supply_settle_cycles = 5
 .param supply_measured_cycles = 10
-.param supply_time_step_ps = 200
+.param supply_time_step_ps = 100
 
 * TEMPERATURE
 .param temperature_settle_cycles = 5

@@ -1,9 +1,12 @@
-* A slower ring than 60 MHz stops the run, and so does one whose two halves of the
-* measured cycles differ by more than 0.5%, which has not settled. The reference is the
-* plateau at {vdd}. The swing is read on N1, the starved node of ring_combined and the
-* output of the third inverter of ring_basic.
+* Each plateau's measured cycles are read after as many cycles that must run within
+* 0.05% of them, so a drift of 0.1% across the measured cycles stops the run. Two halves
+* of one window would need a limit below the numerical jitter of a 100 ps step to catch
+* the same drift. meas can place an edge that comes within a time step of td before td,
+* so the first edge after td is skipped. A slower ring than 60 MHz stops the run. The
+* reference is the plateau at {vdd}. The swing is read on N1, the starved node of
+* ring_combined and the output of the third inverter of ring_basic.
 op
-let tstop = v(t_ramp) + 5 * v(t_plateau)
+let tstop = v(t_ramp) + v(t_start) + 5 * v(t_plateau) - v(t_settle)
 * Read-back nodes are not exactly whole, so counts are rounded. The time step goes to
 * tran in ps with its unit, since a step in seconds differs from 50p in its last bit
 * and moves the time points.
@@ -12,13 +15,15 @@ set time_step = "$&step_ps"
 set unit = p
 tran $time_step$unit $&tstop 0 $time_step$unit
 let ramp = v(t_ramp)[0]
+let start = v(t_start)[0]
 let settle = v(t_settle)[0]
 let plateau = v(t_plateau)[0]
+let first_end = ramp + start + plateau - settle
 let fslow = v(f_slow)[0]
 let measured = floor(v(n_measured)[0] + 0.5)
-let half = floor(measured / 2)
-let middle_edge = half + 1
-let last_edge = measured + 1
+let both = 2 * measured
+let middle_edge = measured + 2
+let last_edge = both + 2
 
 let vnominal = v(vdd)[length(v(vdd)) - 1] / 1.05
 let fractions = vector(5)
@@ -36,38 +41,42 @@ let k = 0
 while k lt 5
   let level = fractions[k] * vnominal
   let vmid = level / 2
-  let from = ramp + k * plateau + settle
-  let plateau_end = ramp + (k + 1) * plateau
+  let from = first_end + (k - 1) * plateau + settle
+  let plateau_end = first_end + k * plateau
+  if k eq 0
+    let from = ramp + start
+    let plateau_end = first_end
+  end
   let first = -1
   let middle = -1
   let final = -1
 * the intermediate results stay out of the log, which signoff reads for figures
-  meas tran first when v(clk)=$&vmid rise=1 td=$&from > /dev/null
+  meas tran first when v(clk)=$&vmid rise=2 td=$&from > /dev/null
   meas tran middle when v(clk)=$&vmid rise=$&middle_edge td=$&from > /dev/null
   meas tran final when v(clk)=$&vmid rise=$&last_edge td=$&from > /dev/null
   if first lt 0 or middle lt 0 or final lt 0
-    echo "supply: CLK does not run $&measured cycles in plateau $&k"
+    echo "supply: CLK does not run $&both cycles in plateau $&k"
     quit 1
   end
-  if abs((final - middle) / (measured - half) / ((middle - first) / half) - 1) gt 0.005
+  if abs((middle - first) / (final - middle) - 1) gt 0.0005
     echo "supply: the ring has not settled in plateau $&k"
     quit 1
   end
-  if measured / (final - first) lt fslow or final gt plateau_end
+  if measured / (final - middle) lt fslow or final gt plateau_end
     echo "supply: the ring is slower than the plateaus allow in plateau $&k"
     quit 1
   end
   let supply_avg = 1
   let starved_high = -1
   let starved_low = 1e3
-  meas tran supply_avg avg i(vdd) from=$&first to=$&final > /dev/null
-  meas tran starved_high max v(xdut.n1) from=$&first to=$&final > /dev/null
-  meas tran starved_low min v(xdut.n1) from=$&first to=$&final > /dev/null
+  meas tran supply_avg avg i(vdd) from=$&middle to=$&final > /dev/null
+  meas tran starved_high max v(xdut.n1) from=$&middle to=$&final > /dev/null
+  meas tran starved_low min v(xdut.n1) from=$&middle to=$&final > /dev/null
   if supply_avg gt 0 or starved_high lt 0 or starved_low gt 1e2
     echo "supply: current or starved node not measured in plateau $&k"
     quit 1
   end
-  let freq[k] = measured / (final - first)
+  let freq[k] = measured / (final - middle)
   let current[k] = -supply_avg
   let swing[k] = (starved_high - starved_low) / level
   let k = k + 1
