@@ -115,12 +115,13 @@ proc slarin::size::bench_deck {kit design bench corner} {
     list [lindex $lines 0] $header [lrange $lines 1 end]
 }
 
-# The supply bench, which adds the least vds - vdsat of MB6 on the 0.95 VDD plateau
+# The supply bench, which adds the least vds - vdsat of MB6 on the 0.95 VDD plateau, from
+# the first settle after the ramp, so the kick that the ramp gives VCI counts
 proc slarin::size::supply_deck {kit design corner} {
     lassign [bench_deck $kit $design supply $corner] title header lines
     set device "@m.xdut.xmb6.m[dict get $kit devices nfet model]"
     set margin [list "let margin = $device\[vds\] - $device\[vdsat\]" "let least = 1e9" \
-        "let margin_from = ramp + settle" "let margin_to = ramp + plateau" \
+        "let margin_from = ramp + settle" "let margin_to = first_end" \
         "meas tran least min margin from=\$&margin_from to=\$&margin_to > /dev/null" \
         "if least gt 1e8" "  echo \"size: vds and vdsat of MB6 not read\"" "  quit 1" "end" \
         "let mb6_margin_mv = least * 1e3" "echo \"mb6_margin_mv = \$&mb6_margin_mv\""]
