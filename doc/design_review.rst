@@ -215,3 +215,8 @@ Fifth review
      - medium
      - The first search borrows ring_combined's wiring on N1 to N3, and ring_basic is sized again from the wiring of its own layout, with its wired decks aimed above the target by what its last extraction took off f0 at tt. `slarin compare` refuses a comparison where the two rings' f0 at tt differ by more than 5%.
      - tests/compare.test (compare-f0-tolerance at 4.9 and 5.1%), tests/size_basic.test (size-basic-offset), and SKY130 ring_basic (Sizing, Figures after extraction).
+   * - V6
+     - The supply bench read 0.95 VDD before the VCTRL filter settled, so vdd_error read 0.3 to 0.5 points low.
+     - high
+     - That plateau holds 500 ns, and each window must match the previous within 0.05%.
+     - tests/crosscheck.test (crosscheck-supply-settled-long and -short).

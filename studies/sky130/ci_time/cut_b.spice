@@ -8,6 +8,7 @@
 .param startup_time_step_ps = 50
 
 * SUPPLY
+.param supply_start_cycles = 30
 .param supply_settle_cycles = 2
 .param supply_measured_cycles = 4
 .param supply_time_step_ps = 50

@@ -8,6 +8,7 @@
 .param startup_time_step_ps = 100
 
 * SUPPLY
+.param supply_start_cycles = 30
 .param supply_settle_cycles = 5
 .param supply_measured_cycles = 10
 .param supply_time_step_ps = 100

@@ -1,6 +1,6 @@
 # slarin
 
-slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds two SKY130 designs, the combined ring (ring_combined) and the basic-only ring beside it for comparison (ring_basic). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners, which carries the wiring of the last extraction in its decks. `slarin write` writes each ring's netlist and xschem schematic and symbol (and ring_combined's VCTRL include) from its design file, and each cell's Magic script in layout/sky130 draws its layout from the same file with one drawing library. The extracted ring meets every row of ring_combined at all seven locked corners (vdd_error at most 2.86%, at sf_cold), and sign-off ends open only on the parts not built yet. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
+slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds two SKY130 designs, the combined ring (ring_combined) and the basic-only ring beside it for comparison (ring_basic). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners, which carries the wiring of the last extraction in its decks. `slarin write` writes each ring's netlist and xschem schematic and symbol (and ring_combined's VCTRL include) from its design file, and each cell's Magic script in layout/sky130 draws its layout from the same file with one drawing library. The extracted ring meets every row of ring_combined at all seven locked corners (vdd_error at most 3.14%, at sf_cold), and sign-off ends open only on the parts not built yet. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
 The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
 
@@ -129,8 +129,8 @@ is the datasheet's run, and `-D form=long` works the same way for `signoff sim`.
 |---|---|---|
 | startup_run_cycles, startup_measured_cycles | 40, 10 | 20, 10 |
 | startup_time_step_ps | 50 | 200 |
-| supply_settle_cycles, supply_measured_cycles | 5, 10 | 5, 10 |
-| supply_time_step_ps | 50 | 200 |
+| supply_start_cycles, supply_settle_cycles, supply_measured_cycles | 30, 5, 10 | 30, 5, 10 |
+| supply_time_step_ps | 50 | 100 |
 | temperature_settle_cycles, temperature_measured_cycles | 8, 10 | 5, 6 |
 | temperature_time_step_ps | 50 | 100 |
 | step_settle_cycles, step_reference_cycles, step_level_cycles, step_ground_cycles | 8, 6, 15, 36 | 8, 6, 15, 36 |
@@ -138,48 +138,47 @@ is the datasheet's run, and `-D form=long` works the same way for `signoff sim`.
 | ripple_settle_cycles, ripple_reference_cycles, ripple_active_cycles | 8, 6, 20 | 6, 5, 12 |
 | ripple_time_step_ps | 50 | 100 |
 
-Counts are cycles of the slowest allowed ring (60 MHz). Cutting cycles alone could not bring the projection under 45 minutes (table below), so the short form also takes a coarser time step. Three cuts were tried and not made, because each moved a figure past its tolerance or swamped it (studies/sky130/ci_time/cut_a.spice and step200.spice):
+Counts are cycles of the slowest allowed ring (60 MHz). Cutting cycles alone could not bring the projection under 45 minutes (table below), so the short form also takes a coarser time step. Three cuts were tried and not made, because each moved a figure past its tolerance or swamped it (studies/sky130/ci_time/cut_a.spice and step200.spice, run at 439d511 on the supply bench before its first plateau held 30 cycles and its short form took 100 ps):
 
-- Supply settling and measured cycles of 3 and 6 moved vdd_error at sf_cold from 2.86 to 2.55%. The plateau at 0.95 VDD follows the start-up ramp and its frequency is still falling while it is measured, so its figure follows the window (f_low_mhz at sf_cold rose by 0.34%).
+- Supply settling and measured cycles of 3 and 6 moved vdd_error at sf_cold from 2.86 to 2.55%, because the bench then read the plateau at 0.95 VDD while the VCTRL filter was still settling after the ramp (f_low_mhz at sf_cold rose by 0.34%).
 - Step settling and reference cycles of 6 and 5 moved pushing at ff_hot from 0.685 to 0.896%.
 - A 200 ps step in the ripple bench raised ripple_error at the four corners from between 0.017 and 0.035% to between 0.135 and 0.284%, which is the step's own noise.
 
 ### Run time of one bench
 
-One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic runs on the extracted netlist of its layout at 5906780 (`run.sh --cores 7 --benches "startup_basic supply_basic temperature_basic step_basic"`).
+One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic runs on the extracted netlist of its layout at 5906780 (`run.sh --cores 7 --benches "startup_basic supply_basic temperature_basic step_basic"`). The supply and supply_basic rows are from the same runs at 3bcea1e, one bench and form a core on cores 2 to 5 while a CI run held cores 0 and 1.
 
 | bench | long (s) | short (s) | ring_combined wired, long (s) | ring_combined wired, short (s) |
 |---|---|---|---|---|
 | startup | 28.6 | 6.6 | 2.5 | 1.2 |
-| supply | 51.8 | 17.0 | 3.5 | 1.8 |
+| supply | 110.0 | 60.0 | 6.0 | 4.7 |
 | temperature | 54.2 | 21.4 | 4.2 | 2.1 |
 | step | 46.4 | 26.3 | 4.2 | 4.0 |
 | ripple | 33.8 | 17.2 | 6.0 | 3.8 |
 | startup_basic | 3.8 | 1.8 | | |
-| supply_basic | 5.6 | 2.6 | | |
+| supply_basic | 10.9 | 9.3 | | |
 | temperature_basic | 6.1 | 3.0 | | |
 | step_basic | 5.6 | 3.6 | | |
 
-The extracted ring_combined runs 11 to 15 times as long as its wired schematic in the long form and 5.5 to 10 times in the short form, except ripple (5.6 and 4.5 times), whose runs also read the kit's cell library.
+The extracted ring_combined runs 11 to 18 times as long as its wired schematic in the long form and 5.5 to 13 times in the short form, except ripple (5.6 and 4.5 times), whose runs also read the kit's cell library.
 
 ### Projected CI time on two cores
 
-`tclsh studies/sky130/ci_time/project.tcl long short` counts the runs of each ring from signoff/slarin_sky130.limits.toml and the [[fault]] entries, and scales the last fresh-clone CI on two cores (37 min 20 s: tests 316.5 s, fits and proofs 81 s, spec 1562 s, faults 278 s). Each ring runs startup and supply 27 times (seven corners and 20 mismatch samples), temperature 3 times, step and ripple 7 times, and each basic bench 7 times. The mirror_widened fault runs supply at seven corners again. The corners and samples of that CI took 1.08 times the core time of as many runs at tt, so the long column of ring_combined is that CI's own figure, and the same factor is used for the short form. ring_basic's runs are its measured extracted ones, and every SG13G2 run is taken as 1.5 times SKY130's.
+`.ci/run` on a fresh clone of 3bcea1e with two cores (`taskset -c 0,1`) took 30 min 21 s: tests 417.5 s, fits and proofs 91.4 s, spec 1030 s and faults 281 s. From the run times above, the supply bench takes about 19 minutes of it (ring_combined's 27 runs and the mirror_widened fault's 7 at 60 s, with the factor of 1.08 below, and ring_basic's 7). With every SG13G2 run taken as 1.5 times SKY130's, both kits would take about 63 minutes, over the 45 that we hold and over the 60-minute limit, so the SG13G2 port must come with a cut of its own.
 
-| stage | long (s) | short (s) |
-|---|---|---|
-| tests, fits and proofs | 398 | 398 |
-| SKY130 ring_combined | 1562 | 543 |
-| SKY130 ring_basic | 80 | 42 |
-| SKY130 faults | 278 | 147 |
-| SG13G2, 1.5 times SKY130 | 2880 | 1096 |
-| total | 5197 (86 min 36 s) | 2225 (37 min 04 s) |
+| stage | short (s) |
+|---|---|
+| tests, fits and proofs | 509 |
+| SKY130 spec | 1030 |
+| SKY130 faults | 281 |
+| SG13G2, 1.5 times SKY130's spec and faults | 1967 |
+| total | 3787 (63 min 07 s) |
 
-SG13G2's own tests, DRC and LVS are not in the projection.
+SG13G2's own tests, DRC and LVS are not in the projection. `tclsh studies/sky130/ci_time/project.tcl FORM` projects a form from the one-core times that run.sh writes, counting the runs of each ring from signoff/slarin_sky130.limits.toml and the [[fault]] entries: each ring runs startup and supply 27 times (seven corners and 20 mismatch samples), temperature 3 times, step and ripple 7 times, and each basic bench 7 times, and the mirror_widened fault runs supply at seven corners again. The corners and samples of a CI take 1.08 times the core time of as many runs at tt.
 
-In the short form every [[fault]] is still caught (`signoff run build/ci_time/basic.toml --only faults`, where run.sh writes build/ci_time/basic.toml as the project's configuration with ring_basic on its wired schematic). The mirror_widened ring gives vdd_error from 3.41 to 8.29% over the seven corners, against 3.51 to 8.43% in the long form (doc/ring_combined_sky130.md), and is over 4% at six of them.
+In the short form every [[fault]] is caught (the same CI run). The mirror_widened ring gives vdd_error from 3.82 to 8.57% over the seven corners in both forms (the long form's run is in SKY130 ring_combined, Figures after extraction), and is over 4% at six of them.
 
-The study's other forms, timed and projected the same way (studies/sky130/ci_time/FORM.spice):
+The study's forms, timed and projected at 439d511 from that commit's CI of 37 min 20 s (studies/sky130/ci_time/FORM.spice):
 
 | form | what it cuts | projected CI time | compared at the four corners |
 |---|---|---|---|
@@ -191,31 +190,31 @@ The study's other forms, timed and projected the same way (studies/sky130/ci_tim
 
 ### Short form against long form
 
-Each cell holds the long form's figure, the short form's figure and the difference, in points for percentages and in percent for the rest. The runs are `studies/sky130/ci_time/run.sh --cores 4,5 --corners tt,ss_cold,sf_cold,ff_hot --output build/ci_time/compare --forms "long short"`, and the tables come from `tclsh studies/sky130/ci_time/table.tcl --output build/ci_time/compare --grid FIGURES short`. Our tolerances are 0.2 points for vdd_error and pushing and 0.5% for f0.
+Each cell holds the long form's figure, the short form's figure and the difference, in points for percentages and in percent for the rest. The runs are `studies/sky130/ci_time/run.sh --cores 4,5 --corners tt,ss_cold,sf_cold,ff_hot --output build/ci_time/compare --forms "long short"`, and the tables come from `tclsh studies/sky130/ci_time/table.tcl --output build/ci_time/compare --grid FIGURES short`. The supply rows of both tables come from the two whole `signoff run`s at 3bcea1e, `-D form=long` on six cores and the short form of `.ci/run`. Our tolerances are 0.2 points for vdd_error and pushing and 0.5% for f0.
 
 ring_combined, extracted:
 
 | figure | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
 | startup.f0_mhz | 95.95, 95.88 (-0.071%) | 79.53, 79.63 (+0.128%) | 114.1, 113.8 (-0.253%) | 117.3, 117.1 (-0.164%) |
-| supply.vdd_error_pct | 1.323, 1.297 (-0.026) | 1.523, 1.507 (-0.016) | 1.092, 1.044 (-0.048) | 2.86, 2.859 (-0.001) |
+| supply.vdd_error_pct | 1.624, 1.603 (-0.020) | 2.069, 2.046 (-0.024) | 1.204, 1.193 (-0.010) | 3.139, 3.125 (-0.013) |
 | step.pushing_pct | 0.8757, 0.8687 (-0.007) | 1.078, 1.064 (-0.014) | 0.6846, 0.6843 (-0.000) | 1.582, 1.581 (-0.001) |
 | temperature.temp_error_pct | 0.6923, 0.6889 (-0.003) | 0.4012, 0.4258 (+0.025) | 1.324, 1.304 (-0.020) | 1.925, 1.911 (-0.014) |
-| supply.idd_ua | 135.3, 135.2 (-0.051%) | 116, 116 (-0.013%) | 156.9, 156.9 (-0.030%) | 155.6, 155.6 (+0.032%) |
+| supply.idd_ua | 135.3, 135.2 (-0.016%) | 116, 116 (-0.013%) | 156.9, 156.9 (+0.007%) | 155.6, 155.5 (-0.024%) |
 | step.ground_pushing_pct | 12.08, 12.04 (-0.039) | 14.93, 14.93 (-0.000) | 9.513, 9.465 (-0.047) | 12.43, 12.47 (+0.041) |
 | step.settle_ns | 10.09, 10.19 (+0.973%) | 11.27, 11.28 (+0.028%) | 4.895, 5.02 (+2.543%) | 7.771, 7.973 (+2.598%) |
 | startup.startup_ns | 168.2, 147.7 (-12.191%) | 193.2, 168.4 (-12.855%) | 145.7, 137.1 (-5.852%) | 158.2, 158.4 (+0.111%) |
 | ripple.ripple_error_pct | 0.02024, 0.03521 (+0.015) | 0.0226, 0.02332 (+0.001) | 0.01745, 0.05132 (+0.034) | 0.03472, 0.03669 (+0.002) |
 
-ring_basic, extracted, from the two whole `signoff run`s at 5906780, with `-D form=long` and with the short form. values.csv holds only the figures that rows read, so step_basic's ground_pushing_pct and settle_ns are not in it:
+ring_basic, extracted, from the two whole `signoff run`s at 5906780, with `-D form=long` and with the short form, but for its supply rows. values.csv holds only the figures that rows read, so step_basic's ground_pushing_pct and settle_ns are not in it:
 
 | figure | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
 | startup_basic.f0_mhz | 96.22, 96.15 (-0.076%) | 89, 88.96 (-0.049%) | 102.5, 102.5 (-0.092%) | 115.3, 115.3 (-0.054%) |
-| supply_basic.vdd_error_pct | 10.46, 10.44 (-0.018) | 12.21, 12.2 (-0.007) | 8.655, 8.636 (-0.018) | 12.39, 12.38 (-0.012) |
+| supply_basic.vdd_error_pct | 10.46, 10.45 (-0.005) | 12.21, 12.2 (-0.004) | 8.654, 8.651 (-0.003) | 12.39, 12.38 (-0.008) |
 | step_basic.pushing_pct | 5.781, 5.781 (+0.000) | 6.818, 6.813 (-0.006) | 4.786, 4.788 (+0.002) | 6.816, 6.813 (-0.002) |
 | temperature_basic.temp_error_pct | 11.67, 11.67 (-0.004) | 11.68, 11.68 (-0.002) | 11.67, 11.66 (-0.008) | 10.77, 10.77 (-0.002) |
-| supply_basic.idd_ua | 76.52, 76.52 (-0.002%) | 76.82, 76.77 (-0.062%) | 77.17, 77.2 (+0.041%) | 85.66, 85.59 (-0.083%) |
+| supply_basic.idd_ua | 76.52, 76.52 (+0.006%) | 76.82, 76.81 (-0.011%) | 77.17, 77.16 (-0.018%) | 85.68, 85.63 (-0.059%) |
 
 An earlier comparison on the wired schematic of the provisional ring_basic design gave differences as small.
 

@@ -44,7 +44,7 @@ The bounding box is 22.95 x 10.95 um, 251.3 um2 (the area row of the run below),
 
 ## Figures after extraction
 
-From `signoff run signoff/slarin_sky130.toml -D form=long` at 5906780, the long form of the benches on the layouts extracted with wiring resistance and capacitance, on a fresh clone with eight cores (spec 377 s). drc, lvs and pex pass on both cells, and ring_combined's figures are those of its own notes to the printed digits.
+From `signoff run signoff/slarin_sky130.toml -D form=long` at 3bcea1e, the long form of the benches on the layouts extracted with wiring resistance and capacitance, on a fresh clone with six cores (spec 797 s). drc, lvs and pex pass on both cells, and ring_combined's figures are those of its own notes to the printed digits.
 
 | corner | f0 (MHz) | vdd_error (%) | temp_error (%) | pushing (%) | idd (uA) |
 |---|---|---|---|---|---|
@@ -62,15 +62,15 @@ The temperature bench sweeps -40 to 125 C itself, so ss_hot and ss_cold differ o
 
 | corner | ring_combined f0 (MHz) | ring_combined vdd_error (%) | ring_basic f0 (MHz) | ring_basic vdd_error (%) | ratio |
 |---|---|---|---|---|---|
-| tt | 95.95 | 1.32 | 96.22 | 10.46 | 7.9 |
-| ss_hot | 79.84 | 1.05 | 71.15 | 9.29 | 8.8 |
-| ss_cold | 79.53 | 1.52 | 89.00 | 12.21 | 8.0 |
-| ff_cold | 116.82 | 1.53 | 128.76 | 11.50 | 7.5 |
-| ff_hot | 114.09 | 1.09 | 102.55 | 8.65 | 7.9 |
-| sf_cold | 117.28 | 2.86 | 115.33 | 12.39 | 4.3 |
-| fs_hot | 80.06 | 1.48 | 78.46 | 9.03 | 6.1 |
+| tt | 95.95 | 1.62 | 96.22 | 10.46 | 6.4 |
+| ss_hot | 79.84 | 1.25 | 71.15 | 9.29 | 7.4 |
+| ss_cold | 79.53 | 2.07 | 89.00 | 12.21 | 5.9 |
+| ff_cold | 116.82 | 1.87 | 128.76 | 11.50 | 6.2 |
+| ff_hot | 114.09 | 1.20 | 102.55 | 8.65 | 7.2 |
+| sf_cold | 117.28 | 3.14 | 115.33 | 12.39 | 3.9 |
+| fs_hot | 80.06 | 1.49 | 78.46 | 9.03 | 6.1 |
 
-f0 at tt differs by +0.28%, inside the 5% that the comparison allows. The compensation cuts the supply error 4.3 to 8.8 times, least at sf_cold, where ring_combined's own error is largest. The delay-time paper reports about four times. In CI's short form (the whole `signoff run` at the same commit) ring_basic's f0 at tt is 96.15 MHz against ring_combined's 95.88 MHz, and the ratios are 4.3 to 9.0.
+f0 at tt differs by +0.28%, inside the 5% that the comparison allows. The compensation cuts the supply error 3.9 to 7.4 times, least at sf_cold, where ring_combined's own error is largest. The delay-time paper reports about four times. In CI's short form (the whole `signoff run` of `.ci/run` at the same commit) ring_basic's f0 at tt is 96.15 MHz against ring_combined's 95.88 MHz, and the ratios are 4.0 to 7.4.
 
 ## Not met and not done
 

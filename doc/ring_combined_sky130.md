@@ -49,23 +49,23 @@ tests/layout.test builds tests/cases/design_wide.tcl, with every transistor at t
 
 ## Figures after extraction
 
-From `signoff run signoff/slarin_sky130.toml` at be66f12, 10 min 42 s on eight cores, on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass.
+From `signoff run signoff/slarin_sky130.toml -D form=long` at 3bcea1e, on a fresh clone with six cores (spec 797 s, faults 511 s), on the layout extracted with wiring resistance and capacitance. drc, lvs and pex pass.
 
 | corner | f0 (MHz) | vdd_error (%) | temp_error (%) | pushing (%) | ripple_error (%) | idd (uA) | starved swing (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 95.95 | 1.32 | 0.69 | 0.88 | 0.020 | 135.3 | 77.9 |
-| ss_hot | 79.84 | 1.05 | 0.40 | 0.69 | 0.010 | 125.2 | 80.0 |
-| ss_cold | 79.53 | 1.52 | | 1.08 | 0.023 | 116.0 | 77.7 |
-| ff_cold | 116.82 | 1.53 | 1.32 | 0.98 | 0.025 | 148.9 | 74.7 |
-| ff_hot | 114.10 | 1.09 | | 0.68 | 0.017 | 156.9 | 74.3 |
-| sf_cold | 117.28 | 2.86 | | 1.58 | 0.035 | 155.6 | 78.0 |
-| fs_hot | 80.06 | 1.48 | | 0.72 | 0.009 | 122.0 | 74.3 |
+| tt | 95.95 | 1.62 | 0.69 | 0.88 | 0.020 | 135.3 | 77.9 |
+| ss_hot | 79.84 | 1.25 | 0.40 | 0.69 | 0.010 | 125.1 | 80.0 |
+| ss_cold | 79.53 | 2.07 | | 1.08 | 0.023 | 116.0 | 77.7 |
+| ff_cold | 116.82 | 1.87 | 1.32 | 0.98 | 0.025 | 148.9 | 74.8 |
+| ff_hot | 114.10 | 1.20 | | 0.68 | 0.017 | 156.9 | 74.3 |
+| sf_cold | 117.28 | 3.14 | | 1.58 | 0.035 | 155.6 | 78.0 |
+| fs_hot | 80.06 | 1.49 | | 0.72 | 0.009 | 122.0 | 74.3 |
 
-The temperature bench runs at the three corners that the specification names for it. Over 20 mismatch samples at tt, f0 runs from 94.05 to 100.58 MHz and vdd_error from 1.19 to 1.48%.
+The temperature bench runs at the three corners that the specification names for it. Over 20 mismatch samples at tt, f0 runs from 94.05 to 100.58 MHz and vdd_error from 1.53 to 1.83%.
 
-Every row of ring_combined is met at all seven corners. vdd_error meets the 2% stretch at six corners and misses it at sf_cold (2.86%). The starved swing, printed by the starved_swing stretch row against 90%, is 74.3 to 80.0%, under the 80% that the search holds on its wired decks. The Sizing notes for SKY130 (The swing the ring needs) run B1's switching point against N1's levels on this extracted netlist as well. The mirror_widened fault (tests/faults/mirror_widened.patch, MPS and MNS four times as wide) is caught by the supply row: the rebuilt ring gives vdd_error from 3.51 to 8.43% (sf_cold), over 4% at six of the seven corners.
+Every row of ring_combined is met at all seven corners. vdd_error meets the 2% stretch at five corners and misses it at ss_cold (2.07%) and sf_cold (3.14%). The starved swing, printed by the starved_swing stretch row against 90%, is 74.3 to 80.0%, under the 80% that the search holds on its wired decks. The Sizing notes for SKY130 (The swing the ring needs) run B1's switching point against N1's levels on this extracted netlist as well. The mirror_widened fault (tests/faults/mirror_widened.patch, MPS and MNS four times as wide) is caught by the supply row: the rebuilt ring gives vdd_error from 3.82 to 8.57% (sf_cold), over 4% at six of the seven corners.
 
-The search's wired decks, with the wiring table read from this layout, put f0 at 98.69 MHz at tt, 82.08 MHz at ss_cold and 116.57 MHz at ff_hot (Figures of the search in the sizing notes), 2.9%, 3.2% and 2.2% above the extracted ring's. Its vdd_error at sf_cold was 1.79%, so extraction adds about a point there.
+The search's wired decks, with the wiring table read from this layout, put f0 at 98.68 MHz at tt, 82.07 MHz at ss_cold and 116.56 MHz at ff_hot (Figures of the search in the sizing notes), 2.8%, 3.2% and 2.2% above the extracted ring's. Their vdd_error at sf_cold is 2.08%, so extraction adds about a point there.
 
 ## CI time
 

@@ -129,7 +129,7 @@ The committed design on its own wired decks gives a least swing of 79.3% (fs_hot
 | 4 mismatch samples at tt | 94.01 to 95.89 | 77.4 to 78.5 | 4.7 to 5.1 | 43.6 to 43.9 | 82.3 to 83.2 | 38.7 to 39.2 | 46.8 to 47.2 |
 
 - B1's switching point lies between 36.8 and 51.2% of VDD, and under mismatch it moves by under 0.5 points. N1's levels stay 33% of VDD or more away from it at every corner and sample, in both runs, some 60 times its spread. The logic level needs far less swing than 90%.
-- At 1.05 VDD, after extraction, N1 turns round 14 to 21% of VDD under the supply, well after B1 has switched. The starved stage nevertheless keeps 36 to 44% of the period on the wired decks and 40 to 48% after extraction, against 29 to 40% in attempt 4's design, whose swing reached 99%. Its delay has not collapsed onto the basic stages', and the supply row after extraction (at most 2.86%, SKY130 ring_combined) and under mismatch (at most 1.48%) shows the compensation at work.
+- At 1.05 VDD, after extraction, N1 turns round 14 to 21% of VDD under the supply, well after B1 has switched. The starved stage nevertheless keeps 36 to 44% of the period on the wired decks and 40 to 48% after extraction, against 29 to 40% in attempt 4's design, whose swing reached 99%. Its delay has not collapsed onto the basic stages', and the supply row after extraction (at most 3.14%, SKY130 ring_combined) and under mismatch (at most 1.83%) shows the compensation at work.
 - Startup at the locked corners comes from signoff's startup bench on the extracted ring, which gives f0 at all seven corners (79.5 to 117.3 MHz) and settles within 145.6 to 193.2 ns.
 - As a hand check of the replica, the square law with the fitted uCox and Vth of fit/sky130.tcl puts B1's switching point at 0.802 V, 42.4% of 1.89 V, for MP1 at 9.788/0.5 and MN1 at 1/0.5 at tt. The study reads 43.9%.
 
@@ -290,21 +290,21 @@ Attempt 5's descent from scan point 14 took the pull-up from 8.4 to 6.4 um and M
 
 ## Figures of the search
 
-From `slarin evaluate sky130 ring_combined` on the committed design file with its own wiring table (attempt 6's layout at 1da022d), 15 s on eight cores.
+From `slarin evaluate sky130 ring_combined -j 2` at 3bcea1e, on the committed design file with its own wiring table (attempt 6's layout at 1da022d), 57 s on two cores.
 
 | corner | f0 (MHz) | vdd_error (%) | idd (uA) | starved swing (%) | MB6 headroom (mV) | pushing (%) |
 |---|---|---|---|---|---|---|
-| tt | 98.69 | 0.29 | 135.3 | 83.0 | 172 | 0.32 |
-| ss_hot | 81.70 | 0.17 | 124.9 | 84.5 | 236 | 0.23 |
-| ss_cold | 82.08 | 0.58 | 116.3 | 82.9 | 157 | 0.48 |
-| ff_cold | 120.45 | 0.48 | 149.2 | 80.4 | 135 | 0.36 |
-| ff_hot | 116.57 | 0.20 | 156.5 | 79.4 | 210 | 0.20 |
-| sf_cold | 122.34 | 1.79 | 156.8 | 83.3 | 60 | 0.99 |
-| fs_hot | 81.09 | 0.46 | 121.1 | 79.3 | 314 | 0.34 |
-| sf, -40 C, high passives | 98.41 | 1.49 | 141.2 | 82.8 | 73 | |
-| fs, -40 C, low passives | 98.57 | 0.29 | 120.3 | 79.5 | 222 | |
+| tt | 98.68 | 0.67 | 135.3 | 83.0 | 172 | 0.32 |
+| ss_hot | 81.70 | 0.48 | 124.9 | 84.5 | 236 | 0.23 |
+| ss_cold | 82.07 | 1.05 | 116.3 | 82.9 | 157 | 0.48 |
+| ff_cold | 120.44 | 0.77 | 149.2 | 80.4 | 135 | 0.36 |
+| ff_hot | 116.56 | 0.35 | 156.5 | 79.4 | 210 | 0.20 |
+| sf_cold | 122.33 | 2.08 | 156.8 | 83.3 | 60 | 0.99 |
+| fs_hot | 81.08 | 0.46 | 121.1 | 79.3 | 314 | 0.34 |
+| sf, -40 C, high passives | 98.40 | 1.96 | 141.2 | 82.8 | 73 | |
+| fs, -40 C, low passives | 98.57 | 0.32 | 120.3 | 79.5 | 222 | |
 
-The temperature bench gives 1.31% at tt, 0.55% with ss, 1.91% with ff, 2.56% with sf and 0.94% with fs, and the temperature slope at tt from -40 to 125 C is -1.9%. The kick after power-up is 7.6 mV. Every row of the specification is met with margin, and vdd_error meets the 2% stretch at every corner. The swing at ff_hot, fs_hot and fs with low passives lies 0.5 to 0.7 points under our bound of 80%, because the search ended on the bound with the previous layout's wiring and the new layout carries more. The file keeps status met, which the search wrote.
+The temperature bench gives 1.31% at tt, 0.55% with ss, 1.91% with ff, 2.56% with sf and 0.94% with fs, and the temperature slope at tt from -40 to 125 C is -1.9%. The kick after power-up is 7.6 mV. Every row of the specification is met with margin, and vdd_error meets the 2% stretch at every corner but sf_cold. The swing at ff_hot, fs_hot and fs with low passives lies 0.5 to 0.7 points under our bound of 80%, because the search ended on the bound with the previous layout's wiring and the new layout carries more, so `slarin evaluate` prints status unmet. The file keeps status met, which the search wrote.
 
 ## Area
 
