@@ -7,9 +7,9 @@
 .param slope_high = 0      $ the same, above {vdd}
 .param fstep = 0           $ relative frequency jump at tstep
 .param tstep = 1
-.param fdecay = 0        $ relative frequency excess at time 0, decaying with tdecay
+.param fdecay = 0          $ relative frequency excess at time 0, decaying with tdecay
 .param tdecay = 1
-.param fdrift = 0        $ relative frequency change per second
+.param fdrift = 0          $ relative frequency change per second
 .param inom = 100e-6       $ supply current at {vdd}
 .param islope = 0
 .param swing = 0.9         $ starved-node swing over VDD, at {vdd}
