@@ -50,11 +50,11 @@ test crosscheck-swing {starved swing within 1 point of the plain runs} -body {
 # read before the filter has settled reads f high, and the error at 0.95 VDD low. The
 # hold deck reads both supplies after the filter has settled, at the form's time step,
 # and the signed error at 0.95 VDD must agree within 0.05 points in both forms.
-set bench_supply_short [spice::run crosscheck-supply-short [file join $spice::root benches sky130 supply.sp] \
-    [string map [list long.spice short.spice] $header]]
+set short_header [string map [list long.spice short.spice] $header]
+set bench_supply_short [spice::run crosscheck-supply-short [file join $spice::root benches sky130 supply.sp] $short_header]
 set hold_deck [file join $spice::root tests cases ring_supply_hold.sp]
 set hold_long [spice::run crosscheck-supply-hold $hold_deck $header]
-set hold_short [spice::run crosscheck-supply-hold-short $hold_deck [string map [list long.spice short.spice] $header]]
+set hold_short [spice::run crosscheck-supply-hold-short $hold_deck $short_header]
 
 proc low_error_gap {bench hold} {
     lassign [spice::figures $bench {f_low_mhz f_nominal_mhz}] low nominal

@@ -146,7 +146,7 @@ Counts are cycles of the slowest allowed ring (60 MHz). Cutting cycles alone cou
 
 ### Run time of one bench
 
-One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic runs on the extracted netlist of its layout at 5906780 (`run.sh --cores 7 --benches "startup_basic supply_basic temperature_basic step_basic"`). The supply and supply_basic rows are from the same runs at 3bcea1e, one bench and form a core on cores 2 to 5 while a CI run held cores 0 and 1.
+One run at tt on one core (`taskset -c 4`), from `studies/sky130/ci_time/run.sh` and `run.sh --wired`. ring_combined runs on the extracted netlist of its layout, and on the wired schematic of its design file for the ratio below. ring_basic runs on the extracted netlist of its layout at 5906780 (`run.sh --cores 7 --benches "startup_basic supply_basic temperature_basic step_basic"`). The supply and supply_basic rows come from the same two scripts run again at 3bcea1e, one bench and form a core on cores 2 to 5 while a CI run held cores 0 and 1.
 
 | bench | long (s) | short (s) | ring_combined wired, long (s) | ring_combined wired, short (s) |
 |---|---|---|---|---|
