@@ -88,7 +88,7 @@ These cases were found by reading the plan and the specification. Each was run a
      - With the supply feedforward (XFF) acting on the inner VCTRL, CF holds that node for tens of nanoseconds, so the ring meets a fast VDD step without its feedforward. A pushing figure read after settling repeats the supply row and passes.
      - high
      - The step bench must report pushing_pct as the largest single-cycle deviation from the first cycle after the edge, and the sizing search must be bounded by it. A feedforward, if the sizing takes one, must act on the starved currents directly rather than on the node that CF holds. The first cut has no feedforward.
-     - The step bench (benches/sky130/step.sp) in every signoff run. A stand-in whose deviation lasts only the first cycle after the down or the up edge is read in full (tests/benches.test, step-one-cycle-down and step-one-cycle-up), and pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-pushing). The sizing search takes the first five cycles after a 50 mV step into its cost, and the sized bias feeds PBIAS directly. The sized schematic gives 0.23 to 0.91% pushing (doc/sizing_sky130.md).
+     - The step bench (benches/sky130/step.sp) in every signoff run. pushing_pct is the largest deviation over the full cycles that begin after the step's 1 ns edge, at the phase where the bench's step lands, and lies close to the settled change. The cycle in which the step lands deviates more and fails 3% at tt, ss_cold and sf_cold. A stand-in whose deviation lasts only the first full cycle after the down or the up edge is read in full (tests/benches.test, step-one-cycle-down and step-one-cycle-up), and pushing_pct is compared with a plain transient at tt (tests/crosscheck.test, crosscheck-pushing). The sizing search runs the step bench at the seven locked corners and takes pushing_pct into its cost, and the sized bias feeds PBIAS directly. The search's wired decks give 0.20 to 0.99% pushing (Sizing notes for SKY130, Figures of the search).
    * - S2
      - A feedforward draws DC current from the VCTRL pin, so f0 and the compensation follow the resistance of the user's VCTRL source (about 0.1 V between a 1 kOhm reference and the 20 kOhm of the benches).
      - high
@@ -220,3 +220,8 @@ Fifth review
      - high
      - That plateau holds 500 ns, and each window must match the previous within 0.05%.
      - tests/crosscheck.test (crosscheck-supply-settled-long and -short).
+   * - V7
+     - The README promised a clock steady under any supply motion. The balance is static, pushing skips the landing cycle, and VCTRL divided from VDD fails the supply row.
+     - medium
+     - The documents state all three.
+     - No bench runs them.

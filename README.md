@@ -2,7 +2,7 @@
 
 slarin is a project to size supply-compensated ring oscillators on open PDKs. Today it holds two SKY130 designs, the combined ring (ring_combined) and the basic-only ring beside it for comparison (ring_basic). The tool (bin/slarin, in Tcl) holds the delay model, its fit to SKY130 and SG13G2 from ngspice sweeps, the proof of the fitted model against ngspice transients of single stages on both kits, and a sizing search (`slarin size`) over the seven locked corners, which carries the wiring of the last extraction in its decks. `slarin write` writes each ring's netlist and xschem schematic and symbol (and ring_combined's VCTRL include) from its design file, and each cell's Magic script in layout/sky130 draws its layout from the same file with one drawing library. The extracted ring meets every row of ring_combined at all seven locked corners (vdd_error at most 3.14%, at sf_cold), and sign-off ends open only on the parts not built yet. The SG13G2 ring and the observation mux come later. What is not met or not built yet stands in signoff/pending.
 
-The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around.
+The ring is the combined three-stage ring of the delay-time paper (Delay Time Analysis of Combined CMOS Ring Oscillator): two basic inverters and one current-starved inverter in a loop. The basic stage's delay falls as VDD rises while the starved stage's delay rises, so the ring can be sized for a clock that stays put when logic drags a shared supply around. The balance is static, so it holds for supply changes slower than the bias follows. A ripple of tens of MHz across the ±5% range moves single cycles by more than the supply row's 4%, no less than on ring_basic, and a ripple near f0 pulls the ring towards it. The ripple of logic on the shared rail is smaller. The ripple bench's inverter chain puts 44 to 79 mV peak to peak on VDD and moves single cycles by 0.035% at most (SKY130 ring_combined, Figures after extraction).
 
 ## Set-up
 
@@ -68,12 +68,12 @@ To place the ring in a testbench, cells/sky130 is added to XSCHEM_LIBRARY_PATH a
 
     xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'append XSCHEM_LIBRARY_PATH :[file normalize cells/sky130]' testbench.sch
 
-| pin | direction |
-|---|---|
-| VDD | inout |
-| VSS | inout |
-| VCTRL | in |
-| CLK | out |
+| pin | direction | notes |
+|---|---|---|
+| VDD | inout | shared with logic |
+| VSS | inout | shared with logic |
+| VCTRL | in | must be held at 0.9549 V against the ring's own VSS by a source that follows neither VDD nor temperature. A VCTRL taken from VDD, such as a divider, undoes the compensation and fails the supply row. The pin sees only gates behind RF and draws no DC current |
+| CLK | out | buffered ring output, loaded by 20 fF in every bench |
 
 ring_basic's schematic (cells/sky130/ring_basic.sch) is written the same way. Its three basic stages stand in a row, each followed by its load, then the output inverter, and its symbol has the pins VDD, VSS and CLK.
 

@@ -1,6 +1,6 @@
 # SKY130 ring_combined
 
-The signed-off ring_combined is the sized design of design/sky130/ring_combined.tcl. Its netlist (cells/sky130/ring_combined.spice) and the VCTRL include that every bench reads (cells/sky130/ring_combined_vctrl.spice, VCTRL 0.9549 V) are written from the design file by `slarin write sky130 ring_combined`, and its layout is drawn from the same file by layout/sky130/ring_combined.tcl. A new sizing therefore rebuilds the netlist and the layout with no coordinate edited by hand. The sizes and the search behind them are in the Sizing notes for SKY130 (doc/sizing_sky130.md). The hand-sized first cut that stood here before is kept in git history.
+The signed-off ring_combined is the sized design of design/sky130/ring_combined.tcl. Its netlist (cells/sky130/ring_combined.spice) and the VCTRL include that every bench reads (cells/sky130/ring_combined_vctrl.spice, VCTRL 0.9549 V) are written from the design file by `slarin write sky130 ring_combined`, and its layout is drawn from the same file by layout/sky130/ring_combined.tcl. A new sizing therefore rebuilds the netlist and the layout with no coordinate edited by hand. VCTRL must be held at 0.9549 V against the ring's own VSS by a source that follows neither VDD nor temperature. A VCTRL taken from VDD, such as a divider, undoes the compensation and fails the supply row. The sizes and the search behind them are in the Sizing notes for SKY130. The hand-sized first cut that stood here before is kept in git history.
 
 ## Schematic
 
@@ -60,6 +60,10 @@ From `signoff run signoff/slarin_sky130.toml -D form=long` at 3bcea1e, on a fres
 | ff_hot | 114.10 | 1.20 | | 0.68 | 0.017 | 156.9 | 74.3 |
 | sf_cold | 117.28 | 3.14 | | 1.58 | 0.035 | 155.6 | 78.0 |
 | fs_hot | 80.06 | 1.49 | | 0.72 | 0.009 | 122.0 | 74.3 |
+
+pushing is the largest deviation over the full cycles that begin after the step's 1 ns edge, at the phase where the bench's step lands, and lies close to the settled change. The cycle in which the step lands deviates more and fails 3% at tt, ss_cold and sf_cold. The counted figure itself depends on that phase, and a step that lands elsewhere in the cycle reads higher at ff_cold and ss_hot, though still within 3%.
+
+ripple_error is the worst single cycle against the idle chain while inv_1, inv_2, inv_4 and inv_8 of the kit's cell library toggle at 47 MHz on the ring's rails, with VDD and VSS each behind 1 Ohm and 1 nH. In this run the chain put 56.2 mV peak to peak on VDD at tt and 44.1 to 79.5 mV over the seven corners (vdd_ripple_mv), so the figure is no bound for a larger ripple.
 
 The temperature bench runs at the three corners that the specification names for it. Over 20 mismatch samples at tt, f0 runs from 94.05 to 100.58 MHz and vdd_error from 1.53 to 1.83%.
 
