@@ -6,7 +6,7 @@
 * reference is the plateau at {vdd}. The swing is read on N1, the starved node of
 * ring_combined and the output of the third inverter of ring_basic.
 op
-let tstop = v(t_ramp) + v(t_start) + 5 * v(t_plateau) - v(t_settle)
+let tstop = v(t_first_end) + 4 * v(t_plateau)
 * Read-back nodes are not exactly whole, so counts are rounded. The time step goes to
 * tran in ps with its unit, since a step in seconds differs from 50p in its last bit
 * and moves the time points.
@@ -18,7 +18,7 @@ let ramp = v(t_ramp)[0]
 let start = v(t_start)[0]
 let settle = v(t_settle)[0]
 let plateau = v(t_plateau)[0]
-let first_end = ramp + start + plateau - settle
+let first_end = v(t_first_end)[0]
 let fslow = v(f_slow)[0]
 let measured = floor(v(n_measured)[0] + 0.5)
 let both = 2 * measured

@@ -24,6 +24,7 @@ cload clk 0 20f
 * TIMES AND COUNTS FOR THE CONTROL BLOCK
 bramp t_ramp 0 v = {ramp}
 bstart t_start 0 v = {start}
+bfirst_end t_first_end 0 v = {first_end}
 bsettle t_settle 0 v = {settle}
 bplateau t_plateau 0 v = {plateau}
 bslow f_slow 0 v = {fslow}
